@@ -1,0 +1,1 @@
+"""efslice: double-height complex-gate cells for SKY130."""
