@@ -27,8 +27,8 @@ def build(sized):
     # lower NMOS, one finger per column
     for k in range(COLUMNS):
         cell.place(templates.finger, cell.column(k), NMOS_Y, {"width": n_width, "pitch": cell.pitch})
-    n_contacts = [cell.place(templates.sd_contact, cell.between(i), NMOS_Y, {"width": n_width})
-                  for i in range(COLUMNS + 1)]
+    for i in range(COLUMNS + 1):
+        cell.place(templates.sd_contact, cell.between(i), NMOS_Y, {"width": n_width})
 
     # PMOS fingers shared by both rows, centred on the VPWR rail
     p_bottom = cell.row_height - p_width // 2

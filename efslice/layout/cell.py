@@ -98,6 +98,10 @@ class DoubleRowCell:
         half = RULES["contact"] // 2
         self.rect("mcon", x - half, y - half, x + half, y + half)
 
+    def npc_strip(self, y0, y1):
+        """NPC across the whole cell, so that neighbouring gate contacts share one opening."""
+        self.rect("npc", 0, y0, self.width, y1)
+
     # template parts
     def rails(self, labels=None):
         rails = self.template["rails"]

@@ -19,9 +19,9 @@ def _instance(name, cellname, elements, xy, bbox, transform="R0"):
                            unit_size=np.asarray(bbox[1]) - np.asarray(bbox[0]), name=name)
 
 
-def contact_stack(span):
-    """Centres of the licon squares that fit a diffusion span of `span` nm."""
-    usable = span - 2 * RULES["licon_diff_enclosure_end"]
+def contact_stack(span, margin=0):
+    """Centres of the licon squares that fit a diffusion span of `span` nm, `margin` kept clear at each end."""
+    usable = span - 2 * max(margin, RULES["licon_diff_enclosure_end"])
     pitch = CONTACT + RULES["licon_space"]
     count = max(1, (usable + RULES["licon_space"]) // pitch)
     height = count * CONTACT + (count - 1) * RULES["licon_space"]
@@ -50,7 +50,7 @@ def _sd_bbox(params):
 
 def _sd_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
     width = params["width"]
-    centres = contact_stack(width)
+    centres = contact_stack(width, params.get("margin", 0))
     enclosure = RULES["licon_diff_enclosure"]
     elements = {"diff": _rect("diff", -HALF - enclosure, 0, HALF + enclosure, width)}
     for i, y in enumerate(centres):

@@ -1,0 +1,5 @@
+import sys
+
+from efslice.cli import main
+
+sys.exit(main())

@@ -1,0 +1,212 @@
+"""Transistor sizing against the reference inverter, then legs and fingers."""
+
+import itertools
+import math
+from dataclasses import dataclass
+
+from efslice.spec import devices, load_cell
+from efslice.template import load_template, lookup
+
+UNIT_WIDTH_UM = 0.42
+KINDS = {"n": "pull_down", "p": "pull_up"}
+TOLERANCE = 1e-9
+
+
+class SizingError(ValueError):
+    pass
+
+
+# Paths and resistance in R
+
+def conducting_paths(network):
+    """Every rail-to-output path of a network, as lists of device keys."""
+    if isinstance(network, str):
+        return [[network]]
+    groups = [conducting_paths(member) for member in network[1]]
+    if network[0] == "parallel":
+        return [path for group in groups for path in group]
+    paths = [[]]
+    for group in groups:
+        paths = [head + tail for head in paths for tail in group]
+    return paths
+
+
+def path_resistance(path, widths, r):
+    return sum(r / widths[device] for device in path)
+
+
+def worst_path(network, widths, r):
+    return max(conducting_paths(network), key=lambda path: path_resistance(path, widths, r))
+
+
+# Sizer
+
+def size_network(network, r):
+    """Least-area widths that hold every conducting path at R or below."""
+    unit = {device: 1.0 for device in devices(network)}
+    first = worst_path(network, unit, r)
+    limit = path_resistance(first, unit, r)
+    starts = [path for path in conducting_paths(network)
+              if math.isclose(path_resistance(path, unit, r), limit)]
+
+    choices = [size_from(network, start, r) for start in starts]
+    best = min(choices, key=lambda widths: sum(widths.values()))
+    return {device: round(width, 6) for device, width in best.items()}
+
+
+def size_from(network, start, r):
+    widths = {device: max(1.0, r * len(start)) for device in start}
+    paths = conducting_paths(network)
+
+    # We size the path that asks for the widest devices next, so a device shared
+    # by two paths takes the larger of the two demands.
+    while True:
+        demands = []
+        for path in paths:
+            free = [device for device in path if device not in widths]
+            if not free:
+                continue
+            budget = 1.0 - path_resistance([d for d in path if d in widths], widths, r)
+            if budget <= TOLERANCE:
+                raise SizingError(
+                    f"path {'-'.join(path)} is already at R before sizing {', '.join(free)}")
+            demands.append((r * len(free) / budget, free))
+        if not demands:
+            break
+        width, free = max(demands, key=lambda demand: demand[0])
+        for device in free:
+            widths[device] = max(1.0, width)
+
+    for path in paths:
+        if path_resistance(path, widths, r) > 1.0 + TOLERANCE:
+            raise SizingError(f"path {'-'.join(path)} is above R")
+    return widths
+
+
+# Cell
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    w_um: float
+    l_um: float
+    kind: str
+    leg: int
+    finger: int
+
+
+class SizedCell:
+    def __init__(self, spec, beta, template, units):
+        self.spec = spec
+        self.beta = beta
+        self.template = template
+        self.units = units
+        self.widths_um = {key: value * UNIT_WIDTH_UM * spec.drive for key, value in units.items()}
+        self.legs = {kind: spec.legs[network] for kind, network in KINDS.items()}
+        self.finger_split = {key: self.split(key) for key in units}
+
+    def ceiling(self, kind):
+        devices_table = self.template["devices"]
+        if kind == "n":
+            return devices_table["nfet_finger_max_um"]
+        if self.spec.pmos == "row":
+            return devices_table["pfet_finger_max_um"]
+        return devices_table["pfet_shared_finger_max_um"]
+
+    def split(self, key):
+        kind, port = key
+        per_leg = self.widths_um[key] / self.legs[kind]
+        count = math.ceil(per_leg / self.ceiling(kind) - TOLERANCE)
+        width = round(per_leg / count, 2)
+        floor = self.template["devices"]["nfet_min_width_um" if kind == "n" else "pfet_min_width_um"]
+        if width < floor - TOLERANCE:
+            raise SizingError(
+                f"{self.spec.name}: {KINDS[kind]} device {port} has {width:.2f} um fingers, "
+                f"under the {floor} um floor")
+        return count, width
+
+    def fingers(self, kind, port):
+        return self.finger_split[(kind, port)]
+
+    def transistors(self):
+        devices_table = self.template["devices"]
+        rows = []
+        for kind, network in KINDS.items():
+            model = devices_table["nfet" if kind == "n" else "pfet"]
+            rail, bulk = ("VGND", "VNB") if kind == "n" else ("VPWR", "VPB")
+            for leg in range(self.legs[kind]):
+                nodes = itertools.count(1)
+                switches = []
+                place(getattr(self.spec, network), self.spec.output, rail,
+                      lambda: f"{kind}{leg}_{next(nodes)}", switches)
+                for port, drain, source in switches:
+                    count, width = self.fingers(kind, port)
+                    for finger in range(count):
+                        rows.append(Transistor(
+                            name=f"M{kind.upper()}_{port}_{leg}_{finger}", model=model,
+                            drain=drain, gate=port, source=source, bulk=bulk,
+                            w_um=width, l_um=devices_table["length_um"],
+                            kind=kind, leg=leg, finger=finger))
+        return rows
+
+
+def place(network, top, bottom, new_node, switches):
+    """Append (gate, drain, source) for each device, output side first."""
+    if isinstance(network, str):
+        switches.append((network, top, bottom))
+        return
+    members = network[1]
+    if network[0] == "parallel":
+        for member in members:
+            place(member, top, bottom, new_node, switches)
+        return
+    nodes = [top] + [new_node() for _ in members[1:]] + [bottom]
+    for index, member in enumerate(members):
+        place(member, nodes[index], nodes[index + 1], new_node, switches)
+
+
+def size_cell(spec, beta, template):
+    if isinstance(beta, bool) or not isinstance(beta, (int, float)) or not beta > 0:
+        raise SizingError(f"{spec.name}: beta is {beta!r}, must be a positive number")
+    for key in ["devices.nfet", "devices.pfet", "devices.length_um",
+                "devices.nfet_min_width_um", "devices.pfet_min_width_um",
+                "devices.nfet_finger_max_um", "devices.pfet_finger_max_um",
+                "devices.pfet_shared_finger_max_um"]:
+        lookup(template, key)
+
+    units = {}
+    for kind, network in KINDS.items():
+        r = 1.0 if kind == "n" else beta
+        sized = size_network(getattr(spec, network), r)
+
+        # We take overrides in widths of the reference inverter's device of the same
+        # kind, so a pull-up override scales with beta.
+        for port, value in spec.widths.get(network, {}).items():
+            sized[port] = value * r
+        for port in spec.inputs:
+            units[(kind, port)] = sized[port]
+    return SizedCell(spec, beta, template, units)
+
+
+def measured_beta():
+    try:
+        from efslice.pn_ratio import load_beta
+    except ImportError as error:
+        raise SizingError(
+            f"cannot read the measured beta: efslice.pn_ratio is not available ({error})") from None
+    try:
+        return load_beta()
+    except Exception as error:
+        raise SizingError(f"cannot read the measured beta from sizing/beta.toml: {error}") from error
+
+
+def sized_cell(short, beta=None):
+    """Size cells/SHORT/spec.toml with the committed template and, unless given, the measured beta."""
+    spec = load_cell(f"cells/{short}/spec.toml")
+    template = load_template()
+    return size_cell(spec, measured_beta() if beta is None else beta, template)

@@ -1,0 +1,4 @@
+name = "efslice__syntax_error"
+function = "!(A | B)
+inputs = ["A", "B"]
+output = "Y"

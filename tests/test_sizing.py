@@ -1,0 +1,278 @@
+import dataclasses
+import math
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from efslice.sizing import (
+    SizingError, conducting_paths, path_resistance, size_cell, size_network, sized_cell, worst_path)
+from efslice.spec import load_cell, parse_network
+from efslice.template import TemplateError, load_template
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = load_template(ROOT / "template" / "double_row.toml")
+BETA = 2.0
+
+A21OAI_DOWN = "series(parallel(A, series(B, C)), D)"
+A21OAI_UP = "parallel(series(A, parallel(B, C)), D)"
+
+
+def cell(short):
+    return load_cell(ROOT / "cells" / short / "spec.toml")
+
+
+def approx(widths):
+    return {key: pytest.approx(value, abs=1e-6) for key, value in widths.items()}
+
+
+# Paths
+
+def test_paths_of_series_parallel():
+    network = parse_network(A21OAI_DOWN)
+    assert conducting_paths(network) == [["A", "D"], ["B", "C", "D"]]
+
+
+def test_path_resistance_uses_r_over_width():
+    assert path_resistance(["A", "B"], {"A": 2, "B": 4}, 2.0) == pytest.approx(1.5)
+
+
+# Worst path
+
+@pytest.mark.parametrize("text", ["parallel(series(A, B), C)", "parallel(C, series(A, B))"])
+def test_worst_path_unequal_stacks(text):
+    network = parse_network(text)
+    assert worst_path(network, {"A": 1, "B": 1, "C": 1}, 1.0) == ["A", "B"]
+
+
+@pytest.mark.parametrize("text", ["parallel(series(A, B, C), series(D, E))",
+                                  "parallel(series(D, E), series(A, B, C))"])
+def test_worst_path_is_deepest_at_unit_width(text):
+    widths = dict.fromkeys("ABCDE", 1)
+    assert worst_path(parse_network(text), widths, 1.0) == ["A", "B", "C"]
+    assert worst_path(parse_network(text), widths, BETA) == ["A", "B", "C"]
+
+
+@pytest.mark.parametrize("text", ["parallel(series(A, B, C), series(D, E))",
+                                  "parallel(series(D, E), series(A, B, C))"])
+def test_worst_path_by_resistance_not_device_count(text):
+    # A-B-C is 1/3 + 1/3 + 1/3 = 1, D-E is 1/1.5 + 1/1.5 = 1.33
+    widths = {"A": 3, "B": 3, "C": 3, "D": 1.5, "E": 1.5}
+    assert worst_path(parse_network(text), widths, 1.0) == ["D", "E"]
+
+
+@pytest.mark.parametrize("text", ["parallel(A, B)", "parallel(B, A)"])
+def test_worst_path_single_devices_unequal_widths(text):
+    assert worst_path(parse_network(text), {"A": 2, "B": 1}, BETA) == ["B"]
+
+
+# Networks at beta = 2
+
+def test_inv():
+    assert size_network("A", 1.0) == approx({"A": 1})
+    assert size_network("A", BETA) == approx({"A": BETA})
+
+
+def test_nand3():
+    assert size_network(parse_network("series(A, B, C)"), 1.0) == approx(dict.fromkeys("ABC", 3))
+    assert size_network(parse_network("parallel(A, B, C)"), BETA) == approx(dict.fromkeys("ABC", 2))
+
+
+def test_nor2():
+    assert size_network(parse_network("parallel(A, B)"), 1.0) == approx(dict.fromkeys("AB", 1))
+    assert size_network(parse_network("series(A, B)"), BETA) == approx(dict.fromkeys("AB", 4))
+
+
+def test_a21oai_least_area_10_5():
+    widths = size_network(parse_network(A21OAI_DOWN), 1.0)
+    total = sum(widths.values())
+    assert math.isclose(total, 10.5), f"a21oai pull-down total {total:g}, least area is 10.5"
+    assert widths == approx({"A": 1.5, "B": 3, "C": 3, "D": 3})
+
+
+def test_a21oai_pull_up():
+    widths = size_network(parse_network(A21OAI_UP), BETA)
+    assert widths == approx({"A": 4, "B": 4, "C": 4, "D": 2})
+
+
+@pytest.mark.parametrize("text", ["parallel(series(A, B), C)", "parallel(C, series(A, B))"])
+def test_unequal_stacks_sized_both_orders(text):
+    assert size_network(parse_network(text), 1.0) == approx({"A": 2, "B": 2, "C": 1})
+
+
+@pytest.mark.parametrize("text", ["series(parallel(series(A, B), C), D)",
+                                  "series(D, parallel(C, series(A, B)))"])
+def test_shared_device_sized_from_deeper_path(text):
+    # A-B-D at 3 each leaves C with 1 - 1/3, so C = 1.5
+    assert size_network(parse_network(text), 1.0) == approx({"A": 3, "B": 3, "C": 1.5, "D": 3})
+
+
+def test_no_width_under_one():
+    # Only r under 1 can ask for less than unit width, so we use r = 0.5 here.
+    assert size_network(parse_network("parallel(A, B)"), 0.5) == approx({"A": 1, "B": 1})
+    widths = size_network(parse_network(A21OAI_DOWN), 0.5)
+    assert widths == approx({"A": 1, "B": 1.5, "C": 1.5, "D": 1.5})
+
+
+def test_every_path_at_or_below_r():
+    network = parse_network("series(parallel(A, series(B, C)), parallel(series(D, E), F))")
+    widths = size_network(network, BETA)
+    for path in conducting_paths(network):
+        assert path_resistance(path, widths, BETA) <= 1 + 1e-6
+
+
+# Cells at beta = 3.4
+
+def test_nand3_2_cell():
+    sized = size_cell(cell("nand3_2"), 3.4, TEMPLATE)
+    assert sized.units[("n", "A")] == pytest.approx(3)
+    assert sized.units[("p", "A")] == pytest.approx(3.4)
+    assert sized.widths_um[("n", "B")] == pytest.approx(2.52)
+    assert sized.widths_um[("p", "B")] == pytest.approx(2.856)
+    assert sized.legs == {"n": 4, "p": 1}
+    assert sized.fingers("n", "C") == (1, 0.63)
+    assert sized.fingers("p", "C") == (2, 1.43)
+
+
+def test_inv_4_cell():
+    sized = size_cell(cell("inv_4"), 3.4, TEMPLATE)
+    assert sized.widths_um == approx({("n", "A"): 1.68, ("p", "A"): 5.712})
+    assert sized.fingers("n", "A") == (3, 0.56)
+    assert sized.fingers("p", "A") == (3, 1.90)
+
+
+def test_nor2_2_cell():
+    sized = size_cell(cell("nor2_2"), 3.4, TEMPLATE)
+    assert sized.units == approx({("n", "A"): 1, ("n", "B"): 1, ("p", "A"): 6.8, ("p", "B"): 6.8})
+    assert sized.legs == {"n": 1, "p": 3}
+    assert sized.fingers("n", "A") == (2, 0.42)
+    assert sized.fingers("p", "B") == (1, 1.90)
+
+
+def test_row_pmos_uses_row_ceiling():
+    spec = dataclasses.replace(cell("nand3_2"), pmos="row")
+    assert size_cell(spec, 3.4, TEMPLATE).fingers("p", "A") == (3, 0.95)
+
+
+def test_override_in_reference_device_widths():
+    spec = dataclasses.replace(cell("nor2_2"), widths={"pull_down": {"A": 2}, "pull_up": {"B": 3}})
+    sized = size_cell(spec, 3.4, TEMPLATE)
+    assert sized.units[("n", "A")] == 2
+    assert sized.units[("p", "B")] == pytest.approx(10.2)
+
+
+# Finger ceiling and floor, just at and just past
+
+def one_device(width_um, kind="n", pmos="shared", beta=BETA):
+    spec = dataclasses.replace(cell("inv_4"), drive=1, pmos=pmos)
+    network = "pull_down" if kind == "n" else "pull_up"
+    units = width_um / 0.42 if kind == "n" else width_um / (0.42 * beta)
+    spec = dataclasses.replace(spec, widths={network: {"A": units}})
+    return size_cell(spec, beta, TEMPLATE).fingers(kind, "A")
+
+
+def test_nfet_ceiling():
+    assert one_device(0.65) == (1, 0.65)
+    assert one_device(1.30) == (2, 0.65)
+    assert one_device(1.31) == (3, 0.44)
+
+
+def test_pfet_ceilings():
+    assert one_device(2.47, "p") == (1, 2.47)
+    assert one_device(2.48, "p") == (2, 1.24)
+    assert one_device(1.00, "p", "row") == (1, 1.00)
+    assert one_device(1.01, "p", "row") == (2, 0.51)
+
+
+def test_nfet_floor():
+    assert one_device(0.42) == (1, 0.42)
+    with pytest.raises(SizingError, match=r"efslice__inv_4: pull_down device A has 0.41 um fingers"):
+        one_device(0.41)
+
+
+def test_pfet_floor():
+    assert one_device(0.42, "p") == (1, 0.42)
+    with pytest.raises(SizingError, match=r"efslice__inv_4: pull_up device A has 0.41 um"):
+        one_device(0.41, "p")
+
+
+def test_legs_push_fingers_under_floor():
+    spec = dataclasses.replace(cell("nand3_2"), drive=1)
+    with pytest.raises(SizingError, match="efslice__nand3_2: pull_down device A"):
+        size_cell(spec, 3.4, TEMPLATE)
+
+
+# Transistors
+
+def test_nand3_2_series_nets():
+    rows = size_cell(cell("nand3_2"), 3.4, TEMPLATE).transistors()
+    down = [(t.drain, t.gate, t.source) for t in rows if t.kind == "n" and t.leg == 2]
+    assert down == [("Y", "A", "n2_1"), ("n2_1", "B", "n2_2"), ("n2_2", "C", "VGND")]
+    assert len(rows) == 4 * 3 + 3 * 2
+    assert {t.bulk for t in rows if t.kind == "n"} == {"VNB"}
+    assert {t.bulk for t in rows if t.kind == "p"} == {"VPB"}
+    assert {t.model for t in rows} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
+    assert {t.l_um for t in rows} == {0.15}
+    assert len({t.name for t in rows}) == len(rows)
+
+
+def test_fingers_share_nets():
+    rows = size_cell(cell("nand3_2"), 3.4, TEMPLATE).transistors()
+    fingers = [t for t in rows if t.kind == "p" and t.gate == "A"]
+    assert [(t.drain, t.source, t.finger, t.w_um) for t in fingers] == [
+        ("Y", "VPWR", 0, 1.43), ("Y", "VPWR", 1, 1.43)]
+
+
+def test_nor2_2_pull_up_legs():
+    rows = size_cell(cell("nor2_2"), 3.4, TEMPLATE).transistors()
+    up = [(t.drain, t.gate, t.source) for t in rows if t.kind == "p"]
+    assert up == [("Y", "A", "p0_1"), ("p0_1", "B", "VPWR"),
+                  ("Y", "A", "p1_1"), ("p1_1", "B", "VPWR"),
+                  ("Y", "A", "p2_1"), ("p2_1", "B", "VPWR")]
+
+
+def test_a21oai_nets():
+    spec = load_cell(ROOT / "tests" / "cases" / "spec" / "a21oai_2" / "spec.toml")
+    sized = size_cell(spec, BETA, TEMPLATE)
+    assert sum(sized.units[("n", port)] for port in spec.inputs) == pytest.approx(10.5)
+    down = [(t.drain, t.gate, t.source) for t in sized.transistors() if t.kind == "n" and t.leg == 0]
+    assert sorted(set(down)) == sorted([
+        ("Y", "A1", "n0_1"), ("Y", "B1", "n0_2"), ("n0_2", "B2", "n0_1"), ("n0_1", "C1", "VGND")])
+    up = {(t.drain, t.gate, t.source) for t in sized.transistors() if t.kind == "p" and t.leg == 1}
+    assert up == {("Y", "A1", "p1_1"), ("p1_1", "B1", "VPWR"), ("p1_1", "B2", "VPWR"),
+                  ("Y", "C1", "VPWR")}
+
+
+# Bad input
+
+@pytest.mark.parametrize("beta", [0, -3.4, None, "3.4"])
+def test_bad_beta(beta):
+    with pytest.raises(SizingError, match="beta"):
+        size_cell(cell("nand3_2"), beta, TEMPLATE)
+
+
+def test_template_without_ceiling():
+    template = {**TEMPLATE, "devices": {k: v for k, v in TEMPLATE["devices"].items()
+                                        if k != "nfet_finger_max_um"}}
+    with pytest.raises(TemplateError, match="devices.nfet_finger_max_um"):
+        size_cell(cell("nand3_2"), 3.4, template)
+
+
+# Committed cell with the measured beta
+
+def test_sized_cell_reads_measured_beta(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    module = types.ModuleType("efslice.pn_ratio")
+    module.load_beta = lambda: 3.4
+    monkeypatch.setitem(sys.modules, "efslice.pn_ratio", module)
+    sized = sized_cell("nor2_2")
+    assert sized.beta == 3.4
+    assert sized.fingers("p", "A") == (1, 1.90)
+
+
+def test_sized_cell_without_beta_module(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setitem(sys.modules, "efslice.pn_ratio", None)
+    with pytest.raises(SizingError, match="cannot read the measured beta"):
+        sized_cell("nor2_2")
