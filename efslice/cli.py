@@ -52,6 +52,73 @@ def run_verilog(arguments):
     print(f"wrote {out}")
 
 
+def load_layout(short):
+    """Import cells/SHORT/layout.py, the cell's own laygo2 script."""
+    import importlib.util
+
+    path = CELLS / short / "layout.py"
+    if not path.is_file():
+        raise OSError(f"{path}: no layout script")
+    module_spec = importlib.util.spec_from_file_location(f"efslice_cell_{short}", path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return module
+
+
+def build_cell(short, gds_folder, views_folder):
+    """Every view of one cell, each written apart: CDL and Verilog from the spec, GDS from the script, LEF from the GDS."""
+    from efslice.lef import write_lef
+    from efslice.netlist import write_cdl
+    from efslice.sizing import sized_cell
+    from efslice.verilog import write_verilog
+
+    sized = sized_cell(short)
+    spec = sized.spec
+    views = {}
+
+    views["cdl"] = views_folder / f"{spec.name}.cdl"
+    write_atomic(views["cdl"], write_cdl(sized))
+    views["v"] = views_folder / f"{spec.name}.v"
+    write_atomic(views["v"], write_verilog(spec))
+
+    gds = gds_folder / f"{spec.name}.gds"
+    load_layout(short).build(sized).write_gds(gds)
+    views["lef"] = views_folder / f"{spec.name}.lef"
+    write_atomic(views["lef"], write_lef(gds, spec.ports, spec.inputs, [spec.output]))
+    return spec, views
+
+
+def run_layout(arguments):
+    from efslice.sizing import sized_cell
+
+    sized = sized_cell(arguments.cell)
+    out = arguments.out or Path("build/gds") / f"{sized.spec.name}.gds"
+    load_layout(arguments.cell).build(sized).write_gds(out)
+    print(f"wrote {out}")
+
+
+def run_lef(arguments):
+    from efslice.lef import write_lef
+
+    spec = cell_spec(arguments.cell)
+    gds = arguments.gds or Path("build/gds") / f"{spec.name}.gds"
+    out = arguments.out or CELLS / spec.short / f"{spec.name}.lef"
+    write_atomic(out, write_lef(gds, spec.ports, spec.inputs, [spec.output]))
+    print(f"wrote {out}")
+
+
+def run_build(arguments):
+    for short in arguments.cells:
+        spec, views = build_cell(short, arguments.gds, arguments.views)
+        for kind, path in views.items():
+            if arguments.update:
+                target = CELLS / short / path.name
+                write_atomic(target, path.read_text())
+                print(f"wrote {target}")
+            else:
+                print(f"wrote {path}")
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="efslice")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -65,6 +132,24 @@ def build_parser():
     verilog.add_argument("cell", help="cell folder under cells/, e.g. nand3_2")
     verilog.add_argument("--out", type=Path, help="default: cells/CELL/NAME.v")
     verilog.set_defaults(run=run_verilog)
+
+    layout = commands.add_parser("layout", help="draw a cell's GDS with its layout script")
+    layout.add_argument("cell", help="cell folder under cells/, e.g. nand3_2")
+    layout.add_argument("--out", type=Path, help="default: build/gds/NAME.gds")
+    layout.set_defaults(run=run_layout)
+
+    lef = commands.add_parser("lef", help="write a cell's LEF abstract from its GDS")
+    lef.add_argument("cell", help="cell folder under cells/, e.g. nand3_2")
+    lef.add_argument("--gds", type=Path, help="default: build/gds/NAME.gds")
+    lef.add_argument("--out", type=Path, help="default: cells/CELL/NAME.lef")
+    lef.set_defaults(run=run_lef)
+
+    build = commands.add_parser("build", help="every view of the given cells")
+    build.add_argument("cells", nargs="+", help="cell folders under cells/")
+    build.add_argument("--gds", type=Path, default=Path("build/gds"))
+    build.add_argument("--views", type=Path, default=Path("build/views"))
+    build.add_argument("--update", action="store_true", help="also copy the views into cells/CELL/")
+    build.set_defaults(run=run_build)
 
     return parser
 

@@ -11,7 +11,7 @@ POWER = {"VGND": ("GROUND", "met1"), "VPWR": ("POWER", "met1"),
          "VNB": ("GROUND", "pwell"), "VPB": ("POWER", "nwell")}
 
 
-class LefError(Exception):
+class LefError(ValueError):
     pass
 
 

@@ -1,0 +1,41 @@
+# efslice: cells, views and sign-off
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+CELLS := inv_4 nand3_2 nor2_2
+SIGNOFF := signoff/efslice.toml
+
+.PHONY: all views build check test pn_check signoff cell clean
+
+all: views
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+# views into build/ and the committed copies under cells/
+views: $(VENV)/installed
+	$(BIN)/efslice build $(CELLS) --update
+
+# views into build/ only, for sign-off against the committed copies
+build: $(VENV)/installed
+	$(BIN)/efslice build $(CELLS)
+
+cell: $(VENV)/installed
+	$(BIN)/efslice build $(CELL) --update
+
+test: $(VENV)/installed
+	$(BIN)/python -m pytest -q
+
+pn_check: $(VENV)/installed
+	$(BIN)/python -m efslice.pn_ratio --check
+
+signoff: build
+	signoff run $(SIGNOFF)
+
+check: test pn_check signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. Each row below is a fault they showed with a worked
+case, the fix we took, and the test or run that now covers it. Rows whose cover
+belongs to a stage that is not built yet name that stage, and the part stands in
+``signoff/pending`` until it lands. The second table holds the cases of a later
+reading of the plan, entered where the case held.
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - pdngen run with the efslice_dh rows present puts VDD on every other outer
+       VGND rail (core bottom + 5.44 (2k+1) um), a VPWR to VGND short in every
+       block.
+     - high
+     - The floorplan script deletes the double rows before pdngen and creates
+       them again after, then checks that every met1 rail at core bottom +
+       5.44 k um is VGND.
+     - Not built yet (datapath stage): the routed check's LVS, and a test of the
+       rail check on a grid built with the double rows present.
+       Pending row ``datapath:routed_block``.
+   * - R2
+     - The outer_rail_vpwr fault planted in the template is rejected by the
+       template loader, so the fault build crashes, which is no catch.
+     - high
+     - The fault is planted in the rail-drawing code after the loader. The
+       loader keeps its own rejection of a template whose rails are out of order.
+     - ``tests/test_template.py`` (rail orders VGND VGND VPWR and VPWR VPWR
+       VGND are rejected, naming ``rails.order``). The fault entry itself comes
+       with the a21oai_2 stage (pending row ``fault:outer_rail_vpwr``).
+   * - R3
+     - The sizer_best_path fault is invisible to the drive bench, because sizing
+       the best path first still meets R on every path and only a21oai_2
+       changes (12 units instead of 10.5).
+     - high
+     - A command fault on the sizer's own tests.
+     - ``[[fault]] sizer_best_path`` in ``signoff/efslice.toml`` runs
+       ``tests/test_sizing.py`` on the patched copy and expects the a21oai
+       total of 10.5 to fail.
+   * - R4
+     - A drive window of 0.70 to 1.25 fails legitimate three-stacks at ff (0.71)
+       and passes a stack sized one device short at tt (1.20).
+     - medium
+     - Window 0.60 to 1.10 at every corner.
+     - The locked spec rows ``drive_*`` (the limits are in
+       ``signoff/efslice.limits.toml``). The drive bench and its tests with a
+       case just past each limit come with the next stage (pending row
+       ``study:drive_bench``).
+   * - R5
+     - tapcell leaves 13.3 um between taps in each double row and a slice is
+       wider, so FIRM slices overlap taps (DPL-0005).
+     - high
+     - Each slice carries its own tap column at the same x in every slice, and
+       slices are placed before tapcell.
+     - Not built yet (datapath stage): the routed check, and the pitch checker's
+       test with tap columns. Pending rows ``datapath:slices`` and
+       ``datapath:pitch_checker``.
+   * - R6
+     - One INV-NAND3-NOR2-INV path cannot be the whole 8-bit tree, and the tree
+       has a branching of 2 or more.
+     - medium
+     - The H = 5 example is the effort module's test. The built tree is
+       analysed on its real path with its branching.
+     - Not built yet: the effort module's tests and the comparison report's path
+       table. Pending rows ``study:logical_effort`` and ``datapath:comparison``.
+   * - R7
+     - Fault builds that rebuild every view take 50 minutes, and a fault that
+       fails LVS can never be characterised because ``signoff extract`` refuses
+       it.
+     - high
+     - Each fault build remakes only what its check reads (GDS, placement, or
+       nothing).
+     - sizer_best_path has no build step. The layout faults come with the
+       a21oai_2 stage. CI time per stage is given with each stage's run.
+   * - R8
+     - A p/n cross-check bound of a factor of 2 passes a doubled beta, which lies
+       1.9 times away.
+     - medium
+     - The equal-delay beta and the saturation-current ratio must agree within
+       a factor of 1.25 in both directions.
+     - ``tests/test_pn_ratio.py`` (cases just past 1.25 each way, in both
+       orders), and ``make pn_check`` in CI on a fresh measurement.
+   * - R9
+     - Characterisation was budgeted at 10 minutes on 2 cores but needs about
+       13 (44 pin and side-state combinations, 49 points, two corners).
+     - medium
+     - 15 minutes, with a fixed 5 ps maximum step.
+     - Not built yet (characteriser stage): CI time per stage. Pending row
+       ``library:liberty:characteriser``.
+
+.. list-table:: Cases of the second reading
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The sizer reads ``sizing/beta.toml``, which nothing compared with the
+       beta just measured. A stale or halved value there halves every PMOS,
+       inv_4 included, so LVS, Liberty and the drive ratios all still agree
+       while rise delays double.
+     - high
+     - CI measures beta again and fails when the committed value lies more
+       than 3 % from it, either way.
+     - ``make pn_check`` in CI, and ``tests/test_pn_ratio.py`` with a halved
+       and a doubled file value.
+   * - S2
+     - Liberty for ff, sf and fs is committed, but CI rebuilds only tt and ss,
+       so those three files can describe a cell that has since changed.
+     - medium
+     - When the characteriser lands, each make-corners Liberty file carries a
+       digest of the extracted netlist and the characteriser settings, and CI
+       fails when the digest differs from the current build.
+     - Not built yet: pending row ``library:corners:make_corners`` holds the
+       rule.
+   * - S3
+     - A register or tree cell placed just outside the slices can be 20 um or
+       more from any tap, because step 5 drops the kit taps that the slices
+       cover and only slice cells are checked against the 14 um limit.
+     - high
+     - A tap column along each slice-block edge that faces other cells, and a
+       check after detailed placement that fails when any part of any cell is
+       more than 14 um from a tap in its row.
+     - Not built yet: pending row ``datapath:routed_block`` holds the rule.

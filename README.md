@@ -1,0 +1,65 @@
+# efslice
+
+efslice is a small library of double-height complex-gate cells for SKY130 and,
+in later stages, an 8-bit pitch-matched datapath built from them. A cell is two
+sky130_fd_sc_hd rows stacked with the upper one flipped, so both outer rails
+carry VGND and one n-well is shared across the middle VPWR rail. Cells sit on
+their own site, `efslice_dh` (0.46 x 5.44 um), and abut the kit's cells and taps.
+
+Every cell starts from a short spec in `cells/NAME/spec.toml`. The sizer turns
+the spec into transistor widths using the p/n ratio (beta) that our own bench
+measures, the CDL writer gives the schematic, and a laygo2 script per cell
+draws the layout. The LEF is written from the drawn shapes.
+
+## Set-up and use
+
+Two commands do all the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, and copies the views into `cells/NAME/` |
+| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, then `signoff run signoff/efslice.toml` on views rebuilt into `build/` |
+
+`make cell CELL=nand3_2` rebuilds one cell while working on it.
+`.ci/run` installs what CI needs and runs `make check`.
+
+The machine must have the sign-off command `signoff`, with the tools it calls
+(Magic, Netgen, KLayout, ngspice), and the SKY130 kit under `$PDK_ROOT`
+(default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff run` means
+that the library is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which is the one list of what is not met or not
+built yet.
+
+## Cells
+
+| Cell | Function | Sites | Area (um2) | sky130_fd_sc_hd cell | Kit area (um2) |
+|---|---|---|---|---|---|
+| efslice__inv_4 | Y = !A | 5 | 12.51 | inv_4 | 6.256 |
+| efslice__nand3_2 | Y = !(A & B & C) | 8 | 20.02 | nand3_2 | 10.010 |
+| efslice__nor2_2 | Y = !(A \| B) | 8 | 20.02 | nor2_2 | 6.256 |
+
+Our cells are sized so that every pull-down and pull-up path matches the
+reference inverter times the drive, with the measured beta. The kit's cells are
+not, so ours are larger at the same name (kit areas from its tt Liberty, our
+areas from the sign-off run's `area_um2` figures).
+
+## Layout conventions
+
+| Item | Value |
+|---|---|
+| Poly columns | on the li1 tracks x = 0.23 + 0.46 i, one site in from each edge |
+| Diffusion contacts | on the site edges between columns |
+| NMOS fingers | 0.65 um at most, lower row from y = 0.235 um, upper row mirrored |
+| PMOS fingers | one diffusion across the middle rail, centred on it, 2.47 um at most |
+| Gate contacts | in the bands between NMOS and PMOS, on li1 tracks y = 0.17 + 0.34 j |
+| Pins | li1, on the track grid |
+
+Where an output cannot cross a band of gate contacts in li1, it is carried by a
+short met1 jumper that the LEF puts under OBS (nand3_2 has two).
+
+## Packages
+
+laygo2 provides the grids, templates and the design database. Its GDS export
+goes through gdspy, which PyPI serves only as a source package that needs a C++ build, so we export the laygo2
+design with gdstk and our own layer map (`efslice/layout/sky130.layermap`). The
+layout scripts and the database stay laygo2's.
