@@ -6,7 +6,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.grid import OneDimGrid
+from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Rect, Pin, Text, VirtualInstance
 
 from ..template import load_template
@@ -34,24 +34,38 @@ class DoubleRowCell:
         self.design = Design(name=name, libname="efslice")
         self.count = 0
 
-        # grids
-        self.site_x = OneDimGrid(name="site_x", scope=[0, self.pitch], elements=[0])
-        self.track_x = OneDimGrid(name="li1_x", scope=[0, um(pins["x_pitch_um"])],
-                                  elements=[um(pins["x_origin_um"])])
-        self.track_y = OneDimGrid(name="li1_y", scope=[0, um(pins["y_pitch_um"])],
-                                  elements=[um(pins["y_origin_um"])])
+        # grids: the site grid for placement, the li1 pin tracks for routing
+        x_pitch, y_pitch = um(pins["x_pitch_um"]), um(pins["y_pitch_um"])
+        x_origin, y_origin = um(pins["x_origin_um"]), um(pins["y_origin_um"])
+        width = RULES["li_width"]
+        self.placement = PlacementGrid(
+            name="efslice_dh",
+            vgrid=OneDimGrid(name="site_x", scope=[0, self.pitch], elements=[0]),
+            hgrid=OneDimGrid(name="site_y", scope=[0, self.height], elements=[0]))
+        self.li1 = RoutingGrid(
+            name="li1",
+            vgrid=OneDimGrid(name="li1_x", scope=[0, x_pitch], elements=[x_origin]),
+            hgrid=OneDimGrid(name="li1_y", scope=[0, y_pitch], elements=[y_origin]),
+            vwidth=OneDimGrid(name="li1_vwidth", scope=[0, x_pitch], elements=[width]),
+            hwidth=OneDimGrid(name="li1_hwidth", scope=[0, y_pitch], elements=[width]),
+            vextension=OneDimGrid(name="li1_vext", scope=[0, x_pitch], elements=[width // 2]),
+            hextension=OneDimGrid(name="li1_hext", scope=[0, y_pitch], elements=[width // 2]),
+            vlayer=[["li1", "drawing"]], hlayer=[["li1", "drawing"]],
+            pin_vlayer=[["li1", "pin"]], pin_hlayer=[["li1", "pin"]],
+            viamap=None, primary_grid="vertical")
 
     # coordinates
     def column(self, index):
         """x of poly column `index`: gates sit on the li1 tracks, one site in from the edge."""
-        return int(self.track_x[index + 1][0])
+        return int(self.li1[index + 1, 0][0])
 
     def between(self, index):
         """x of the diffusion node left of column `index` (a site edge)."""
-        return int(self.site_x[index + 1][0])
+        return int(self.placement[index + 1, 0][0])
 
     def track(self, i, j):
-        return int(self.track_x[i][0]), int(self.track_y[j][0])
+        x, y = self.li1[i, j]
+        return int(x), int(y)
 
     def flip(self, y):
         return self.height - y
@@ -117,7 +131,7 @@ class DoubleRowCell:
             if outer:
                 self.rect("li1", 0, y - li_half, self.width, y + li_half, net=net)
                 for i in range(self.sites):
-                    self.mcon(int(self.track_x[i][0]), y)
+                    self.mcon(self.track(i, 0)[0], y)
 
     def wells(self):
         nwell = self.template["nwell"]
