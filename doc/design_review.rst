@@ -134,3 +134,14 @@ reading of the plan, entered where the case held.
        check after detailed placement that fails when any part of any cell is
        more than 14 um from a tap in its row.
      - Not built yet: pending row ``datapath:routed_block`` holds the rule.
+   * - S4
+     - The p/n bench as planned (an inverter driven by an identical inverter and
+       loaded by four more, each loaded by four) finds equal rise and fall delay
+       at beta = 11.1, against a saturation-current ratio of 3.27. It fails its
+       own 1.25 cross-check, and sizing with 11.1 would triple every PMOS.
+     - high
+     - beta is the equal-delay point for a 5 ps input edge into a linear load of
+       four input capacitances, the equivalent-resistance ratio that the sizer
+       assumes. It gives 3.27, which agrees with the current ratio.
+     - ``make pn_check`` in CI. The chain figure stays in
+       ``tests/test_pn_ratio.py`` as a listed known miss.

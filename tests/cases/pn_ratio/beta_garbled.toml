@@ -1,0 +1,3 @@
+# Test case: not TOML.
+beta = = 3.40
+[unclosed

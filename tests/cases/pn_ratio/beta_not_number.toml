@@ -1,0 +1,2 @@
+# Test case: beta is a string.
+beta = "3.40"
