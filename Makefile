@@ -35,7 +35,13 @@ pn_check: $(VENV)/installed
 signoff: build
 	signoff run $(SIGNOFF)
 
-check: test pn_check signoff
+# each stage prints its wall time, for the CI budget
+check: $(VENV)/installed
+	@for stage in test pn_check signoff; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$stage || exit 1; \
+		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build
