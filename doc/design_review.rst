@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
+Before any design work, the plan went to reviewers who had only the
 specification and the plan. Each row below is a fault they showed with a worked
 case, the fix we took, and the test or run that now covers it. Rows whose cover
 belongs to a stage that is not built yet name that stage, and the part stands in

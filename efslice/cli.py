@@ -1,29 +1,14 @@
 """The efslice command."""
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
+from efslice.files import write_atomic
 from efslice.spec import SpecError, load_cell
 from efslice.template import TemplateError
 
 CELLS = Path("cells")
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        os.unlink(temporary)
-        raise
 
 
 def cell_spec(short):

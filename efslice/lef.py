@@ -1,6 +1,4 @@
 """LEF abstracts written from the drawn GDS shapes."""
-import os
-import tempfile
 from pathlib import Path
 
 import gdstk
@@ -127,12 +125,3 @@ def _by_piece(entries):
     for index, box in entries:
         pieces.setdefault(index, []).append(box)
     return [pieces[key] for key in sorted(pieces)]
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".tmp")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(temporary, path)

@@ -6,11 +6,11 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 import time
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .files import read_toml, write_atomic
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pn_ratio"
@@ -153,14 +153,7 @@ def check_results(beta_delay, beta_isat, file_beta, label=BETA_FILE):
 def load_beta(path=BETA_FILE):
     """The committed beta, for the sizer."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise PnRatioError(f"{path}: file missing (make it with `{WRITE_COMMAND}`)") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PnRatioError(f"{path}: cannot be read ({error})") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PnRatioError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, PnRatioError)
     if "beta" not in data:
         raise PnRatioError(f"{path}: no key 'beta'")
     value = data["beta"]
@@ -286,19 +279,6 @@ def render_beta_toml(measurement, run):
             f"load_ff = {measurement.load_ff:.2f}\n"
             f"corner = {json.dumps(CORNER)}\n"
             f"run = {json.dumps(run)}\n")
-
-
-def write_atomic(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8") as stream:
-            stream.write(text)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 def report(bench):

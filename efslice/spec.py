@@ -2,9 +2,10 @@
 
 import itertools
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .files import read_toml
 
 NAME_PREFIX = "efslice__"
 POWER_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
@@ -204,13 +205,7 @@ def format_network(network):
 
 def load_cell(path):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpecError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, SpecError)
 
     short = path.parent.name
     label = data.get("name") if isinstance(data.get("name"), str) else short

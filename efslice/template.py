@@ -1,8 +1,9 @@
 """Loader for the double-row cell template."""
 
 import math
-import tomllib
 from pathlib import Path
+
+from .files import read_toml
 
 DEFAULT_PATH = "template/double_row.toml"
 
@@ -76,13 +77,7 @@ def lookup(template, key, path="template"):
 
 def load_template(path=DEFAULT_PATH):
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            template = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TemplateError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not valid TOML ({error})") from None
+    template = read_toml(path, TemplateError)
 
     for key in REQUIRED_KEYS:
         lookup(template, key, path)

@@ -141,7 +141,7 @@ def test_load_beta_reads_the_value():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("does_not_exist.toml", "does_not_exist.toml: file missing"),
+    ("does_not_exist.toml", "does_not_exist.toml: no such file"),
     ("beta_garbled.toml", "beta_garbled.toml: not valid TOML"),
     ("beta_no_key.toml", "beta_no_key.toml: no key 'beta'"),
     ("beta_not_number.toml", "beta_not_number.toml: key 'beta' is '3.40', not a positive number"),
