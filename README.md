@@ -40,8 +40,22 @@ built yet.
 
 Our cells are sized so that every pull-down and pull-up path matches the
 reference inverter times the drive, with the measured beta. The kit's cells are
-not, so ours are larger at the same name (kit areas from its tt Liberty, our
-areas from the sign-off run's `area_um2` figures).
+not, so ours are larger at the same name. Kit areas are from its tt Liberty, and
+ours are the `area_um2` figures of `signoff run signoff/efslice.toml`.
+
+## Sizing
+
+The sizer holds every pull-down and pull-up path of a cell at the resistance of
+the reference inverter (nfet 0.42 um, pfet beta x 0.42 um), times the drive.
+beta comes from our p/n bench (`benches/pn_ratio/`) and is committed in
+`sizing/beta.toml`. It is 3.27 at tt, where the equal-delay method and the
+saturation-current ratio agree within 0.1 %. CI measures it again and fails when
+the committed value lies more than 3 % away or the two methods disagree by more
+than a factor of 1.25.
+
+Tests that fail today stay in the suite and are listed in
+`tests/known_misses.toml` with their reason. pytest reports them as misses, and
+fails when a listed case starts to pass so that the list stays true.
 
 ## Layout conventions
 
