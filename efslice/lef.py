@@ -35,10 +35,22 @@ def _labels(cell, key):
             if label.layer == layer and label.texttype == texttype]
 
 
+def _merged(cell, layer, purpose="drawing"):
+    boxes = _rects(cell, (layer, purpose))
+    return boxes, gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes], [], "or")
+
+
+def _piece_of(pieces, point):
+    return next((i for i, piece in enumerate(pieces) if piece.contain(point)), None)
+
+
+def _centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
 def _nets(cell, layer):
     """Group a layer's rectangles by the labelled piece of metal that holds them."""
-    boxes = _rects(cell, (layer, "drawing"))
-    pieces = gdstk.boolean([gdstk.rectangle(b[:2], b[2:]) for b in boxes], [], "or")
+    boxes, pieces = _merged(cell, layer)
     names = {}
     for text, point in _labels(cell, (layer, "label")):
         hits = [i for i, piece in enumerate(pieces) if piece.contain(point)]
@@ -53,13 +65,51 @@ def _nets(cell, layer):
             owner[index] = text
     grouped, obstructions = {}, []
     for box in boxes:
-        centre = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-        index = next(i for i, piece in enumerate(pieces) if piece.contain(centre))
+        index = _piece_of(pieces, _centre(box))
         if index in owner:
             grouped.setdefault(owner[index], []).append((index, box))
         else:
             obstructions.append(box)
     return grouped, obstructions
+
+
+def _box(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return x0, y0, x1, y1
+
+
+def _area(polygons):
+    return sum(polygon.area() for polygon in polygons)
+
+
+def antenna_areas(cell, li_nets):
+    """Gate area on each input and drain diffusion area on each output, in um2, traced through li1 and met1."""
+    _, li_pieces = _merged(cell, "li1")
+    _, met_pieces = _merged(cell, "met1")
+    _, poly = _merged(cell, "poly")
+    _, diff = _merged(cell, "diff")
+    licons = [_centre(box) for box in _rects(cell, ("licon1", "drawing"))]
+    mcons = [_centre(box) for box in _rects(cell, ("mcon", "drawing"))]
+    gates = gdstk.boolean(poly, diff, "and")
+    terminals = gdstk.boolean(diff, poly, "not")
+
+    # li1 pieces joined through mcon and met1, from the labelled piece outwards
+    links = [(_piece_of(li_pieces, point), _piece_of(met_pieces, point)) for point in mcons]
+    areas = {}
+    for net, entries in li_nets.items():
+        reached = {index for index, _ in entries}
+        while True:
+            metals = {met for li, met in links if li in reached}
+            grown = reached | {li for li, met in links if met in metals}
+            if grown == reached:
+                break
+            reached = grown
+        contacts = [point for point in licons if _piece_of(li_pieces, point) in reached]
+        gate_polys = {_piece_of(poly, point) for point in contacts} - {None}
+        on_poly = [gate for gate in gates if _piece_of(poly, _centre(_box(gate))) in gate_polys]
+        on_diff = [piece for piece in terminals if any(piece.contain(point) for point in contacts)]
+        areas[net] = (_area(on_poly), _area(on_diff))
+    return areas
 
 
 def write_lef(gds_path, ports, inputs, outputs, site="efslice_dh"):
@@ -75,6 +125,7 @@ def write_lef(gds_path, ports, inputs, outputs, site="efslice_dh"):
 
     li_nets, li_obs = _nets(cell, "li1")
     met_nets, met_obs = _nets(cell, "met1")
+    antenna = antenna_areas(cell, li_nets)
     wells = {"VPB": _rects(cell, ("nwell", "drawing")), "VNB": _rects(cell, ("pwell", "pin"))}
 
     short = cell.name.removeprefix("efslice__")
@@ -101,6 +152,10 @@ def write_lef(gds_path, ports, inputs, outputs, site="efslice_dh"):
         if not pieces:
             raise LefError(f"{cell.name}: port {port} has no {layer} shape")
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if port in inputs:
+            lines.append(f"    ANTENNAGATEAREA {antenna[port][0]:.6f} ;")
+        elif port in outputs:
+            lines.append(f"    ANTENNADIFFAREA {antenna[port][1]:.6f} ;")
         if layer == "met1":
             lines.append("    SHAPE ABUTMENT ;")
         for boxes in pieces:

@@ -15,9 +15,11 @@ def pytest_collection_modifyitems(config, items):
     misses = _misses()
     collected = {item.nodeid for item in items}
     files = {nodeid.split("::")[0] for nodeid in collected}
+    config.known_misses = {}
     for item in items:
         reason = misses.get(item.nodeid)
         if reason:
+            config.known_misses[item.nodeid] = reason
             item.add_marker(pytest.mark.xfail(strict=True, reason=f"known miss: {reason}"))
 
     # a listed case whose file ran but which no longer exists is a stale entry
@@ -26,8 +28,8 @@ def pytest_collection_modifyitems(config, items):
         raise pytest.UsageError(f"{KNOWN_MISSES.name} lists tests that do not exist: {stale}")
 
 
-def pytest_terminal_summary(terminalreporter):
-    misses = _misses()
+def pytest_terminal_summary(terminalreporter, config):
+    misses = getattr(config, "known_misses", {})
     if misses:
         terminalreporter.section("known misses")
         for test, reason in misses.items():

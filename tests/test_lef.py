@@ -76,3 +76,36 @@ def test_port_without_shape_fails(tmp_path):
 def test_missing_gds_fails(tmp_path):
     with pytest.raises((OSError, RuntimeError)):
         write_lef(tmp_path / "absent.gds", PORTS, ["A"], ["Y"])
+
+
+def _built(short, tmp_path, beta=3.4):
+    from efslice.cli import load_layout
+    from efslice.sizing import sized_cell
+
+    sized = sized_cell(short, beta=beta)
+    path = tmp_path / f"{short}.gds"
+    load_layout(short).build(sized).write_gds(path)
+    return sized, path
+
+
+def _antenna(lef, port, kind):
+    block = lef.split(f"PIN {port}\n")[1].split(f"END {port}")[0]
+    return float(block.split(f"ANTENNA{kind}AREA ")[1].split()[0])
+
+
+def test_gate_area_against_hand_calculation(tmp_path):
+    sized, path = _built("inv_4", tmp_path)
+    lef = write_lef(path, sized.spec.ports, sized.spec.inputs, [sized.spec.output])
+    n_count, n_width = sized.fingers("n", "A")
+    p_count, p_width = sized.fingers("p", "A")
+    assert _antenna(lef, "A", "GATE") == pytest.approx(0.15 * (n_count * n_width + p_count * p_width), abs=1e-6)
+
+
+def test_drain_area_is_traced_through_met1_jumpers(tmp_path):
+    sized, path = _built("nand3_2", tmp_path)
+    lef = write_lef(path, sized.spec.ports, sized.spec.inputs, [sized.spec.output])
+    (_, n_width), (_, p_width) = sized.fingers("n", "A"), sized.fingers("p", "A")
+    between = 0.46 - 0.15
+    # one shared NMOS drain in each row, three PMOS drains
+    assert _antenna(lef, "Y", "DIFF") == pytest.approx(between * (2 * n_width + 3 * p_width), abs=1e-6)
+    assert _antenna(lef, "B", "GATE") == pytest.approx(0.15 * (4 * n_width + 2 * p_width), abs=1e-6)
