@@ -4,6 +4,7 @@ import itertools
 import math
 from dataclasses import dataclass
 
+from efslice.pn_ratio import PnRatioError, load_beta
 from efslice.spec import devices, load_cell
 from efslice.template import load_template, lookup
 
@@ -195,14 +196,9 @@ def size_cell(spec, beta, template):
 
 def measured_beta():
     try:
-        from efslice.pn_ratio import load_beta
-    except ImportError as error:
-        raise SizingError(
-            f"cannot read the measured beta: efslice.pn_ratio is not available ({error})") from None
-    try:
         return load_beta()
-    except Exception as error:
-        raise SizingError(f"cannot read the measured beta from sizing/beta.toml: {error}") from error
+    except PnRatioError as error:
+        raise SizingError(f"cannot read the measured beta: {error}") from None
 
 
 def sized_cell(short, beta=None):

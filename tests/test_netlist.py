@@ -1,13 +1,13 @@
 import re
 import subprocess
 import sys
-import types
 from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
-from efslice import cli
+from efslice import cli, sizing
+from efslice.pn_ratio import PnRatioError
 from efslice.netlist import write_cdl
 from efslice.sizing import size_cell
 from efslice.spec import load_cell
@@ -65,9 +65,14 @@ def test_port_order_follows_spec():
 # Command line
 
 def fake_beta(monkeypatch, value):
-    module = types.ModuleType("efslice.pn_ratio")
-    module.load_beta = lambda: value
-    monkeypatch.setitem(sys.modules, "efslice.pn_ratio", module)
+    monkeypatch.setattr(sizing, "load_beta", lambda: value)
+
+
+def missing_beta(monkeypatch, message):
+    def broken():
+        raise PnRatioError(message)
+
+    monkeypatch.setattr(sizing, "load_beta", broken)
 
 
 def test_cli_writes_cdl(tmp_path, monkeypatch):
@@ -81,7 +86,7 @@ def test_cli_writes_cdl(tmp_path, monkeypatch):
 
 def test_cli_without_beta_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
-    monkeypatch.setitem(sys.modules, "efslice.pn_ratio", None)
+    missing_beta(monkeypatch, "sizing/beta.toml: no such file")
     out = tmp_path / "nand3_2.cdl"
     assert cli.main(["netlist", "nand3_2", "--out", str(out)]) == 1
     assert "cannot read the measured beta" in capsys.readouterr().err
@@ -90,13 +95,7 @@ def test_cli_without_beta_fails(tmp_path, monkeypatch, capsys):
 
 def test_cli_beta_error_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
-    module = types.ModuleType("efslice.pn_ratio")
-
-    def broken():
-        raise FileNotFoundError("sizing/beta.toml")
-
-    module.load_beta = broken
-    monkeypatch.setitem(sys.modules, "efslice.pn_ratio", module)
+    missing_beta(monkeypatch, "sizing/beta.toml: not valid TOML")
     assert cli.main(["netlist", "nand3_2", "--out", str(tmp_path / "x.cdl")]) == 1
     assert "sizing/beta.toml" in capsys.readouterr().err
 

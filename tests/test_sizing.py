@@ -1,11 +1,11 @@
 import dataclasses
 import math
-import sys
-import types
 from pathlib import Path
 
 import pytest
 
+from efslice import sizing
+from efslice.pn_ratio import load_beta
 from efslice.sizing import (
     SizingError, conducting_paths, path_resistance, size_cell, size_network, sized_cell, worst_path)
 from efslice.spec import load_cell, parse_network
@@ -263,16 +263,14 @@ def test_template_without_ceiling():
 
 def test_sized_cell_reads_measured_beta(monkeypatch):
     monkeypatch.chdir(ROOT)
-    module = types.ModuleType("efslice.pn_ratio")
-    module.load_beta = lambda: 3.4
-    monkeypatch.setitem(sys.modules, "efslice.pn_ratio", module)
+    monkeypatch.setattr(sizing, "load_beta", lambda: 3.4)
     sized = sized_cell("nor2_2")
     assert sized.beta == 3.4
     assert sized.fingers("p", "A") == (1, 1.90)
 
 
-def test_sized_cell_without_beta_module(monkeypatch):
+def test_sized_cell_without_beta_file(monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
-    monkeypatch.setitem(sys.modules, "efslice.pn_ratio", None)
+    monkeypatch.setattr(sizing, "load_beta", lambda: load_beta(tmp_path / "beta.toml"))
     with pytest.raises(SizingError, match="cannot read the measured beta"):
         sized_cell("nor2_2")
