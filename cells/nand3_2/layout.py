@@ -67,7 +67,7 @@ def build(sized):
     y_low = n_middle
     cell.mcon(x, y_low)
     cell.mcon(x, y_output)
-    _met1_jumper(cell, x, y_low, y_output)
+    cell.met1_jumper(x, y_low, y_output)
 
     # upper NMOS drain: li1 over the NMOS to column 5, then a met1 jumper onto the PMOS drain
     y_high = cell.flip(n_middle)
@@ -78,7 +78,7 @@ def build(sized):
     assert y_landing + RULES["contact"] // 2 <= p_top, "PMOS too short for the upper jumper"
     cell.mcon(cell.between(5), y_high)
     cell.mcon(cell.between(5), y_landing)
-    _met1_jumper(cell, cell.between(5), y_landing, y_high)
+    cell.met1_jumper(cell.between(5), y_landing, y_high)
 
     # poly columns, ending above their gate contacts
     poly_half = RULES["poly_width"] // 2
@@ -111,13 +111,6 @@ def build(sized):
     cell.pin("C", cell.column(0), y_c)
     cell.pin("Y", *cell.track(5, OUTPUT_ROW))
     return cell
-
-
-def _met1_jumper(cell, x, y0, y1):
-    """Vertical met1 between two mcon centres, with the kit's end enclosure."""
-    side = RULES["contact"] // 2 + RULES["mcon_met1_enclosure"]
-    end = RULES["contact"] // 2 + RULES["mcon_met1_enclosure_end"]
-    cell.rect("met1", x - side, min(y0, y1) - end, x + side, max(y0, y1) + end)
 
 
 if __name__ == "__main__":

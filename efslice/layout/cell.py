@@ -112,6 +112,12 @@ class DoubleRowCell:
         half = RULES["contact"] // 2
         self.rect("mcon", x - half, y - half, x + half, y + half)
 
+    def met1_jumper(self, x, y0, y1):
+        """Vertical met1 between two mcon centres, with the kit's end enclosure; the LEF puts it under OBS."""
+        side = RULES["contact"] // 2 + RULES["mcon_met1_enclosure"]
+        end = RULES["contact"] // 2 + RULES["mcon_met1_enclosure_end"]
+        self.rect("met1", x - side, min(y0, y1) - end, x + side, max(y0, y1) + end)
+
     def npc_strip(self, y0, y1):
         """NPC across the whole cell, so that neighbouring gate contacts share one opening."""
         self.rect("npc", 0, y0, self.width, y1)
