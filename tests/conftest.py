@@ -20,7 +20,9 @@ def pytest_collection_modifyitems(config, items):
         reason = misses.get(item.nodeid)
         if reason:
             config.known_misses[item.nodeid] = reason
-            item.add_marker(pytest.mark.xfail(strict=True, reason=f"known miss: {reason}"))
+            # Only a failed assertion counts as the listed miss; any other exception, such as a
+            # missing model library, fails the run as it would in any other test.
+            item.add_marker(pytest.mark.xfail(raises=AssertionError, strict=True, reason=f"known miss: {reason}"))
 
     # a listed case whose file ran but which no longer exists is a stale entry
     stale = [test for test in misses if test.split("::")[0] in files and test not in collected]
