@@ -1,3 +1,5 @@
+import dataclasses
+import math
 import stat
 import tomllib
 from pathlib import Path
@@ -40,45 +42,127 @@ def test_parse_figures_rejects_missing_garbled_and_repeated(text, message):
         pn.parse_figures(text, ["a", "b"])
 
 
+def steps_of(text):
+    """Bracket ends and per-step slopes of the committed output, read line by line."""
+    low, high = figure(text, "bracket_lo"), figure(text, "bracket_hi")
+    steps = {}
+    for k in range(1, 11):
+        beta = figure(text, f"step_{k}_beta")
+        fall = (figure(text, f"step_{k}_tphl_2") - figure(text, f"step_{k}_tphl_1")) / 20e-15
+        rise = (figure(text, f"step_{k}_tplh_2") - figure(text, f"step_{k}_tplh_1")) / 20e-15
+        steps[beta] = (fall, rise)
+    return low, high, steps
+
+
 def test_measurement_from_real_output():
     text = case("ngspice_ok.out")
     m = pn.measurement_from_output(text)
-    low, high = figure(text, "bracket_lo"), figure(text, "bracket_hi")
-    steps = {figure(text, f"step_{k}_beta"): figure(text, f"step_{k}_skew") for k in range(1, 11)}
-    expected = low + (high - low) * steps[low] / (steps[low] - steps[high])
-    assert m.beta == pytest.approx(expected)
+    low, high, steps = steps_of(text)
+    gap_low, gap_high = steps[low][1] - steps[low][0], steps[high][1] - steps[high][0]
+    expected = low + (high - low) * gap_low / (gap_low - gap_high)
+    assert m.beta == pytest.approx(expected, rel=1e-9)
     assert low < m.beta < high
     assert m.beta_isat == pytest.approx((figure(text, "idsat_n") / 0.42) / (figure(text, "idsat_p") / 1.26))
     assert m.bisection.search == (2.0, 6.0) and len(m.bisection.steps) == 10
-    assert 5 < m.load_ff < 15
+    assert m.real_tphl_ps == pytest.approx(1e12 * figure(text, "real_tphl"))
+    assert m.real_tplh_ps == pytest.approx(1e12 * figure(text, "real_tplh"))
 
 
-@pytest.mark.parametrize("name, message", [
-    ("ngspice_missing_line.out", "lacks step_5_tplh"),
-    ("ngspice_failed_measure.out", "step_6_tplh = 'failed' is not a number"),
-    ("ngspice_garbled.out", "idsat_p = '1.69.837e-4' is not a number"),
-    ("ngspice_no_crossing.out", r"no equal-delay beta in \[2.0, 6.0\]"),
-    ("ngspice_wrong_load.out", "step 3: the load"),
-    ("ngspice_wrong_bracket.out", "does not match the steps"),
+def test_slope_is_interpolated_between_the_bracket_ends():
+    # step 1 (beta 2) gets a fall slope far from the others, so a slope taken from any
+    # other step than the bracket ends shows
+    text = edited("step_1_tphl_2 = 2.25735E-10", "step_1_tphl_2 = 1.8E-10")
+    m = pn.measurement_from_output(text)
+    low, high, steps = steps_of(text)
+    slope = steps[low][0] + (steps[high][0] - steps[low][0]) * (m.beta - low) / (high - low)
+    assert m.slope_ps_per_ff == pytest.approx(slope * 1e-3, rel=1e-9)
+
+
+def test_slope_against_a_hand_calculation():
+    # An nfet's effective resistance is about (3/4) VDD / Idsat, and an RC step reaches 50 % after
+    # ln 2 RC: 0.693 x 0.75 x 1.8 V / 185 uA = 5.05 ps/fF for the 0.42 um nfet.
+    text = case("ngspice_ok.out")
+    m = pn.measurement_from_output(text)
+    hand = math.log(2) * 0.75 * 1.8 / figure(text, "idsat_n") * 1e-3
+    assert m.slope_ps_per_ff == pytest.approx(hand, rel=0.15)
+
+
+def test_real_slews_rise_slower_than_fall():
+    m = pn.measurement_from_output(case("ngspice_ok.out"))
+    assert m.real_skew == pytest.approx(m.real_tplh_ps / m.real_tphl_ps - 1)
+    assert 0.15 < m.real_skew < 0.35
+
+
+def edited(old, new):
+    text = case("ngspice_ok.out")
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+def swapped_edges():
+    text = case("ngspice_ok.out")
+    return text.replace("_tphl_", "_swap_").replace("_tplh_", "_tphl_").replace("_swap_", "_tplh_")
+
+
+@pytest.mark.parametrize("text, message", [
+    (lambda: edited("step_5_tplh_2 = 2.22811E-10\n", ""), "lacks step_5_tplh_2"),
+    (lambda: edited("step_6_tplh_1 = 1.317E-10", "step_6_tplh_1 = failed"),
+     "step_6_tplh_1 = 'failed' is not a number"),
+    (lambda: edited("idsat_p = 0.000169837", "idsat_p = 1.69.837e-4"), "idsat_p = '1.69.837e-4' is not a number"),
+    (lambda: edited("step_2_tplh_2 = 1.37776E-10", "step_2_tplh_2 = 9E-10"), r"no crossing in \[2.0, 6.0\]"),
+    (swapped_edges, r"no crossing in \[2.0, 6.0\]"),
+    (lambda: edited("step_3_c_2 = 4E-14", "step_3_c_2 = 3E-14"), "step 3: the load is 3e-14 F, not 4e-14 F"),
+    (lambda: edited("step_3_c_1 = 2E-14", "step_3_c_1 = 4E-14"), "step 3: the load is 4e-14 F"),
+    (lambda: edited("step_4_tphl_2 = 2.28419E-10", "step_4_tphl_2 = 1.2E-10"),
+     "step 4: delay does not grow with load"),
+    (lambda: edited("bracket_hi = 3.39062", "bracket_hi = 3.40625"), "does not match the steps"),
+    (lambda: edited("step_2_w_p = 2.52E-06", "step_2_w_p = 1.26E-06"), "step 2: the pfet"),
+    (lambda: edited("real_beta = 3.37848", "real_beta = 3.5"), "not at the crossing"),
+    (lambda: edited("real_w_p = 1.41896E-06", "real_w_p = 1.26E-06"), "real-slew run: the pfet"),
+    (lambda: edited("real_tplh = 8.25933E-11\n", ""), "lacks real_tplh"),
+    (lambda: edited("real_tphl = 6.59886E-11", "real_tphl = -6.59886E-11"), "real-slew run: a delay"),
+    (lambda: "", "lacks"),
 ])
-def test_broken_output_fails(name, message):
+def test_broken_output_fails(text, message):
     with pytest.raises(PnRatioError, match=message):
-        pn.measurement_from_output(case(name))
-
-
-def test_beta_must_reach_the_device():
-    text = case("ngspice_ok.out").replace("step_2_w_p = 2.52E-06", "step_2_w_p = 1.26E-06")
-    with pytest.raises(PnRatioError, match="step 2: the pfet"):
-        pn.measurement_from_output(text)
+        pn.measurement_from_output(text())
 
 
 def test_chain_output():
-    result = pn.bisection(case("chain_ok.out"))
+    result = pn.chain_from_output(case("chain_ok.out"))
     assert result.search == (2.0, 16.0)
-    assert result.bracket[0] < result.beta < result.bracket[1]
+    below, above = result.bracket
+    assert below["beta"] < result.beta < above["beta"]
 
 
-# interpolation
+def test_chain_skew_must_be_tplh_less_tphl():
+    text = case("chain_ok.out").replace("step_1_skew = 2.73021E-11", "step_1_skew = -2.73021E-11")
+    with pytest.raises(PnRatioError, match="step 1: skew is not tplh - tphl"):
+        pn.chain_from_output(text)
+
+
+# slopes and interpolation
+def test_delay_slope_in_both_orders():
+    assert pn.delay_slope((20e-15, 1.2e-10), (40e-15, 2.2e-10)) == pytest.approx(5e3)
+    assert pn.delay_slope((40e-15, 2.2e-10), (20e-15, 1.2e-10)) == pytest.approx(5e3)
+    assert pn.delay_slope((20e-15, 1.2e-10), (40e-15, 3.2e-10)) == pytest.approx(1e4)
+    assert pn.delay_slope((40e-15, 3.2e-10), (20e-15, 1.2e-10)) == pytest.approx(1e4)
+
+
+@pytest.mark.parametrize("points", [((20e-15, 1e-10), (20e-15, 2e-10)), ((20e-15, 2e-10), (40e-15, 2e-10)),
+                                    ((20e-15, 2e-10), (40e-15, 1e-10)), ((40e-15, 1e-10), (20e-15, 2e-10))])
+def test_delay_slope_needs_growing_delay(points):
+    with pytest.raises(PnRatioError):
+        pn.delay_slope(*points)
+
+
+def test_interpolate_in_both_orders():
+    assert pn.interpolate(3.0, 10.0, 4.0, 20.0, 3.25) == pytest.approx(12.5)
+    assert pn.interpolate(4.0, 20.0, 3.0, 10.0, 3.25) == pytest.approx(12.5)
+    with pytest.raises(PnRatioError):
+        pn.interpolate(3.0, 10.0, 3.0, 20.0, 3.0)
+
+
 def test_interpolate_crossing_in_both_orders():
     assert pn.interpolate_crossing(3.0, 2.0, 4.0, -2.0) == pytest.approx(3.5)
     assert pn.interpolate_crossing(4.0, -2.0, 3.0, 2.0) == pytest.approx(3.5)
@@ -94,19 +178,19 @@ def test_interpolate_crossing_needs_a_sign_change(points):
 
 
 # the two methods within 1.25 either way
-@pytest.mark.parametrize("beta_delay, beta_isat", [
+@pytest.mark.parametrize("beta_slope, beta_isat", [
     (5.0, 4.0), (4.0, 5.0), (3.27, 3.27), (1.249 * 3.0, 3.0), (3.0, 1.249 * 3.0),
 ])
-def test_methods_agree_inside(beta_delay, beta_isat):
-    assert pn.methods_agree(beta_delay, beta_isat)
+def test_methods_agree_inside(beta_slope, beta_isat):
+    assert pn.methods_agree(beta_slope, beta_isat)
 
 
-@pytest.mark.parametrize("beta_delay, beta_isat", [
+@pytest.mark.parametrize("beta_slope, beta_isat", [
     (1.251 * 3.0, 3.0), (3.0, 1.251 * 3.0), (3.0 / 1.251, 3.0), (3.0, 3.0 / 1.251), (6.54, 3.27), (3.27, 6.54),
 ])
-def test_methods_disagree_just_past_the_limit(beta_delay, beta_isat):
-    assert not pn.methods_agree(beta_delay, beta_isat)
-    assert pn.check_results(beta_delay, beta_isat, None)[0].startswith("the two methods disagree")
+def test_methods_disagree_just_past_the_limit(beta_slope, beta_isat):
+    assert not pn.methods_agree(beta_slope, beta_isat)
+    assert pn.check_results(beta_slope, beta_isat, None)[0].startswith("the two methods disagree")
 
 
 def test_agreement_needs_positive_betas():
@@ -225,8 +309,7 @@ def test_failing_ngspice_fails(tmp_path):
 def fake_measure(monkeypatch):
     def install(beta, beta_isat=None, error=None):
         m = pn.measurement_from_output(case("ngspice_ok.out"))
-        m = pn.Measurement(beta, beta_isat or beta, m.idsat_n_per_um, m.idsat_p_per_um, 1.26, m.load_ff,
-                           m.bisection)
+        m = dataclasses.replace(m, beta=beta, beta_isat=beta_isat or beta)
 
         def measure(*args, **kwargs):
             if error:

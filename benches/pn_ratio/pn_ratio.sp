@@ -1,10 +1,10 @@
-* efslice p/n ratio: reference inverter into a linear FO4 load, tt 25 C 1.80 V
+* efslice p/n ratio: effective resistances of the reference inverter, tt 25 C 1.80 V
 .lib "@PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .temp 25
 .option noinit
 
 .param supply=1.8 wn=0.42 lg=0.15 ldif=0.26
-.param beta=3.4 load=10f wp_isat=1.26
+.param beta=3.4 load=20f wp_isat=1.26
 
 .subckt inv a y vdd
 Xn y a 0 0 sky130_fd_pr__nfet_01v8 w={wn} l={lg}
@@ -15,14 +15,18 @@ Xp y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={beta*wn} l={lg}
 
 Vdd vdd 0 {supply}
 
-* input capacitance: charge over swing, output free to switch
-Vgate gate 0 PULSE(0 {supply} 100p 100p 100p 900p 2n)
-Xgate gate gate_out vdd inv
-
-* device under test: a near-step input, as the equivalent-resistance model assumes
-Vstep step 0 PULSE(0 {supply} 100p 5p 5p 995p 2n)
-Xdut step out vdd inv
+* device under test: 50 ps ramps into a linear load
+Vramp ramp 0 PULSE(0 {supply} 100p 50p 50p 1950p 4n)
+Xdut ramp out vdd inv
 Cload out 0 {load}
+
+* the same inverter at real slews: 100 ps ramps into four copies of itself
+Vreal real 0 PULSE(0 {supply} 100p 100p 100p 1900p 4n)
+Xgated real gated vdd inv
+Xfan1 gated fan1 vdd inv
+Xfan2 gated fan2 vdd inv
+Xfan3 gated fan3 vdd inv
+Xfan4 gated fan4 vdd inv
 
 * saturation currents at |VGS| = |VDS| = VDD
 Vgn gn 0 {supply}
@@ -46,10 +50,12 @@ echo "idsat_p = $&idsat_p"
 echo "w_n_isat = $&w_n_isat"
 echo "w_p_isat = $&w_p_isat"
 
-* bisection on skew = tplh - tphl, positive below the equal-delay beta
+* bisection on the gap, rise slope less fall slope, which is positive below beta
 set lo = 2.0
 set hi = 6.0
 set steps = 8
+set load_1 = 20f
+set load_2 = 40f
 echo "search_lo = $lo"
 echo "search_hi = $hi"
 echo "bisection_steps = $steps"
@@ -69,44 +75,64 @@ repeat $total
     let mid = ($lo + $hi) / 2
     set b = "$&mid"
   end
-
   alterparam beta = $b
-  reset
-  tran 0.5p 2n 0 1p
-  meas tran qrise integ i(vgate) from=100p to=1000p
-  meas tran qfall integ i(vgate) from=1100p to=2000p
-  meas tran swing find v(gate) at=900p
-  let c_in = (abs(qrise) + abs(qfall)) / (2 * swing)
-  let c_load = 4 * c_in
-  set c_in_value = "$&c_in"
-  set c_load_value = "$&c_load"
-  alterparam load = $c_load_value
-  reset
-  tran 0.5p 2n 0 1p
-  meas tran tphl TRIG v(step) VAL=0.9 RISE=1 TARG v(out) VAL=0.9 FALL=1
-  meas tran tplh TRIG v(step) VAL=0.9 FALL=1 TARG v(out) VAL=0.9 RISE=1
-  let skew = tplh - tphl
-  let wdut = @m.xdut.xp.msky130_fd_pr__pfet_01v8_hvt[w]
   echo "step_{$k}_beta = $b"
-  echo "step_{$k}_w_p = $&wdut"
-  let c_dut = @cload[capacitance]
-  echo "step_{$k}_c_in = $c_in_value"
-  echo "step_{$k}_c_load = $&c_dut"
-  echo "step_{$k}_tphl = $&tphl"
-  echo "step_{$k}_tplh = $&tplh"
-  echo "step_{$k}_skew = $&skew"
 
-  if $k > 2
-    if skew > 0
-      set lo = "$b"
+  set n = 0
+  foreach c $load_1 $load_2
+    let nn = $n + 1
+    set n = "$&nn"
+    alterparam load = $c
+    reset
+    tran 0.5p 4n 0 1p
+    meas tran tphl TRIG v(ramp) VAL=0.9 RISE=1 TARG v(out) VAL=0.9 FALL=1
+    meas tran tplh TRIG v(ramp) VAL=0.9 FALL=1 TARG v(out) VAL=0.9 RISE=1
+    let c_dut = @cload[capacitance]
+    echo "step_{$k}_c_{$n} = $&c_dut"
+    echo "step_{$k}_tphl_{$n} = $&tphl"
+    echo "step_{$k}_tplh_{$n} = $&tplh"
+    if $n = 1
+      let w_dut = @m.xdut.xp.msky130_fd_pr__pfet_01v8_hvt[w]
+      echo "step_{$k}_w_p = $&w_dut"
+      set fall_1 = "$&tphl"
+      set rise_1 = "$&tplh"
     else
-      set hi = "$b"
+      let gap = (tplh - $rise_1) - (tphl - $fall_1)
+      if $k = 1
+        set gap_lo = "$&gap"
+      end
+      if $k = 2
+        set gap_hi = "$&gap"
+      end
+      if $k > 2
+        if gap > 0
+          set lo = "$b"
+          set gap_lo = "$&gap"
+        else
+          set hi = "$b"
+          set gap_hi = "$&gap"
+        end
+      end
     end
+    destroy all
   end
-  destroy all
 end
 
 echo "bracket_lo = $lo"
 echo "bracket_hi = $hi"
+
+* real slews at the crossing of the last bracket
+let crossing = $lo + ($hi - $lo) * $gap_lo / ($gap_lo - $gap_hi)
+set b = "$&crossing"
+alterparam beta = $b
+reset
+tran 0.5p 4n 0 1p
+meas tran tphl_real TRIG v(real) VAL=0.9 RISE=1 TARG v(gated) VAL=0.9 FALL=1
+meas tran tplh_real TRIG v(real) VAL=0.9 FALL=1 TARG v(gated) VAL=0.9 RISE=1
+let w_real = @m.xgated.xp.msky130_fd_pr__pfet_01v8_hvt[w]
+echo "real_beta = $b"
+echo "real_w_p = $&w_real"
+echo "real_tphl = $&tphl_real"
+echo "real_tplh = $&tplh_real"
 .endc
 .end
