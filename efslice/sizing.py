@@ -42,36 +42,56 @@ def worst_path(network, widths, r):
 
 # Sizer
 
-def size_network(network, r):
-    """Least-area widths that hold every conducting path at R or below."""
+def size_network(network, r, fixed=None):
+    """Least-area widths that hold every conducting path at R or below, keeping the `fixed` widths."""
+    fixed = dict(fixed or {})
+    unknown = [device for device in fixed if device not in devices(network)]
+    if unknown:
+        raise SizingError(f"fixed widths for devices not in the network: {', '.join(unknown)}")
+
     unit = {device: 1.0 for device in devices(network)}
     first = worst_path(network, unit, r)
     limit = path_resistance(first, unit, r)
     starts = [path for path in conducting_paths(network)
               if math.isclose(path_resistance(path, unit, r), limit)]
 
-    choices = [size_from(network, start, r) for start in starts]
+    choices, errors = [], []
+    for start in starts:
+        try:
+            choices.append(size_from(network, start, r, fixed))
+        except SizingError as error:
+            errors.append(error)
+    if not choices:
+        raise errors[0]
     best = min(choices, key=lambda widths: sum(widths.values()))
     return {device: round(width, 6) for device, width in best.items()}
 
 
-def size_from(network, start, r):
-    widths = {device: max(1.0, r * len(start)) for device in start}
+def free_width(path, widths, r):
+    """Width each free device of a path needs so that the path meets R, and those devices."""
+    free = [device for device in path if device not in widths]
+    taken = path_resistance([device for device in path if device in widths], widths, r)
+    budget = 1.0 - taken
+    if budget <= TOLERANCE:
+        raise SizingError(f"path {'-'.join(path)} has no budget left for {', '.join(free)}: "
+                          f"its sized devices already take {taken:.3f} R")
+    return r * len(free) / budget, free
+
+
+def size_from(network, start, r, fixed):
+    widths = dict(fixed)
     paths = conducting_paths(network)
+
+    if any(device not in widths for device in start):
+        width, free = free_width(start, widths, r)
+        for device in free:
+            widths[device] = max(1.0, width)
 
     # We size the path that asks for the widest devices next, so a device shared
     # by two paths takes the larger of the two demands.
     while True:
-        demands = []
-        for path in paths:
-            free = [device for device in path if device not in widths]
-            if not free:
-                continue
-            budget = 1.0 - path_resistance([d for d in path if d in widths], widths, r)
-            if budget <= TOLERANCE:
-                raise SizingError(
-                    f"path {'-'.join(path)} is already at R before sizing {', '.join(free)}")
-            demands.append((r * len(free) / budget, free))
+        demands = [free_width(path, widths, r) for path in paths
+                   if any(device not in widths for device in path)]
         if not demands:
             break
         width, free = max(demands, key=lambda demand: demand[0])
@@ -79,8 +99,9 @@ def size_from(network, start, r):
             widths[device] = max(1.0, width)
 
     for path in paths:
-        if path_resistance(path, widths, r) > 1.0 + TOLERANCE:
-            raise SizingError(f"path {'-'.join(path)} is above R")
+        resistance = path_resistance(path, widths, r)
+        if resistance > 1.0 + TOLERANCE:
+            raise SizingError(f"path {'-'.join(path)} is at {resistance:.3f} R, above R")
     return widths
 
 
@@ -183,12 +204,14 @@ def size_cell(spec, beta, template):
     units = {}
     for kind, network in KINDS.items():
         r = 1.0 if kind == "n" else beta
-        sized = size_network(getattr(spec, network), r)
 
-        # We take overrides in widths of the reference inverter's device of the same
-        # kind, so a pull-up override scales with beta.
-        for port, value in spec.widths.get(network, {}).items():
-            sized[port] = value * r
+        # Overrides are in widths of the reference inverter's device of the same kind,
+        # so a pull-up override scales with beta.
+        fixed = {port: value * r for port, value in spec.widths.get(network, {}).items()}
+        try:
+            sized = size_network(getattr(spec, network), r, fixed)
+        except SizingError as error:
+            raise SizingError(f"{spec.name}: {network}: {error}") from None
         for port in spec.inputs:
             units[(kind, port)] = sized[port]
     return SizedCell(spec, beta, template, units)

@@ -122,6 +122,80 @@ def test_every_path_at_or_below_r():
         assert path_resistance(path, widths, BETA) <= 1 + 1e-6
 
 
+@pytest.mark.parametrize("text", ["parallel(series(A1, A2), series(B1, B2))",
+                                  "parallel(series(B1, B2), series(A1, A2))"])
+def test_a22oi_second_path_has_two_free_devices(text):
+    # after the first pair is sized, the other pair is still wholly free
+    assert size_network(parse_network(text), 1.0) == approx(dict.fromkeys(["A1", "A2", "B1", "B2"], 2))
+
+
+@pytest.mark.parametrize("text", ["series(parallel(A1, A2), parallel(B1, B2))",
+                                  "series(parallel(B1, B2), parallel(A1, A2))"])
+def test_a22oi_pull_up(text):
+    assert size_network(parse_network(text), BETA) == approx(dict.fromkeys(["A1", "A2", "B1", "B2"], 4))
+
+
+@pytest.mark.parametrize("text", ["parallel(series(A, B), series(C, D, E))",
+                                  "parallel(series(C, D, E), series(A, B))"])
+def test_unequal_stacks_with_two_free_devices_after_the_first(text):
+    assert size_network(parse_network(text), 1.0) == approx({"A": 2, "B": 2, "C": 3, "D": 3, "E": 3})
+
+
+# Overrides held fixed
+
+@pytest.mark.parametrize("text", ["series(A, B)", "series(B, A)"])
+def test_override_leaves_the_rest_of_the_budget(text):
+    # A = 4/3 takes 3/4 R, so B gets the remaining 1/4 R
+    widths = size_network(parse_network(text), 1.0, {"A": 4 / 3})
+    assert widths == approx({"A": 4 / 3, "B": 4})
+
+
+def test_override_with_no_budget_left_names_the_path():
+    with pytest.raises(SizingError, match="path A-B has no budget left for B"):
+        size_network(parse_network("series(A, B)"), 1.0, {"A": 1})
+
+
+def test_override_of_a_pull_up_device_scales_with_beta():
+    widths = size_network(parse_network("series(A, B)"), BETA, {"A": 4 / 3 * BETA})
+    assert widths == approx({"A": 4 / 3 * BETA, "B": 4 * BETA})
+
+
+def test_override_just_past_the_budget():
+    assert size_network(parse_network("series(A, B)"), 1.0, {"A": 1.001})["B"] == pytest.approx(1001)
+    with pytest.raises(SizingError, match="path A-B has no budget left"):
+        size_network(parse_network("series(A, B)"), 1.0, {"A": 0.999})
+
+
+def test_override_on_a_shared_device():
+    # C1 at 2 leaves 1/2 R on both paths: A1 = 2, and B1, B2 = 4
+    widths = size_network(parse_network("series(parallel(A1, series(B1, B2)), C1)"), 1.0, {"C1": 2})
+    assert widths == approx({"A1": 2, "B1": 4, "B2": 4, "C1": 2})
+
+
+def test_override_of_a_device_not_in_the_network():
+    with pytest.raises(SizingError, match="not in the network: D"):
+        size_network(parse_network("series(A, B)"), 1.0, {"D": 2})
+
+
+def nand3_2_with(widths):
+    return size_cell(dataclasses.replace(cell("nand3_2"), widths={"pull_down": widths}), 3.4, TEMPLATE)
+
+
+def test_nand3_2_override_a_2():
+    sized = nand3_2_with({"A": 2})
+    assert {port: sized.units[("n", port)] for port in "ABC"} == approx({"A": 2, "B": 4, "C": 4})
+
+
+def test_nand3_2_override_a_1_fails():
+    with pytest.raises(SizingError, match="efslice__nand3_2: pull_down: path A-B-C has no budget left for B, C"):
+        nand3_2_with({"A": 1})
+
+
+def test_nand3_2_all_fixed_above_r_fails():
+    with pytest.raises(SizingError, match=r"efslice__nand3_2: pull_down: path A-B-C is at 1.034 R, above R"):
+        nand3_2_with({"A": 2.9, "B": 2.9, "C": 2.9})
+
+
 # Cells at beta = 3.4
 
 def test_nand3_2_cell():
@@ -165,10 +239,13 @@ def test_override_in_reference_device_widths():
 # Finger ceiling and floor, just at and just past
 
 def one_device(width_um, kind="n", pmos="shared", beta=BETA):
-    spec = dataclasses.replace(cell("inv_4"), drive=1, pmos=pmos)
-    network = "pull_down" if kind == "n" else "pull_up"
-    units = width_um / 0.42 if kind == "n" else width_um / (0.42 * beta)
-    spec = dataclasses.replace(spec, widths={network: {"A": units}})
+    # The drive sets the device under test. For a pfet, an override holds the nfet at 0.84 um
+    # or more, which keeps it off its own floor.
+    if kind == "n":
+        spec = dataclasses.replace(cell("inv_4"), drive=width_um / 0.42, pmos=pmos)
+    else:
+        drive = width_um / (0.42 * beta)
+        spec = dataclasses.replace(cell("inv_4"), drive=drive, pmos=pmos, widths={"pull_down": {"A": max(1.0, 2 / drive)}})
     return size_cell(spec, beta, TEMPLATE).fingers(kind, "A")
 
 
