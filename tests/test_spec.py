@@ -107,6 +107,10 @@ def test_network_mismatch_names_vector(name, message):
     ("unknown_key", "unknown key pullup"),
     ("name_mismatch", "name must be 'efslice__name_mismatch'"),
     ("widths_unknown_input", "widths.pull_up: unknown input C"),
+    ("widths_unknown_network", "widths: unknown table pull_middle"),
+    ("widths_zero", "widths.pull_down.A is 0, must be a positive number"),
+    ("widths_negative", "widths.pull_up.B is -1.5, must be a positive number"),
+    ("output_power_port", "output: 'VPWR' clashes with another port"),
     ("syntax_error", "not valid TOML"),
 ])
 def test_garbled_spec_rejected(name, fragment):

@@ -1,0 +1,11 @@
+name = "efslice__widths_unknown_network"
+function = "!(A | B)"
+inputs = ["A", "B"]
+output = "Y"
+pull_down = "parallel(A, B)"
+legs = 1
+drive = 2
+pmos = "shared"
+
+[widths.pull_middle]
+A = 2
