@@ -10,6 +10,7 @@ SIGNOFF := signoff/efslice.toml
 all: views
 
 $(VENV)/installed: pyproject.toml
+	$(PYTHON) efslice/python_version.py
 	$(PYTHON) -m venv $(VENV)
 	$(BIN)/pip install --quiet --upgrade pip
 	$(BIN)/pip install --quiet -e '.[test]'
