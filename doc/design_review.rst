@@ -6,7 +6,10 @@ specification and the plan. Each row below is a fault they showed with a worked
 case, the fix we took, and the test or run that now covers it. Rows whose cover
 belongs to a stage that is not built yet name that stage, and the part stands in
 ``signoff/pending`` until it lands. The second table holds the cases of a later
-reading of the plan, entered where the case held.
+reading of the plan, entered where the case held, and the third the rows of the
+second-round review that have been built. The fourth holds faults found by
+simulating the first three cells beside the kit's and reading their code. Changes
+of method made during the work are listed at the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -85,8 +88,8 @@ reading of the plan, entered where the case held.
      - A p/n cross-check bound of a factor of 2 passes a doubled beta, which lies
        1.9 times away.
      - medium
-     - The equal-delay beta and the saturation-current ratio must agree within
-       a factor of 1.25 in both directions.
+     - The resistance-ratio beta and the saturation-current ratio must agree
+       within a factor of 1.25 in both directions.
      - ``tests/test_pn_ratio.py`` (cases just past 1.25 each way, in both
        orders), and ``make pn_check`` in CI on a fresh measurement.
    * - R9
@@ -134,14 +137,112 @@ reading of the plan, entered where the case held.
        check after detailed placement that fails when any part of any cell is
        more than 14 um from a tap in its row.
      - Not built yet: pending row ``datapath:routed_block`` holds the rule.
-   * - S4
-     - The p/n bench as planned (an inverter driven by an identical inverter and
-       loaded by four more, each loaded by four) finds equal rise and fall delay
-       at beta = 11.1, against a saturation-current ratio of 3.27. It fails its
-       own 1.25 cross-check, and sizing with 11.1 would triple every PMOS.
+
+.. list-table:: Second-round review of the plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T3
+     - Holding overrides fixed while sizing the first path uniformly to its
+       depth fails a legal skew: a NAND2 that favours A with A = 4/3 gets
+       B = 2 and 1.25 R, where B = 4 meets R.
+     - medium
+     - Each path gets a budget of R less its fixed devices, the free devices of
+       the first path get (free count) / budget like every later path, and the
+       sizer fails naming the path when a budget is zero or less.
+     - ``tests/test_sizing.py``: A = 4/3 gives B = 4 with the inputs in both
+       orders, A = 1 fails naming A-B, A = 1.001 and 0.999 either side of the
+       limit.
+
+.. list-table:: Cases found on the first three cells
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - A listed known miss was marked xfail with no ``raises``, so any
+       exception counted as the expected failure. With ``PDK_ROOT`` on a
+       folder that does not exist, the chain case reported "1 xfailed".
      - high
-     - beta is the equal-delay point for a 5 ps input edge into a linear load of
-       four input capacitances, the equivalent-resistance ratio that the sizer
-       assumes. It gives 3.27, which agrees with the current ratio.
-     - ``make pn_check`` in CI. The chain figure stays in
-       ``tests/test_pn_ratio.py`` as a listed known miss.
+     - Listed misses are marked ``xfail(raises=AssertionError)``, so only a
+       failed assertion counts as the miss and a crash fails the run.
+     - ``tests/test_known_misses.py`` runs the listed chain case in a
+       subprocess with ``PDK_ROOT`` on a missing folder and expects a failure
+       that names the missing model library.
+   * - F2
+     - The p/n bench found beta as equal delay for a 5 ps step into a linear
+       load. Up to the 50 % point each device then sees its full gate drive, so
+       that beta equals the saturation-current ratio by construction
+       (agreement 1.000), and the cross-check could only catch a deck error.
+     - high
+     - beta is the ratio of the effective resistances, each the slope of 50 %
+       delay between 20 and 40 fF with the same 50 ps ramp for both edges. The
+       saturation-current ratio stays as the second method, with the 1.25
+       bound both ways and the 3 % check of ``sizing/beta.toml``.
+     - ``make pn_check`` in CI (3.38 against 3.27, ratio 1.032), and
+       ``tests/test_pn_ratio.py``: slopes in both orders, a swapped edge and
+       missing or garbled lines fail, the slope against a hand calculation.
+   * - F3
+     - Overrides were written over the sizer's result and nothing checked the
+       paths again: nand3_2 with ``widths.pull_down.A = 2`` left the path
+       A-B-C at 1.17 R and passed.
+     - high
+     - Overrides are held fixed while the sizer works (T3), and every path is
+       checked against R afterwards.
+     - ``tests/test_sizing.py``: nand3_2 with A = 2 gives B = C = 4, A = 1
+       fails naming A-B-C, and A = B = C = 2.9 fails at 1.034 R.
+   * - F4
+     - Sixty one-line mutants of the sizer, spec loader, p/n bench and view
+       writers were run against the tests, and thirteen survived. Those that
+       change behaviour: the sizer's later-path width divided instead of
+       multiplied by the free count; an output named VPWR, a width override
+       of zero and a widths table with an unknown key accepted; the p/n
+       bench's reported load taken from the step with the least beta.
+     - medium
+     - A case for each, below. The bench no longer reports a load; its slope
+       is interpolated between the bracket ends.
+     - ``tests/test_sizing.py`` (a22oi pull-down and pull-up, and unequal
+       stacks with two free devices after the first path, both orders);
+       ``tests/test_spec.py`` (cases output_power_port, widths_zero,
+       widths_negative, widths_unknown_network); ``tests/test_pn_ratio.py``
+       (slope from the bracket ends with a step-1 slope far from the rest).
+
+Design changes
+--------------
+
+Changes of method made during the work, with the run that decided them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Change
+     - Run
+   * - D1
+     - The p/n bench as first planned (an inverter driven by an identical
+       inverter and loaded by four more, each loaded by four) gave equal rise
+       and fall delay at beta = 11.1 against a saturation-current ratio of
+       3.27, and failed its own 1.25 cross-check. beta became the equal-delay
+       point for a 5 ps edge into a linear load of four input capacitances
+       (3.27), and the chain stayed in the tests as a listed known miss.
+     - ``python -m efslice.pn_ratio --write --chain`` at the first landing
+       (ngspice-45, tt). The chain figure is measured again by the listed miss
+       in every pytest run.
+   * - D2
+     - The 5 ps equal-delay beta equals the saturation-current ratio by
+       construction (F2), so beta became the resistance ratio from delay
+       slopes between 20 and 40 fF: 3.38, 3.2 % above the current ratio. Every
+       view was rebuilt at 3.38; no cell changed its number of sites.
+     - ``python -m efslice.pn_ratio --write --chain`` (ngspice-45, tt), the
+       run recorded in ``sizing/beta.toml``, then ``make views`` and
+       ``signoff run signoff/efslice.toml``.

@@ -23,6 +23,9 @@ Two commands do all the work on a fresh machine:
 `make cell CELL=nand3_2` rebuilds one cell while working on it.
 `.ci/run` installs what CI needs and runs `make check`.
 
+efslice supports Python 3.11 only. `make` and `.ci/run` stop with a message
+that names the Python they found when it is another version.
+
 The machine must have the sign-off command `signoff`, with the tools it calls
 (Magic, Netgen, KLayout, ngspice), and the SKY130 kit under `$PDK_ROOT`
 (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff run` means
@@ -48,14 +51,28 @@ ours are the `area_um2` figures of `signoff run signoff/efslice.toml`.
 The sizer holds every pull-down and pull-up path of a cell at the resistance of
 the reference inverter (nfet 0.42 um, pfet beta x 0.42 um), times the drive.
 beta comes from our p/n bench (`benches/pn_ratio/`) and is committed in
-`sizing/beta.toml`. It is 3.27 at tt, where the equal-delay method and the
-saturation-current ratio agree within 0.1 %. CI measures it again and fails when
-the committed value lies more than 3 % away or the two methods disagree by more
-than a factor of 1.25.
+`sizing/beta.toml`. It is the ratio of the pfet's and the nfet's effective
+resistances, each taken as the slope of 50 % delay between loads of 20 and
+40 fF, and comes out at 3.38 at tt. The saturation-current ratio, 3.27, is the
+cross-check (ratio 1.032). CI measures beta again and fails when the committed
+value lies more than 3 % away or the two methods disagree by more than a factor
+of 1.25 either way.
+
+At real slews an inverter sized this way rises about 25 % slower than it falls:
+82.6 against 66.0 ps for 100 ps input ramps into four copies of itself, from the
+run recorded in `sizing/beta.toml`.
+
+A spec may fix a device's width in `[widths.pull_down]` or `[widths.pull_up]`,
+in widths of the reference device of the same kind. The sizer keeps such a
+device fixed and sizes the free devices of each path into what is left of R.
+It stops, naming the path, when the fixed devices leave no budget or a path
+still lies above R (nand3_2 with A = 1 fails, A = 2 gives B = C = 4).
 
 Tests that fail today stay in the suite and are listed in
 `tests/known_misses.toml` with their reason. pytest reports them as misses, and
-fails when a listed case starts to pass so that the list stays true.
+fails when a listed case starts to pass so that the list stays true. Only a
+failed assertion counts as such a miss: a listed case that crashes, for example
+on a missing model library, fails the run.
 
 ## Layout conventions
 
