@@ -93,6 +93,18 @@ def test_real_slews_rise_slower_than_fall():
     assert 0.15 < m.real_skew < 0.35
 
 
+def test_real_slews_against_a_second_deck(tmp_path):
+    # the figures recorded by the bench, simulated again by a deck written apart from it
+    recorded = tomllib.loads((pn.ROOT / pn.BETA_FILE).read_text(encoding="utf-8"))
+    deck = tmp_path / "real_slews.sp"
+    deck.write_text(case("real_slews.sp").replace("@PDK_ROOT@", pn._pdk_root(None))
+                    .replace("@BETA@", str(recorded["beta"])), encoding="utf-8")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n", encoding="utf-8")
+    figures = pn.parse_figures(pn.run_ngspice(deck), ["output_fall", "output_rise"])
+    assert 1e12 * figures["output_fall"] == pytest.approx(recorded["real_tphl_ps"], rel=0.03)
+    assert 1e12 * figures["output_rise"] == pytest.approx(recorded["real_tplh_ps"], rel=0.03)
+
+
 def edited(old, new):
     text = case("ngspice_ok.out")
     assert text.count(old) == 1, old
