@@ -190,7 +190,8 @@ of method made during the work are listed at the end.
        bound both ways and the 3 % check of ``sizing/beta.toml``.
      - ``make pn_check`` in CI (3.38 against 3.27, ratio 1.032), and
        ``tests/test_pn_ratio.py``: slopes in both orders, a swapped edge and
-       missing or garbled lines fail, the slope against a hand calculation.
+       missing or garbled lines fail, the slope against a hand calculation,
+       the real-slew delays against a second deck.
    * - F3
      - Overrides were written over the sizer's result and nothing checked the
        paths again: nand3_2 with ``widths.pull_down.A = 2`` left the path

@@ -34,7 +34,9 @@ an nfet of 0.42 um and a pfet of 1.26 um. The two methods must agree within a fa
 
 The slope itself is compared with a hand calculation in the tests: an effective
 resistance of about (3/4) VDD / Idsat gives ln 2 x 0.75 x 1.8 V / 185 uA = 5.05 ps/fF for
-the 0.42 um nfet, against 5.14 ps/fF measured.
+the 0.42 um nfet, against 5.14 ps/fF measured. The real-slew delays below are simulated
+again by a second deck written apart from the bench (`tests/cases/pn_ratio/real_slews.sp`),
+which must agree within 3 % on each edge.
 
 ## Results
 
