@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+pytest_plugins = ["pytester"]
 KNOWN_MISSES = Path(__file__).with_name("known_misses.toml")
 
 
@@ -13,8 +14,6 @@ def _misses():
 
 def pytest_collection_modifyitems(config, items):
     misses = _misses()
-    collected = {item.nodeid for item in items}
-    files = {nodeid.split("::")[0] for nodeid in collected}
     config.known_misses = {}
     for item in items:
         reason = misses.get(item.nodeid)
@@ -24,9 +23,18 @@ def pytest_collection_modifyitems(config, items):
             # missing model library, fails the run as it would in any other test.
             item.add_marker(pytest.mark.xfail(raises=AssertionError, strict=True, reason=f"known miss: {reason}"))
 
-    # a listed case whose file ran but which no longer exists is a stale entry
-    stale = [test for test in misses if test.split("::")[0] in files and test not in collected]
-    if stale and not config.getoption("keyword"):
+    # A listed case whose file was collected but whose function is gone is a stale entry. We look
+    # the function up in the module, so that a run of other tests by -k or node id still passes.
+    defined = {}
+    for item in items:
+        module = getattr(item, "module", None)
+        if module is not None:
+            file = item.nodeid.split("::")[0]
+            defined.setdefault(file, {name for name in vars(module) if name.startswith("test")})
+    stale = [test for test in misses
+             if test.split("::")[0] in defined
+             and test.split("::")[1].split("[")[0] not in defined[test.split("::")[0]]]
+    if stale:
         raise pytest.UsageError(f"{KNOWN_MISSES.name} lists tests that do not exist: {stale}")
 
 

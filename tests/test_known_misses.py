@@ -2,6 +2,8 @@ import os
 import subprocess
 import sys
 import tomllib
+
+import pytest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,3 +27,53 @@ def test_listed_miss_with_a_broken_kit_fails(tmp_path):
     assert code == 1, output
     assert "1 failed" in output and "xfailed" not in output, output
     assert "model library not found" in output, output
+
+
+# the mechanism itself, on a throw-away suite with its own list
+CONFTEST = (ROOT / "tests" / "conftest.py").read_text(encoding="utf-8")
+SUITE = '''
+def test_assertion():
+    assert 1 == 2
+
+
+def test_crash():
+    raise FileNotFoundError("no model library")
+
+
+def test_passes():
+    assert True
+'''
+
+
+def throwaway(pytester, listed):
+    pytester.makeconftest(CONFTEST)
+    pytester.makepyfile(test_suite=SUITE)
+    entries = "".join(f'[[miss]]\ntest = "{test}"\nreason = "case"\n\n' for test in listed)
+    pytester.path.joinpath("known_misses.toml").write_text(entries, encoding="utf-8")
+
+
+def test_listed_assertion_is_a_miss(pytester):
+    throwaway(pytester, ["test_suite.py::test_assertion"])
+    pytester.runpytest("test_suite.py::test_assertion").assert_outcomes(xfailed=1)
+
+
+def test_listed_crash_fails(pytester):
+    throwaway(pytester, ["test_suite.py::test_crash"])
+    pytester.runpytest("test_suite.py::test_crash").assert_outcomes(failed=1)
+
+
+def test_listed_case_that_passes_fails(pytester):
+    throwaway(pytester, ["test_suite.py::test_passes"])
+    pytester.runpytest("test_suite.py::test_passes").assert_outcomes(failed=1)
+
+
+def test_stale_entry_stops_the_run(pytester):
+    throwaway(pytester, ["test_suite.py::test_gone"])
+    result = pytester.runpytest("test_suite.py")
+    assert result.ret == pytest.ExitCode.USAGE_ERROR
+    result.stderr.fnmatch_lines(["*lists tests that do not exist*test_gone*"])
+
+
+def test_other_tests_run_by_node_id(pytester):
+    throwaway(pytester, ["test_suite.py::test_assertion"])
+    pytester.runpytest("test_suite.py::test_passes").assert_outcomes(passed=1)

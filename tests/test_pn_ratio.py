@@ -125,14 +125,18 @@ def swapped_edges():
     (swapped_edges, r"no crossing in \[2.0, 6.0\]"),
     (lambda: edited("step_3_c_2 = 4E-14", "step_3_c_2 = 3E-14"), "step 3: the load is 3e-14 F, not 4e-14 F"),
     (lambda: edited("step_3_c_1 = 2E-14", "step_3_c_1 = 4E-14"), "step 3: the load is 4e-14 F"),
+    (lambda: edited("step_3_c_2 = 4E-14", "step_3_c_2 = 4.01E-14"), "step 3: the load is 4.01e-14 F"),
     (lambda: edited("step_4_tphl_2 = 2.28419E-10", "step_4_tphl_2 = 1.2E-10"),
      "step 4: delay does not grow with load"),
     (lambda: edited("bracket_hi = 3.39062", "bracket_hi = 3.40625"), "does not match the steps"),
+    (lambda: edited("bisection_steps = 8", "bisection_steps = 0"), "bisection_steps = 0.0 is not a positive"),
     (lambda: edited("step_2_w_p = 2.52E-06", "step_2_w_p = 1.26E-06"), "step 2: the pfet"),
     (lambda: edited("real_beta = 3.37848", "real_beta = 3.5"), "not at the crossing"),
     (lambda: edited("real_w_p = 1.41896E-06", "real_w_p = 1.26E-06"), "real-slew run: the pfet"),
     (lambda: edited("real_tplh = 8.25933E-11\n", ""), "lacks real_tplh"),
     (lambda: edited("real_tphl = 6.59886E-11", "real_tphl = -6.59886E-11"), "real-slew run: a delay"),
+    (lambda: edited("w_p_isat = 1.26E-06", "w_p_isat = 0"),
+     "saturation currents and widths must be positive"),
     (lambda: "", "lacks"),
 ])
 def test_broken_output_fails(text, message):
@@ -147,10 +151,25 @@ def test_chain_output():
     assert below["beta"] < result.beta < above["beta"]
 
 
-def test_chain_skew_must_be_tplh_less_tphl():
-    text = case("chain_ok.out").replace("step_1_skew = 2.73021E-11", "step_1_skew = -2.73021E-11")
+@pytest.mark.parametrize("skew", ["-2.73021E-11", "2.7357E-11"])
+def test_chain_skew_must_be_tplh_less_tphl(skew):
+    text = case("chain_ok.out").replace("step_1_skew = 2.73021E-11", f"step_1_skew = {skew}")
     with pytest.raises(PnRatioError, match="step 1: skew is not tplh - tphl"):
         pn.chain_from_output(text)
+
+
+def test_chain_delay_must_be_positive():
+    text = case("chain_ok.out").replace("step_1_tphl = 6.74673E-11", "step_1_tphl = 0")
+    text = text.replace("step_1_skew = 2.73021E-11", "step_1_skew = 9.47694E-11")
+    with pytest.raises(PnRatioError, match="step 1: a delay is not positive"):
+        pn.chain_from_output(text)
+
+
+def test_chain_step_at_zero_skew_is_above_the_crossing():
+    # the deck moves the upper end on a skew of zero, as on a negative one
+    text = case("chain_ok.out").replace("step_9_tplh = 1.33201E-10", "step_9_tplh = 1.33207E-10")
+    text = text.replace("step_9_skew = -5.5E-15", "step_9_skew = 0")
+    assert pn.chain_from_output(text).beta == pytest.approx(11.0782)
 
 
 # slopes and interpolation
@@ -183,7 +202,7 @@ def test_interpolate_crossing_in_both_orders():
 
 
 @pytest.mark.parametrize("points", [(3.0, 1.0, 4.0, 2.0), (3.0, -1.0, 4.0, -2.0), (3.0, 1.0, 3.0, -1.0),
-                                    (3.0, 0.0, 4.0, 0.0)])
+                                    (3.0, 0.0, 4.0, 0.0), (3.0, 2e-12, 4.0, 1e-12)])
 def test_interpolate_crossing_needs_a_sign_change(points):
     with pytest.raises(PnRatioError):
         pn.interpolate_crossing(*points)
@@ -225,6 +244,11 @@ def test_halved_or_doubled_file_fails(name):
 def test_file_tolerance_is_three_percent_either_way(factor, holds):
     assert pn.file_beta_agrees(factor * MEASURED, MEASURED) is holds
     assert (pn.check_results(MEASURED, MEASURED, factor * MEASURED) == []) is holds
+
+
+@pytest.mark.parametrize("factor, off", [(1.05, "+5.0 %"), (0.95, "-5.0 %")])
+def test_check_reports_how_far_off_the_file_is(factor, off):
+    assert f"is {off} from the measured beta" in pn.check_results(MEASURED, MEASURED, factor * MEASURED)[0]
 
 
 def test_check_reports_both_problems():

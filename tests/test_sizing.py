@@ -135,6 +135,13 @@ def test_a22oi_pull_up(text):
     assert size_network(parse_network(text), BETA) == approx(dict.fromkeys(["A1", "A2", "B1", "B2"], 4))
 
 
+@pytest.mark.parametrize("text", ["series(parallel(A1, A2), parallel(series(B1, B2), C1))",
+                                  "series(parallel(C1, series(B1, B2)), parallel(A2, A1))"])
+def test_shared_device_takes_the_wider_demand(text):
+    # with B1, B2 and one A at 3, the other A needs 3 through B1-B2 but only 2 beside a free C1
+    assert size_network(parse_network(text), 1.0) == approx({"A1": 3, "A2": 3, "B1": 3, "B2": 3, "C1": 1.5})
+
+
 @pytest.mark.parametrize("text", ["parallel(series(A, B), series(C, D, E))",
                                   "parallel(series(C, D, E), series(A, B))"])
 def test_unequal_stacks_with_two_free_devices_after_the_first(text):
@@ -238,15 +245,16 @@ def test_override_in_reference_device_widths():
 
 # Finger ceiling and floor, just at and just past
 
-def one_device(width_um, kind="n", pmos="shared", beta=BETA):
+def one_device(width_um, kind="n", pmos="shared", beta=BETA, template=TEMPLATE):
     # The drive sets the device under test. For a pfet, an override holds the nfet at 0.84 um
     # or more, which keeps it off its own floor.
     if kind == "n":
         spec = dataclasses.replace(cell("inv_4"), drive=width_um / 0.42, pmos=pmos)
     else:
         drive = width_um / (0.42 * beta)
-        spec = dataclasses.replace(cell("inv_4"), drive=drive, pmos=pmos, widths={"pull_down": {"A": max(1.0, 2 / drive)}})
-    return size_cell(spec, beta, TEMPLATE).fingers(kind, "A")
+        spec = dataclasses.replace(cell("inv_4"), drive=drive, pmos=pmos,
+                                   widths={"pull_down": {"A": max(1.0, 2 / drive)}})
+    return size_cell(spec, beta, template).fingers(kind, "A")
 
 
 def test_nfet_ceiling():
@@ -272,6 +280,13 @@ def test_pfet_floor():
     assert one_device(0.42, "p") == (1, 0.42)
     with pytest.raises(SizingError, match=r"efslice__inv_4: pull_up device A has 0.41 um"):
         one_device(0.41, "p")
+
+
+def test_floor_is_read_for_each_kind():
+    template = {**TEMPLATE, "devices": {**TEMPLATE["devices"], "pfet_min_width_um": 0.84}}
+    assert one_device(0.5, template=template) == (1, 0.5)
+    with pytest.raises(SizingError, match=r"pull_up device A has 0.50 um fingers, under the 0.84 um floor"):
+        one_device(0.5, "p", template=template)
 
 
 def test_legs_push_fingers_under_floor():
