@@ -216,6 +216,35 @@ of method made during the work are listed at the end.
        ``tests/test_spec.py`` (cases output_power_port, widths_zero,
        widths_negative, widths_unknown_network); ``tests/test_pn_ratio.py``
        (slope from the bracket ends with a step-1 slope far from the rest).
+   * - F5
+     - A second draw after these repairs, 75 one-line mutants of the sizer,
+       spec loader and p/n bench (25 each, seed 7), left 13 survivors. Ten
+       change behaviour: the sizer's next path picked by device names instead
+       of width; the nfet and pfet floors swapped; same-sign gaps accepted by
+       the crossing interpolation; zero bisection steps, a load 0.25 % off, a
+       zero chain delay, a chain skew 0.2 % off tplh - tphl and a zero pfet
+       width accepted by the bench; a zero-skew step placed below the
+       crossing; the check message's percentage inverted.
+     - medium
+     - A case for each. The other three do not change behaviour for any input
+       the code can get: ``budget <= TOLERANCE`` against ``<`` (1 - taken is
+       never exactly 1e-9 in binary), the 3 % file limit made exclusive (a
+       measured beta exactly 3 % off), and ``BenchRun`` made mutable (nothing
+       assigns to it).
+     - ``tests/test_sizing.py`` (a shared device that takes the wider demand,
+       both orders; floors read for each kind), ``tests/test_pn_ratio.py``
+       (new broken-output cases, chain cases, the crossing with same-sign gaps,
+       the check message's percentage both ways).
+   * - F6
+     - The stale-entry check of the known-miss list counted a test file as run
+       whenever any of its tests ran, so ``pytest FILE::TEST`` on any other
+       test of that file stopped with "lists tests that do not exist".
+     - low
+     - A listed entry is stale only when its function is gone from the
+       collected module.
+     - ``tests/test_known_misses.py`` on a throw-away suite: a listed assertion
+       is a miss, a listed crash fails, a listed case that passes fails, a
+       stale entry stops the run, another test runs by node id.
 
 Design changes
 --------------
