@@ -7,9 +7,10 @@ case, the fix we took, and the test or run that now covers it. Rows whose cover
 belongs to a stage that is not built yet name that stage, and the part stands in
 ``signoff/pending`` until it lands. The second table holds the cases of a later
 reading of the plan, entered where the case held, and the third the rows of the
-second-round review that have been built. The fourth holds faults found by
-simulating the first three cells beside the kit's and reading their code. Changes
-of method made during the work are listed at the end.
+second-round review that have been built. The fourth holds faults found on the
+first three cells, by simulating them beside the kit's, by reading their code and
+by mutation draws over it. Changes of method made during the work are listed at
+the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
