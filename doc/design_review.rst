@@ -241,11 +241,13 @@ the end.
        whenever any of its tests ran, so ``pytest FILE::TEST`` on any other
        test of that file stopped with "lists tests that do not exist".
      - low
-     - A listed entry is stale only when its function is gone from the
-       collected module.
+     - A listed entry is stale when its function is gone from the collected
+       module, or when other cases of its function ran and it did not (a
+       changed parameter), as before.
      - ``tests/test_known_misses.py`` on a throw-away suite: a listed assertion
        is a miss, a listed crash fails, a listed case that passes fails, a
-       stale entry stops the run, another test runs by node id.
+       stale entry and a stale parameter stop the run, another test runs by
+       node id.
 
 Design changes
 --------------

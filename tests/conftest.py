@@ -23,17 +23,26 @@ def pytest_collection_modifyitems(config, items):
             # missing model library, fails the run as it would in any other test.
             item.add_marker(pytest.mark.xfail(raises=AssertionError, strict=True, reason=f"known miss: {reason}"))
 
-    # A listed case whose file was collected but whose function is gone is a stale entry. We look
-    # the function up in the module, so that a run of other tests by -k or node id still passes.
-    defined = {}
+    # A listed case is stale when its function is gone from a collected module, or when other
+    # cases of its function ran but it did not (a parameter that changed). We look functions up in
+    # the module, so that a run of other test functions by node id still passes.
+    defined, ran = {}, {}
     for item in items:
         module = getattr(item, "module", None)
         if module is not None:
-            file = item.nodeid.split("::")[0]
+            file, _, case = item.nodeid.partition("::")
             defined.setdefault(file, {name for name in vars(module) if name.startswith("test")})
-    stale = [test for test in misses
-             if test.split("::")[0] in defined
-             and test.split("::")[1].split("[")[0] not in defined[test.split("::")[0]]]
+            ran.setdefault(f"{file}::{case.split('[')[0]}", set()).add(item.nodeid)
+    stale = []
+    for test in misses:
+        file, _, case = test.partition("::")
+        function = case.split("[")[0]
+        if file not in defined:
+            continue
+        if function not in defined[file]:
+            stale.append(test)
+        elif test not in ran.get(f"{file}::{function}", {test}) and not config.getoption("keyword"):
+            stale.append(test)
     if stale:
         raise pytest.UsageError(f"{KNOWN_MISSES.name} lists tests that do not exist: {stale}")
 

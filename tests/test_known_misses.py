@@ -42,12 +42,17 @@ def test_crash():
 
 def test_passes():
     assert True
+
+
+@pytest.mark.parametrize("value", [1, 2])
+def test_values(value):
+    assert value == 1
 '''
 
 
 def throwaway(pytester, listed):
     pytester.makeconftest(CONFTEST)
-    pytester.makepyfile(test_suite=SUITE)
+    pytester.makepyfile(test_suite="import pytest\n" + SUITE)
     entries = "".join(f'[[miss]]\ntest = "{test}"\nreason = "case"\n\n' for test in listed)
     pytester.path.joinpath("known_misses.toml").write_text(entries, encoding="utf-8")
 
@@ -77,3 +82,15 @@ def test_stale_entry_stops_the_run(pytester):
 def test_other_tests_run_by_node_id(pytester):
     throwaway(pytester, ["test_suite.py::test_assertion"])
     pytester.runpytest("test_suite.py::test_passes").assert_outcomes(passed=1)
+
+
+def test_listed_parameter_is_a_miss(pytester):
+    throwaway(pytester, ["test_suite.py::test_values[2]"])
+    pytester.runpytest("test_suite.py").assert_outcomes(passed=2, failed=2, xfailed=1)
+
+
+def test_stale_parameter_stops_the_run(pytester):
+    throwaway(pytester, ["test_suite.py::test_values[3]"])
+    result = pytester.runpytest("test_suite.py")
+    assert result.ret == pytest.ExitCode.USAGE_ERROR
+    result.stderr.fnmatch_lines(["*lists tests that do not exist*test_values?3?*"])
