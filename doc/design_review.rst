@@ -8,8 +8,9 @@ belongs to a stage that is not built yet name that stage, and the part stands in
 ``signoff/pending`` until it lands. The second table holds the cases of a later
 reading of the plan, entered where the case held, and the third the rows of the
 second-round review that have been built. The fourth holds faults found on the
-first three cells, by simulating them beside the kit's, by reading their code and
-by mutation draws over it. Changes of method made during the work are listed at
+first three cells, by simulating them beside the kit's, by reading their code,
+by mutation draws over it, and by building the layout scripts at other values
+of beta. Changes of method made during the work are listed at
 the end.
 
 .. list-table:: Findings of the first review
@@ -148,6 +149,20 @@ the end.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - T2
+     - A pin-grid test that needs every pin shape on a track fails all three
+       built cells, because drain straps that are part of Y sit on site edges
+       (inv_4's Y straps at x = 0.92 and 1.84) and cannot be drawn on the track
+       grid.
+     - high
+     - Straps are drawn on a second li1 grid on the site edges. Every pin needs
+       at least one access shape centred on a track: a vertical shape on an x
+       track, a horizontal one on a y track, a pad on both.
+     - ``tests/test_pin_grid.py``: every committed LEF passes; a pad moved
+       5 nm either way in x or in y fails, a vertical shape moved in x and a
+       horizontal one moved in y fail, a Y strap alone on a site edge fails, a
+       pin with no shape fails. ``efslice build`` runs the check on every LEF
+       it writes.
    * - T3
      - Holding overrides fixed while sizing the first path uniformly to its
        depth fails a legal skew: a NAND2 that favours A with A = 4/3 gets
@@ -248,6 +263,46 @@ the end.
        is a miss, a listed crash fails, a listed case that passes fails, a
        stale entry and a stale parameter stop the run, another test runs by
        node id.
+   * - F7
+     - The layout scripts hard-coded sites, columns and legs behind ``assert``.
+       Built at beta 2.9, inv_4 and nand3_2 stopped on their assertions, and
+       at 4.5 inv_4 and nor2_2 did, so a new measured beta would break the
+       library instead of redrawing it. ``python -O`` removes the assertions.
+     - medium
+     - The scripts take columns, legs and finger widths from the sizer, place
+       on laygo2's placement grid by index and route on its routing grids. A
+       width that cannot be drawn raises an error naming the cell, the device
+       and the limit. nand3_2's pull-up is specified as two legs, so each poly
+       column gates one PMOS finger at every beta up to the finger ceiling.
+       nor2_2 draws a leg as two chains with its inner node joined when the
+       sizer gives two fingers a device.
+     - ``tests/test_layout.py``: every cell built at beta 2.5, 3.38 and 4.5
+       with its column count worked out from the sizer, and its LEF through
+       the pin-grid check; fingers of 0.41 and 0.36 um fail and 0.42 builds;
+       a finger over the ceiling, nand3_2 at beta 6 and nor2_2 at beta 9 fail
+       naming the device. ``signoff run`` on scratch copies built at 2.5 and
+       4.5 (drc, lvs, pex, lef, abutment and logic passed).
+   * - F8
+     - ``tests/test_layout.py`` asserted each cell's outline and pin label
+       set, which sign-off's lef and lvs checks already judge.
+     - low
+     - The assertions were removed.
+     - ``signoff run signoff/efslice.toml`` in CI (lef, lvs).
+   * - F9
+     - Nothing judged whether a cell's pins can be reached from the li1
+       tracks. Sign-off does not, and a pin drawn off the tracks would reach
+       the router unnoticed.
+     - medium
+     - Our own pin-grid check over every built cell (T2).
+     - As T2.
+   * - F10
+     - The GDS export drew instances in R0 and MX only. An instance in MY or
+       R180 would have been written as R0 without a word.
+     - low
+     - The export draws R0, MX, MY and R180 and stops on any other
+       orientation, naming it.
+     - ``tests/test_layout.py``: one finger in each of the four orientations
+       at known coordinates; R90, R270 and MXY fail naming the orientation.
 
 Design changes
 --------------
@@ -279,3 +334,16 @@ Changes of method made during the work, with the run that decided them.
      - ``python -m efslice.pn_ratio --write --chain`` (ngspice-45, tt), the
        run recorded in ``sizing/beta.toml``, then ``make views`` and
        ``signoff run signoff/efslice.toml``.
+   * - D3
+     - nand3_2 was redrawn for the whole beta band. At beta 4.5 its PMOS reaches
+       y = 3.665 um, and with licon kept 0.19 um from diffusion the band below
+       the upper NMOS holds one gate-contact row instead of two. A and C now
+       share that row, the two C contacts are joined in met1 over A, and the
+       upper NMOS drain comes down in li1 on the edge next to its own. For
+       that edge to be a PMOS drain, the drains moved to the odd edges, the
+       outer ones included (four drains where there were three). The pull-up
+       is specified as two legs of one finger, where it was one leg of two.
+     - Worked from the kit's rule values, then ``signoff run
+       signoff/efslice.toml`` at 3.38 and on scratch copies at 2.5 and 4.5.
+       The first of these runs failed m1.2 on the lower jumper, whose mcon
+       then moved one track up.

@@ -54,6 +54,7 @@ def build_cell(short, gds_folder, views_folder):
     """Every view of one cell, each written apart: CDL and Verilog from the spec, GDS from the script, LEF from the GDS."""
     from efslice.lef import write_lef
     from efslice.netlist import write_cdl
+    from efslice.pin_grid import check_lef
     from efslice.sizing import sized_cell
     from efslice.verilog import write_verilog
 
@@ -70,6 +71,7 @@ def build_cell(short, gds_folder, views_folder):
     load_layout(short).build(sized).write_gds(gds)
     views["lef"] = views_folder / f"{spec.name}.lef"
     write_atomic(views["lef"], write_lef(gds, spec.ports, spec.inputs, [spec.output]))
+    check_lef(views["lef"], sized.template)
     return spec, views
 
 

@@ -48,6 +48,12 @@ REQUIRED_KEYS = [
     "devices.nfet_finger_max_um",
     "devices.pfet_finger_max_um",
     "devices.pfet_shared_finger_max_um",
+    "row.nfet_y_um",
+    "row.nsdm_bottom_um",
+    "row.nsdm_top_um",
+    "row.psdm_bottom_um",
+    "row.hvtp_bottom_um",
+    "row.well_pin_um",
     "markers.standardc",
     "markers.boundary",
     "pins.layer",
@@ -104,6 +110,10 @@ def load_template(path=DEFAULT_PATH):
                 "devices.pfet_shared_finger_max_um"]:
         if number(template, key, path) <= 0:
             raise TemplateError(f"{path}: {key} must be positive")
+
+    for key in ["row.nfet_y_um", "row.nsdm_bottom_um", "row.nsdm_top_um",
+                "row.psdm_bottom_um", "row.hvtp_bottom_um", "row.well_pin_um"]:
+        number(template, key, path)
 
     return template
 

@@ -106,6 +106,8 @@ def test_drain_area_is_traced_through_met1_jumpers(tmp_path):
     lef = write_lef(path, sized.spec.ports, sized.spec.inputs, [sized.spec.output])
     (_, n_width), (_, p_width) = sized.fingers("n", "A"), sized.fingers("p", "A")
     between = 0.46 - 0.15
-    # one shared NMOS drain in each row, three PMOS drains
-    assert _antenna(lef, "Y", "DIFF") == pytest.approx(between * (2 * n_width + 3 * p_width), abs=1e-6)
+    outer = 0.23 - 0.075 + 0.125     # from the poly to the far side of the contact's diffusion
+    # one shared NMOS drain in each row; two inner and two outer PMOS drains
+    assert _antenna(lef, "Y", "DIFF") == pytest.approx(
+        between * (2 * n_width + 2 * p_width) + outer * 2 * p_width, abs=1e-6)
     assert _antenna(lef, "B", "GATE") == pytest.approx(0.15 * (4 * n_width + 2 * p_width), abs=1e-6)

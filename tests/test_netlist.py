@@ -36,7 +36,7 @@ def test_nand3_2_devices():
     lines = cdl("nand3_2").splitlines()
     assert "XMN_A_0_0 Y A n0_1 VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15" in lines
     assert "XMN_C_3_0 n3_2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.63 l=0.15" in lines
-    assert "XMP_B_0_1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.43 l=0.15" in lines
+    assert "XMP_B_1_0 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.43 l=0.15" in lines
     devices = [line for line in lines if line.startswith("X")]
     assert len(devices) == 18
     assert all(DEVICE.match(line) for line in devices), devices

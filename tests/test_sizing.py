@@ -211,9 +211,9 @@ def test_nand3_2_cell():
     assert sized.units[("p", "A")] == pytest.approx(3.4)
     assert sized.widths_um[("n", "B")] == pytest.approx(2.52)
     assert sized.widths_um[("p", "B")] == pytest.approx(2.856)
-    assert sized.legs == {"n": 4, "p": 1}
+    assert sized.legs == {"n": 4, "p": 2}
     assert sized.fingers("n", "C") == (1, 0.63)
-    assert sized.fingers("p", "C") == (2, 1.43)
+    assert sized.fingers("p", "C") == (1, 1.43)
 
 
 def test_inv_4_cell():
@@ -233,7 +233,7 @@ def test_nor2_2_cell():
 
 def test_row_pmos_uses_row_ceiling():
     spec = dataclasses.replace(cell("nand3_2"), pmos="row")
-    assert size_cell(spec, 3.4, TEMPLATE).fingers("p", "A") == (3, 0.95)
+    assert size_cell(spec, 3.4, TEMPLATE).fingers("p", "A") == (2, 0.71)
 
 
 def test_override_in_reference_device_widths():
@@ -310,10 +310,17 @@ def test_nand3_2_series_nets():
 
 
 def test_fingers_share_nets():
+    rows = size_cell(cell("inv_4"), 3.4, TEMPLATE).transistors()
+    fingers = [t for t in rows if t.kind == "p"]
+    assert [(t.drain, t.source, t.leg, t.finger, t.w_um) for t in fingers] == [
+        ("Y", "VPWR", 0, 0, 1.90), ("Y", "VPWR", 0, 1, 1.90), ("Y", "VPWR", 0, 2, 1.90)]
+
+
+def test_nand3_2_pull_up_legs():
     rows = size_cell(cell("nand3_2"), 3.4, TEMPLATE).transistors()
     fingers = [t for t in rows if t.kind == "p" and t.gate == "A"]
-    assert [(t.drain, t.source, t.finger, t.w_um) for t in fingers] == [
-        ("Y", "VPWR", 0, 1.43), ("Y", "VPWR", 1, 1.43)]
+    assert [(t.drain, t.source, t.leg, t.finger, t.w_um) for t in fingers] == [
+        ("Y", "VPWR", 0, 0, 1.43), ("Y", "VPWR", 1, 0, 1.43)]
 
 
 def test_nor2_2_pull_up_legs():

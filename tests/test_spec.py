@@ -28,7 +28,7 @@ def test_nand3_2():
     assert spec.inputs == ["A", "B", "C"]
     assert format_network(spec.pull_down) == "series(A, B, C)"
     assert format_network(spec.pull_up) == "parallel(A, B, C)"
-    assert spec.legs == {"pull_down": 4, "pull_up": 1}
+    assert spec.legs == {"pull_down": 4, "pull_up": 2}
     assert (spec.drive, spec.pmos) == (2, "shared")
     assert spec.ports == ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"]
 

@@ -110,6 +110,11 @@ def test_nfet_floor_above_042_accepted(tmp_path):
     assert template["devices"]["nfet_min_width_um"] == 0.43
 
 
+@pytest.mark.parametrize("key", ["row.nfet_y_um", "row.psdm_bottom_um", "row.well_pin_um"])
+def test_row_height_as_text_rejected(tmp_path, key):
+    rejects(garbled(tmp_path, key, '"0.235"'), key, "not a number")
+
+
 def test_zero_finger_ceiling_rejected(tmp_path):
     rejects(garbled(tmp_path, "devices.pfet_shared_finger_max_um", 0), "pfet_shared_finger_max_um")
 

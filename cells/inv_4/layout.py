@@ -1,71 +1,70 @@
 """efslice__inv_4 layout."""
 import sys
 
-from efslice.layout import templates
-from efslice.layout.cell import DoubleRowCell, um
+from efslice.layout.cell import BOTTOM, MIDDLE, DoubleRowCell, finger_plan
 from efslice.layout.tech import RULES
 
 NAME = "efslice__inv_4"
-SITES = 5
-COLUMNS = 3          # A on every column
-NMOS_Y = 235         # bottom of the lower NMOS diffusion
-GATE_ROW = 12        # li1 track row of the gate contact (y = 4.25 um)
-OUTPUT_ROW = 3       # li1 track row of the output strap (y = 1.19 um)
+# li1 track rows
+NMOS_ROW = 1
+PMOS_ROW = 7
+OUTPUT_ROW = 3
+GATE_ROW = 12
 
 
 def build(sized):
-    n_count, n_width = sized.fingers("n", "A")
-    p_count, p_width = sized.fingers("p", "A")
-    assert n_count == COLUMNS and p_count == COLUMNS, "inv_4 is drawn with three columns"
-    n_width, p_width = um(n_width), um(p_width)
-    cell = DoubleRowCell(NAME, SITES)
+    n_count, n_width = finger_plan(sized, "n", "A")
+    p_count, p_width = finger_plan(sized, "p", "A")
+    columns = max(n_count, p_count)
+    cell = DoubleRowCell(NAME, columns)
 
     # rails, wells and implants
     cell.rails()
     cell.wells()
 
-    # lower NMOS, one finger per column
-    for k in range(COLUMNS):
-        cell.place(templates.finger, cell.column(k), NMOS_Y, {"width": n_width, "pitch": cell.pitch})
-    for i in range(COLUMNS + 1):
-        cell.place(templates.sd_contact, cell.between(i), NMOS_Y, {"width": n_width})
+    # fingers
+    for column in range(1, n_count + 1):
+        cell.finger(column, BOTTOM, n_width)
+    for column in range(1, p_count + 1):
+        cell.finger(column, MIDDLE, p_width)
 
-    # PMOS fingers shared by both rows, centred on the VPWR rail
-    p_bottom = cell.row_height - p_width // 2
-    for k in range(COLUMNS):
-        cell.place(templates.finger, cell.column(k), p_bottom, {"width": p_width, "pitch": cell.pitch})
-    for i in range(COLUMNS + 1):
-        cell.place(templates.sd_contact, cell.between(i), p_bottom, {"width": p_width})
+    # diffusion contacts, sources tied to the rails
+    for edge in range(1, n_count + 2):
+        cell.contact(edge, BOTTOM, n_width, tie=edge % 2 == 1)
+    for edge in range(1, p_count + 2):
+        cell.contact(edge, MIDDLE, p_width, tie=edge % 2 == 1)
 
-    # sources: VGND down to the rail, VPWR through mcon on the middle rail
-    half = RULES["li_width"] // 2
-    n_middle = NMOS_Y + n_width // 2
-    for i in (0, 2):
-        x = cell.between(i)
-        cell.li(x - half, 0, x + half, n_middle, net="VGND")
-        cell.mcon(x, cell.row_height)
+    # output straps
+    drains = list(range(2, columns + 2, 2))
+    for edge in drains:
+        low = NMOS_ROW if edge <= n_count + 1 else OUTPUT_ROW
+        high = PMOS_ROW if edge <= p_count + 1 else OUTPUT_ROW
+        cell.route(cell.li1_edge, [[edge, low], [edge, high]])
+    cell.route(cell.li1_edge, [[drains[0], OUTPUT_ROW], [drains[-1], OUTPUT_ROW]])
 
-    # drains: Y straps from NMOS to PMOS, joined on the output row
-    _, y_output = cell.track(0, OUTPUT_ROW)
-    for i in (1, 3):
-        x = cell.between(i)
-        cell.li(x - half, n_middle, x + half, p_bottom + p_width // 2, net="Y")
-    cell.li_wire(cell.between(1), y_output, cell.between(3), y_output, net="Y")
+    # poly columns and gate strap
+    n_top = cell.row_y(BOTTOM) + n_width
+    p_bottom = cell.row_y(MIDDLE) - p_width // 2
+    endcap = RULES["poly_endcap"]
+    low_strap = n_top + RULES["poly_diff_space"]
+    for column in range(1, columns + 1):
+        low = cell.row_y(BOTTOM) - endcap if column <= n_count else p_bottom - endcap
+        high = cell.pad_top(GATE_ROW) if column <= p_count else low_strap + RULES["poly_width"]
+        cell.poly(column, low, high)
+    cell.poly_strap(1, p_count, GATE_ROW)
 
-    # gate: poly columns joined by a strap above the upper PMOS, one contact
-    x_gate, y_gate = cell.track(2, GATE_ROW)
-    pad_half = RULES["contact"] // 2 + RULES["poly_licon_enclosure"]
-    poly_half = RULES["poly_width"] // 2
-    for k in range(COLUMNS):
-        x = cell.column(k)
-        cell.rect("poly", x - poly_half, NMOS_Y - RULES["poly_endcap"], x + poly_half, y_gate + pad_half)
-    cell.rect("poly", cell.column(0) - poly_half, y_gate - pad_half,
-              cell.column(COLUMNS - 1) + poly_half, y_gate + pad_half)
-    cell.place(templates.gate_contact, x_gate, y_gate, {"net": "A"})
+    # A column with no PMOS finger would pass too close to the last PMOS contact, so it stops
+    # short and joins its neighbours in poly below the lower PMOS.
+    if n_count > p_count:
+        half = RULES["poly_width"] // 2
+        cell.rect("poly", cell.column_x(p_count) - half, low_strap,
+                  cell.column_x(n_count) + half, low_strap + RULES["poly_width"])
 
-    # pins
-    cell.pin("A", x_gate, y_gate)
-    cell.pin("Y", *cell.track(2, OUTPUT_ROW))
+    # gate contact and pins
+    gate_column = (p_count + 1) // 2
+    cell.gate(gate_column, GATE_ROW, "A")
+    cell.pin("A", gate_column, GATE_ROW)
+    cell.pin("Y", drains[0], OUTPUT_ROW)
     return cell
 
 

@@ -1,115 +1,98 @@
 """efslice__nand3_2 layout."""
 import sys
 
-from efslice.layout import templates
-from efslice.layout.cell import DoubleRowCell, um
+from efslice.layout.cell import BOTTOM, MIDDLE, TOP, DoubleRowCell, LayoutError, finger_plan
 from efslice.layout.tech import RULES
 
 NAME = "efslice__nand3_2"
-SITES = 8
-ORDER = ["C", "B", "A", "A", "B", "C"]    # poly columns; NMOS legs mirror about the Y contact
-NMOS_Y = 235
-INPUT_ROWS = {"B": 3, "A": 12, "C": 11}   # li1 track rows of the gate contacts
+ORDER = ["C", "B", "A"]   # one NMOS leg from VGND to Y, mirrored about Y in each row
+
+# li1 track rows
+NMOS_ROW = 1
+JUMPER_ROW = 2
+B_ROW = 3
 OUTPUT_ROW = 4
-Y_MARGIN = 100       # keeps the drain's li1 0.17 um off the rail li1
+PMOS_ROW = 7
+GATE_ROW = 12
+TOP_NMOS_ROW = 14
 
 
 def build(sized):
-    n_count, n_width = sized.fingers("n", "A")
-    p_count, p_width = sized.fingers("p", "A")
-    assert sized.legs["n"] == 4 and n_count == 1, "nand3_2 draws four single-finger NMOS legs"
-    assert p_count == 2, "nand3_2 draws two shared PMOS fingers per input"
-    n_width, p_width = um(n_width), um(p_width)
-    cell = DoubleRowCell(NAME, SITES)
-    half = RULES["li_width"] // 2
-    columns = len(ORDER)
+    legs = sized.legs
+    if legs["n"] != 4:
+        raise LayoutError(f"{NAME}: the layout draws four NMOS legs, two in each row; the spec gives {legs['n']}")
+    n_width = {port: finger_plan(sized, "n", port, most=1)[1] for port in ORDER}
+    p_width = {port: finger_plan(sized, "p", port, most=1)[1] for port in ORDER}
+    order = ORDER + ORDER[::-1]
+    if legs["p"] * len(ORDER) != len(order):
+        raise LayoutError(f"{NAME}: the {len(order)} poly columns gate {len(order)} PMOS legs of one finger; "
+                          f"the spec gives {legs['p']} legs per input")
+    columns = len(order)
+    middle = columns // 2 + 1
+    cell = DoubleRowCell(NAME, columns)
 
     # rails, wells and implants
     cell.rails()
     cell.wells()
 
-    # NMOS legs in both rows: VGND C B A | Y | A B C VGND
-    for row in ("bottom", "top"):
-        y0, _ = cell.span(row, NMOS_Y, NMOS_Y + n_width)
-        for k in range(columns):
-            cell.place(templates.finger, cell.column(k), y0, {"width": n_width, "pitch": cell.pitch})
-        for i in (0, 6):
-            cell.place(templates.sd_contact, cell.between(i), y0, {"width": n_width})
-        cell.place(templates.sd_contact, cell.between(3), y0, {"width": n_width, "margin": Y_MARGIN})
+    # NMOS legs in both rows
+    for row in (BOTTOM, TOP):
+        for column, port in enumerate(order, start=1):
+            cell.finger(column, row, n_width[port])
+        cell.contact(1, row, n_width[order[0]], tie=True)
+        cell.contact(columns + 1, row, n_width[order[-1]], tie=True)
+        cell.contact(middle, row, n_width[order[middle - 1]])
 
-    # PMOS fingers shared by both rows: VPWR and Y alternate
-    p_bottom = cell.row_height - p_width // 2
-    p_top = p_bottom + p_width
-    for k in range(columns):
-        cell.place(templates.finger, cell.column(k), p_bottom, {"width": p_width, "pitch": cell.pitch})
-    for i in range(columns + 1):
-        cell.place(templates.sd_contact, cell.between(i), p_bottom, {"width": p_width})
+    # PMOS legs across the middle rail. The drains take the odd edges, the outer ones too, so
+    # that the upper NMOS drain can come down on the edge next to its own.
+    for column, port in enumerate(order, start=1):
+        cell.finger(column, MIDDLE, p_width[port])
+    for edge in range(1, columns + 2):
+        cell.contact(edge, MIDDLE, min(p_width[port] for port in ORDER), tie=edge % 2 == 0)
 
-    # VGND and VPWR
-    n_middle = NMOS_Y + n_width // 2
-    for row in ("bottom", "top"):
-        for i in (0, 6):
-            x = cell.between(i)
-            y0, y1 = cell.span(row, 0, n_middle)
-            cell.li(x - half, y0, x + half, y1, net="VGND")
-    for i in (0, 2, 4, 6):
-        cell.mcon(cell.between(i), cell.row_height)
+    # output straps
+    drains = range(1, columns + 2, 2)
+    for edge in drains:
+        cell.route(cell.li1_edge, [[edge, OUTPUT_ROW], [edge, PMOS_ROW]])
+    cell.route(cell.li1_edge, [[1, OUTPUT_ROW], [columns + 1, OUTPUT_ROW]])
 
-    # PMOS drains joined under the lower PMOS
-    _, y_output = cell.track(0, OUTPUT_ROW)
-    for i in (1, 3, 5):
-        x = cell.between(i)
-        cell.li(x - half, y_output - half, x + half, p_bottom + p_width // 2, net="Y")
-    cell.li_wire(cell.between(1), y_output, cell.between(5), y_output, net="Y")
+    # The lower NMOS drain crosses B in met1. Its mcon sits one row up, because on the NMOS
+    # row the met1 would come within 0.14 um of the VGND rail.
+    cell.route(cell.li1_edge, [[middle, NMOS_ROW], [middle, JUMPER_ROW]])
+    cell.route(cell.met1_edge, [[middle, JUMPER_ROW], [middle, OUTPUT_ROW]], vias=True)
 
-    # lower NMOS drain to the output strap: met1 jumper over the B gate strap
-    x = cell.between(3)
-    y_low = n_middle
-    cell.mcon(x, y_low)
-    cell.mcon(x, y_output)
-    cell.met1_jumper(x, y_low, y_output)
+    # The upper NMOS drain moves one edge over to pass between the A and C contacts.
+    riser = middle + 1
+    cell.route(cell.li1_edge, [[middle, TOP_NMOS_ROW], [riser, TOP_NMOS_ROW]])
+    cell.route(cell.li1_edge, [[riser, TOP_NMOS_ROW], [riser, PMOS_ROW]])
 
-    # upper NMOS drain: li1 over the NMOS to column 5, then a met1 jumper onto the PMOS drain
-    y_high = cell.flip(n_middle)
-    cell.li_wire(cell.between(3), y_high, cell.between(5), y_high, net="Y")
-    # the landing mcon's met1 keeps 0.14 um from the VPWR rail
-    rail_top = cell.row_height + um(cell.template["rails"]["width_um"]) // 2
-    y_landing = rail_top + 140 + RULES["contact"] // 2 + RULES["mcon_met1_enclosure_end"]
-    assert y_landing + RULES["contact"] // 2 <= p_top, "PMOS too short for the upper jumper"
-    cell.mcon(cell.between(5), y_high)
-    cell.mcon(cell.between(5), y_landing)
-    cell.met1_jumper(cell.between(5), y_landing, y_high)
+    # poly columns
+    endcap = RULES["poly_endcap"]
+    for column in range(1, columns + 1):
+        cell.poly(column, cell.row_y(BOTTOM) - endcap, cell.row_y(TOP) + endcap)
 
-    # poly columns, ending above their gate contacts
-    poly_half = RULES["poly_width"] // 2
-    pad_half = RULES["contact"] // 2 + RULES["poly_licon_enclosure"]
-    for k, name in enumerate(ORDER):
-        x = cell.column(k)
-        cell.rect("poly", x - poly_half, NMOS_Y - RULES["poly_endcap"],
-                  x + poly_half, cell.flip(NMOS_Y - RULES["poly_endcap"]))
+    # B contacts
+    b_columns = [column for column, port in enumerate(order, start=1) if port == "B"]
+    for column in b_columns:
+        cell.gate(column, B_ROW, "B")
+    cell.route(cell.li1, [[b_columns[0], B_ROW], [b_columns[-1], B_ROW]])
 
-    # A: adjacent columns joined in poly above the upper PMOS
-    _, y_a = cell.track(0, INPUT_ROWS["A"])
-    cell.rect("poly", cell.column(2) - poly_half, y_a - pad_half, cell.column(3) + poly_half, y_a + pad_half)
-    cell.place(templates.gate_contact, cell.column(2), y_a, {"net": "A"})
+    # A contact
+    a_columns = [column for column, port in enumerate(order, start=1) if port == "A"]
+    cell.poly_strap(a_columns[0], a_columns[-1], GATE_ROW)
+    cell.gate(a_columns[0], GATE_ROW, "A")
 
-    # B: contacts on both columns, joined in li1 below the lower PMOS
-    _, y_b = cell.track(0, INPUT_ROWS["B"])
-    for k in (1, 4):
-        cell.place(templates.gate_contact, cell.column(k), y_b, {"net": "B"})
-    cell.li_wire(cell.column(1), y_b, cell.column(4), y_b, net="B")
-
-    # C: contacts on the outer columns, joined in li1 above the upper PMOS
-    _, y_c = cell.track(0, INPUT_ROWS["C"])
-    for k in (0, 5):
-        cell.place(templates.gate_contact, cell.column(k), y_c, {"net": "C"})
-    cell.li_wire(cell.column(0), y_c, cell.column(5), y_c, net="C")
+    # C contacts, joined in met1 over A
+    c_columns = [column for column, port in enumerate(order, start=1) if port == "C"]
+    for column in c_columns:
+        cell.gate(column, GATE_ROW, "C")
+    cell.route(cell.met1, [[c_columns[0], GATE_ROW], [c_columns[-1], GATE_ROW]], vias=True)
 
     # pins
-    cell.pin("A", cell.column(2), y_a)
-    cell.pin("B", cell.column(1), y_b)
-    cell.pin("C", cell.column(0), y_c)
-    cell.pin("Y", *cell.track(5, OUTPUT_ROW))
+    cell.pin("A", a_columns[0], GATE_ROW)
+    cell.pin("B", b_columns[0], B_ROW)
+    cell.pin("C", c_columns[0], GATE_ROW)
+    cell.pin("Y", 2, OUTPUT_ROW)
     return cell
 
 

@@ -1,97 +1,113 @@
 """efslice__nor2_2 layout."""
 import sys
 
-from efslice.layout import templates
-from efslice.layout.cell import DoubleRowCell, um
+from efslice.layout.cell import BOTTOM, MIDDLE, DoubleRowCell, LayoutError, finger_plan
 from efslice.layout.tech import RULES
 
 NAME = "efslice__nor2_2"
-SITES = 8
-ORDER = ["A", "B", "B", "A", "A", "B"]    # PMOS legs Y A B VPWR B A Y A B VPWR
-NMOS_COLUMNS = 4                          # A B B A on the lower row
-NMOS_Y = 235
-INPUT_ROWS = {"B": 12, "A": 13}
+# li1 track rows
+NMOS_ROW = 1
 OUTPUT_ROW = 3
-Y_MARGIN = 100
+NODE_ROW = 4
+PMOS_ROW = 7
+GATE_ROWS = {"B": 12, "A": 13}
 
 
 def build(sized):
-    n_count, n_width = sized.fingers("n", "A")
-    p_count, p_width = sized.fingers("p", "A")
-    assert n_count == 2 and sized.fingers("n", "B")[0] == 2, "nor2_2 draws two NMOS fingers per input"
-    assert sized.legs["p"] == 3 and p_count == 1, "nor2_2 draws three single-finger PMOS legs"
-    n_width, p_width = um(n_width), um(p_width)
-    cell = DoubleRowCell(NAME, SITES)
-    half = RULES["li_width"] // 2
-    columns = len(ORDER)
+    if sized.legs["n"] != 1:
+        raise LayoutError(f"{NAME}: the layout draws one NMOS leg; the spec gives {sized.legs['n']}")
+    n_count, n_width = finger_plan(sized, "n", "A")
+    if finger_plan(sized, "n", "B") != (n_count, n_width):
+        raise LayoutError(f"{NAME}: the layout draws the same NMOS fingers for A and B")
+    p_count, p_width = finger_plan(sized, "p", "A", most=2)
+    if finger_plan(sized, "p", "B", most=2) != (p_count, p_width):
+        raise LayoutError(f"{NAME}: the layout draws the same PMOS fingers for A and B")
+
+    # PMOS chains of Y A n B VPWR, every other one reversed so that neighbours share an end
+    chains = sized.legs["p"] * p_count
+    p_order, p_nodes = [], ["Y"]
+    for chain in range(chains):
+        forward = chain % 2 == 0
+        p_order += ["A", "B"] if forward else ["B", "A"]
+        p_nodes += [f"n{chain // p_count}", "VPWR" if forward else "Y"]
+
+    # NMOS order under the first PMOS columns
+    n_order = (["A", "B", "B", "A"] * n_count)[:2 * n_count]
+    if n_order != p_order[:len(n_order)] or len(n_order) > len(p_order):
+        raise LayoutError(f"{NAME}: {len(n_order)} NMOS columns do not fit under {len(p_order)} PMOS columns")
+    columns = len(p_order)
+    cell = DoubleRowCell(NAME, columns)
 
     # rails, wells and implants
     cell.rails()
     cell.wells()
 
-    # NMOS on the lower row: VGND A Y B VGND B Y A VGND
-    for k in range(NMOS_COLUMNS):
-        cell.place(templates.finger, cell.column(k), NMOS_Y, {"width": n_width, "pitch": cell.pitch})
-    for i in (0, 2, 4):
-        cell.place(templates.sd_contact, cell.between(i), NMOS_Y, {"width": n_width})
-    for i in (1, 3):
-        cell.place(templates.sd_contact, cell.between(i), NMOS_Y, {"width": n_width, "margin": Y_MARGIN})
+    # NMOS in the lower row
+    for column in range(1, len(n_order) + 1):
+        cell.finger(column, BOTTOM, n_width)
+    for edge in range(1, len(n_order) + 2):
+        cell.contact(edge, BOTTOM, n_width, tie=edge % 2 == 1)
 
-    # PMOS legs shared by both rows
-    p_bottom = cell.row_height - p_width // 2
-    for k in range(columns):
-        cell.place(templates.finger, cell.column(k), p_bottom, {"width": p_width, "pitch": cell.pitch})
-    for i in (0, 2, 4, 6):
-        cell.place(templates.sd_contact, cell.between(i), p_bottom, {"width": p_width})
+    # PMOS legs across the middle rail
+    for column in range(1, columns + 1):
+        cell.finger(column, MIDDLE, p_width)
+    for edge, node in enumerate(p_nodes, start=1):
+        if node in ("Y", "VPWR") or p_count > 1:
+            cell.contact(edge, MIDDLE, p_width, tie=node == "VPWR")
 
-    # VGND and VPWR
-    n_middle = NMOS_Y + n_width // 2
-    for i in (0, 2, 4):
-        x = cell.between(i)
-        cell.li(x - half, 0, x + half, n_middle, net="VGND")
-    for i in (2, 6):
-        cell.mcon(cell.between(i), cell.row_height)
+    # output straps
+    n_drains = range(2, len(n_order) + 2, 2)
+    p_drains = [edge for edge, node in enumerate(p_nodes, start=1) if node == "Y"]
+    for edge in n_drains:
+        cell.route(cell.li1_edge, [[edge, NMOS_ROW], [edge, OUTPUT_ROW]])
+    for edge in p_drains:
+        cell.route(cell.li1_edge, [[edge, OUTPUT_ROW], [edge, PMOS_ROW]])
+    cell.route(cell.li1_edge, [[1, OUTPUT_ROW], [max(p_drains[-1], n_drains[-1]), OUTPUT_ROW]])
 
-    # Y: NMOS drains and PMOS drains on one strap below the lower PMOS
-    _, y_output = cell.track(0, OUTPUT_ROW)
-    for i in (1, 3):
-        x = cell.between(i)
-        cell.li(x - half, n_middle, x + half, y_output, net="Y")
-    for i in (0, 4):
-        x = cell.between(i)
-        cell.li(x - half, y_output, x + half, cell.row_height, net="Y")
-    cell.li_wire(cell.between(0), y_output, cell.between(4), y_output, net="Y")
+    # A leg drawn as two chains has its inner node twice, joined below the lower PMOS.
+    if p_count > 1:
+        for leg in range(sized.legs["p"]):
+            edges = [edge for edge, node in enumerate(p_nodes, start=1) if node == f"n{leg}"]
+            for edge in edges:
+                cell.route(cell.li1_edge, [[edge, NODE_ROW], [edge, PMOS_ROW]])
+            cell.route(cell.li1_edge, [[edges[0], NODE_ROW], [edges[-1], NODE_ROW]])
 
-    # poly columns: the NMOS ones start below the lower NMOS, the others below the PMOS
-    poly_half = RULES["poly_width"] // 2
-    pad_half = RULES["contact"] // 2 + RULES["poly_licon_enclosure"]
-    tops = {name: cell.track(0, row)[1] + pad_half for name, row in INPUT_ROWS.items()}
-    for k, name in enumerate(ORDER):
-        x = cell.column(k)
-        bottom = NMOS_Y if k < NMOS_COLUMNS else p_bottom
-        cell.rect("poly", x - poly_half, bottom - RULES["poly_endcap"], x + poly_half, tops[name])
+    # poly columns
+    endcap = RULES["poly_endcap"]
+    p_bottom = cell.row_y(MIDDLE) - p_width // 2
+    for column, port in enumerate(p_order, start=1):
+        low = cell.row_y(BOTTOM) if column <= len(n_order) else p_bottom
+        cell.poly(column, low - endcap, cell.pad_top(GATE_ROWS[port]))
 
-    # gates above the upper PMOS: B on row 12, A on row 13, adjacent columns joined in poly
-    _, y_b = cell.track(0, INPUT_ROWS["B"])
-    _, y_a = cell.track(0, INPUT_ROWS["A"])
-    cell.npc_strip(y_b - 185, y_a + 185)
-    cell.rect("poly", cell.column(1) - poly_half, y_b - pad_half, cell.column(2) + poly_half, y_b + pad_half)
-    cell.rect("poly", cell.column(3) - poly_half, y_a - pad_half, cell.column(4) + poly_half, y_a + pad_half)
-    # the outer contacts lean outwards to keep 0.21 um of poly from the other input's pad
-    lean = 80
-    b_contacts = [cell.column(2), cell.column(5) + lean]
-    a_contacts = [cell.column(0) - lean, cell.column(4)]
-    for x in b_contacts:
-        cell.place(templates.gate_contact, x, y_b, {"net": "B"})
-    for x in a_contacts:
-        cell.place(templates.gate_contact, x, y_a, {"net": "A"})
-    cell.li_wire(b_contacts[0], y_b, b_contacts[1], y_b, net="B")
-    cell.li_wire(a_contacts[0], y_a, a_contacts[1], y_a, net="A")
+    # gate contacts, one for each run of an input
+    runs = []
+    for column, port in enumerate(p_order, start=1):
+        if runs and runs[-1][0] == port and len(runs[-1][1]) < 2:
+            runs[-1][1].append(column)
+        else:
+            runs.append((port, [column]))
+    contacts = {"A": [], "B": []}
+    for port, run in runs:
+        if len(run) > 1:
+            cell.poly_strap(run[0], run[-1], GATE_ROWS[port])
+        contacts[port].append(run[-1])
+    cell.npc_strip(GATE_ROWS["B"], GATE_ROWS["A"])
+
+    # The last column's pad sits next to its neighbour's, one row away, so it leans outwards
+    # until the two poly pads keep the poly spacing.
+    pad = RULES["contact"] // 2 + RULES["poly_licon_enclosure_end"]
+    lean = RULES["poly_space"] - (cell.pitch - 2 * pad)
+    for port, run in runs:
+        for column in run[-1:]:
+            leaning = column == columns and lean > 0
+            cell.gate(column, GATE_ROWS[port], port, lean=lean if leaning else 0)
+    for port, row in GATE_ROWS.items():
+        cell.route(cell.li1, [[contacts[port][0], row], [contacts[port][-1], row]])
 
     # pins
-    cell.pin("A", cell.column(0), y_a)
-    cell.pin("B", cell.column(5), y_b)
-    cell.pin("Y", *cell.track(2, OUTPUT_ROW))
+    cell.pin("A", contacts["A"][0], GATE_ROWS["A"])
+    cell.pin("B", contacts["B"][0], GATE_ROWS["B"])
+    cell.pin("Y", 1, OUTPUT_ROW)
     return cell
 
 

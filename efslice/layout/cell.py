@@ -1,4 +1,4 @@
-"""Double-row cell canvas: rails, wells, implants, placement on the site grid, GDS export."""
+"""Double-row cell canvas: grids, rails, wells, implants and GDS export."""
 import os
 import tempfile
 from pathlib import Path
@@ -6,177 +6,254 @@ from pathlib import Path
 import gdstk
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
-from laygo2.object.physical import Rect, Pin, Text, VirtualInstance
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Rect, Text, VirtualInstance
 
 from ..template import load_template
 from .tech import LAYERS, RULES
 from . import templates
 
 NM = 1000  # nm per um
+TOLERANCE_UM = 1e-6
+
+# rows of the placement grid
+BOTTOM, MIDDLE, TOP = 1, 2, 3
+
+# transforms the GDS export knows, as (x sign, y sign)
+TRANSFORMS = {"R0": (1, 1), "MX": (1, -1), "MY": (-1, 1), "R180": (-1, -1)}
+
+
+class LayoutError(ValueError):
+    pass
 
 
 def um(value):
     return int(round(value * NM))
 
 
+def finger_plan(sized, kind, port, most=None):
+    """Finger count and width in nm of one device per leg, refused when the template cannot draw it."""
+    count, width = sized.fingers(kind, port)
+    devices = sized.template["devices"]
+    device = f"{'nfet' if kind == 'n' else 'pfet'} {port}"
+    floor = devices["nfet_min_width_um" if kind == "n" else "pfet_min_width_um"]
+    ceiling = sized.ceiling(kind)
+    if width < floor - TOLERANCE_UM:
+        raise LayoutError(f"{sized.spec.name}: {device} fingers are {width:.2f} um, under the {floor} um floor")
+    if width > ceiling + TOLERANCE_UM:
+        raise LayoutError(f"{sized.spec.name}: {device} fingers are {width:.2f} um, over the {ceiling} um ceiling")
+    if most is not None and count > most:
+        raise LayoutError(f"{sized.spec.name}: {device} needs {count} fingers per leg, "
+                          f"the layout draws at most {most}")
+    return count, um(width)
+
+
+def _axis(name, pitch, elements):
+    return OneDimGrid(name=name, scope=[0, pitch], elements=elements)
+
+
+def _routing(name, vgrid, hgrid, layer, width, extension, via=None):
+    viamap = CircularMappingArray(elements=np.array([[via]], dtype=object), dtype=object) if via else None
+    return RoutingGrid(
+        name=name, vgrid=vgrid, hgrid=hgrid,
+        vwidth=CircularMapping([width]), hwidth=CircularMapping([width]),
+        vextension=CircularMapping([extension]), hextension=CircularMapping([extension]),
+        vextension0=CircularMapping([extension]), hextension0=CircularMapping([extension]),
+        vlayer=CircularMapping([[layer, "drawing"]], dtype=object),
+        hlayer=CircularMapping([[layer, "drawing"]], dtype=object),
+        pin_vlayer=CircularMapping([[layer, "pin"]], dtype=object),
+        pin_hlayer=CircularMapping([[layer, "pin"]], dtype=object),
+        viamap=viamap, primary_grid="vertical")
+
+
 class DoubleRowCell:
-    def __init__(self, name, sites, template=None):
+    """A cell of `columns` poly columns, with one site to spare at each side.
+
+    Grid indices count from the cell's left edge, so column m sits on li1 track m and its
+    diffusion runs between site edges m and m + 1.
+    """
+
+    def __init__(self, name, columns, template=None):
         self.template = template or load_template()
         outline = self.template["outline"]
         pins = self.template["pins"]
+        row = self.template["row"]
         self.name = name
+        self.columns = columns
         self.pitch = um(outline["site_width_um"])
         self.height = um(outline["height_um"])
         self.row_height = um(outline["row_height_um"])
-        self.sites = sites
-        self.width = sites * self.pitch
+        self.sites = columns + 2
+        self.width = self.sites * self.pitch
+        self.nfet_y = um(row["nfet_y_um"])
         self.design = Design(name=name, libname="efslice")
-        self.count = 0
 
-        # grids: the site grid for placement, the li1 pin tracks for routing
-        x_pitch, y_pitch = um(pins["x_pitch_um"]), um(pins["y_pitch_um"])
-        x_origin, y_origin = um(pins["x_origin_um"]), um(pins["y_origin_um"])
-        width = RULES["li_width"]
-        self.placement = PlacementGrid(
-            name="efslice_dh",
-            vgrid=OneDimGrid(name="site_x", scope=[0, self.pitch], elements=[0]),
-            hgrid=OneDimGrid(name="site_y", scope=[0, self.height], elements=[0]))
-        self.li1 = RoutingGrid(
-            name="li1",
-            vgrid=OneDimGrid(name="li1_x", scope=[0, x_pitch], elements=[x_origin]),
-            hgrid=OneDimGrid(name="li1_y", scope=[0, y_pitch], elements=[y_origin]),
-            vwidth=OneDimGrid(name="li1_vwidth", scope=[0, x_pitch], elements=[width]),
-            hwidth=OneDimGrid(name="li1_hwidth", scope=[0, y_pitch], elements=[width]),
-            vextension=OneDimGrid(name="li1_vext", scope=[0, x_pitch], elements=[width // 2]),
-            hextension=OneDimGrid(name="li1_hext", scope=[0, y_pitch], elements=[width // 2]),
-            vlayer=[["li1", "drawing"]], hlayer=[["li1", "drawing"]],
-            pin_vlayer=[["li1", "pin"]], pin_hlayer=[["li1", "pin"]],
-            viamap=None, primary_grid="vertical")
+        # placement grid
+        sites = _axis("site_x", self.pitch, [0])
+        rows = OneDimGrid(name="row_y", scope=[0, self.height],
+                          elements=[0, self.nfet_y, self.row_height, self.height - self.nfet_y])
+        self.placement = PlacementGrid(name="efslice_dh", vgrid=sites, hgrid=rows)
 
-    # coordinates
-    def column(self, index):
-        """x of poly column `index`: gates sit on the li1 tracks, one site in from the edge."""
-        return int(self.li1[index + 1, 0][0])
+        # track and site-edge grids
+        x_tracks = _axis("track_x", um(pins["x_pitch_um"]), [um(pins["x_origin_um"])])
+        y_tracks = _axis("track_y", um(pins["y_pitch_um"]), [um(pins["y_origin_um"])])
+        edges = _axis("edge_x", self.pitch, [0])
+        self.tracks = PlacementGrid(name="tracks", vgrid=x_tracks, hgrid=y_tracks)
+        self.rail_tracks = PlacementGrid(name="rail_tracks", vgrid=x_tracks,
+                                         hgrid=_axis("rail_y", self.row_height, [0]))
 
-    def between(self, index):
-        """x of the diffusion node left of column `index` (a site edge)."""
-        return int(self.placement[index + 1, 0][0])
+        li_width = RULES["li_width"]
+        met_width = RULES["contact"] + 2 * RULES["mcon_met1_enclosure"]
+        met_end = RULES["contact"] // 2 + RULES["mcon_met1_enclosure_end"]
+        self.li1 = _routing("li1", x_tracks, y_tracks, "li1", li_width, li_width // 2)
+        self.li1_edge = _routing("li1_edge", edges, y_tracks, "li1", li_width, li_width // 2)
+        self.met1 = _routing("met1", x_tracks, y_tracks, "met1", met_width, met_end, templates.mcon)
+        self.met1_edge = _routing("met1_edge", edges, y_tracks, "met1", met_width, met_end, templates.mcon)
 
-    def track(self, i, j):
-        x, y = self.li1[i, j]
-        return int(x), int(y)
+    # geometry
+    def track_y(self, row):
+        return int(self.tracks[0, row][1])
 
-    def flip(self, y):
-        return self.height - y
+    def column_x(self, column):
+        return int(self.tracks[column, 0][0])
 
-    def span(self, row, y0, y1):
-        """A y range given in bottom-row terms, mirrored into the top row when row is 'top'."""
-        if row == "top":
-            return self.flip(y1), self.flip(y0)
-        return y0, y1
+    def row_y(self, row):
+        return int(self.placement[0, row][1])
 
-    # drawing
-    def _name(self, prefix):
-        self.count += 1
-        return f"{prefix}{self.count}"
-
-    def rect(self, layer, x0, y0, x1, y1, purpose="drawing", net=None):
-        x0, x1 = sorted((x0, x1))
-        y0, y1 = sorted((y0, y1))
-        self.design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose],
-                                netname=net, name=self._name("R")))
-
-    def place(self, template, x, y, params, mirror=False):
-        instance = template.generate(name=self._name("I"), params=params,
-                                     transform="MX" if mirror else "R0")
-        instance.xy = np.asarray([x, y])
-        self.design.append(instance)
+    # placement on the grids
+    def place(self, template, grid, mn, params, transform="R0"):
+        instance = template.generate(params=params, transform=transform)
+        self.design.place(instance, grid=grid, mn=mn)
         return instance
 
+    def finger(self, column, row, width):
+        """Diffusion of one gate: an NMOS row grows away from its outer rail, the PMOS is centred on VPWR."""
+        params = {"width": width, "pitch": self.pitch, "centred": row == MIDDLE}
+        return self.place(templates.finger, self.placement, [column, row], params,
+                          "MX" if row == TOP else "R0")
+
+    def contact(self, edge, row, width, tie=False):
+        """Diffusion contact on a site edge; a tie reaches its row's rail, a drain keeps its li1 off the outer rail."""
+        params = {"width": width, "centred": row == MIDDLE}
+        if row == MIDDLE:
+            params.update(tie="mcon" if tie else None, rail=0)
+        elif tie:
+            params.update(tie="li1", rail=-self.nfet_y)
+        else:
+            params["margin"] = self.drain_margin()
+        return self.place(templates.sd_contact, self.placement, [edge, row], params,
+                          "MX" if row == TOP else "R0")
+
+    def drain_margin(self):
+        """Diffusion kept clear under a drain's licons, so its li1 ends li_space above the outer rail's li1."""
+        rail_li = um(self.template["rails"]["outer_li1_width_um"]) // 2
+        return rail_li + RULES["li_space"] + RULES["li_licon_enclosure_end"] - self.nfet_y
+
+    def gate(self, column, row, net, lean=0):
+        return self.place(templates.gate_contact, self.tracks, [column, row], {"net": net, "lean": lean})
+
+    def pin(self, net, column, row, layer="li1"):
+        return self.place(templates.pin, self.tracks, [column, row], {"net": net, "layer": layer})
+
+    # wires on the routing grids
+    def route(self, grid, mn, vias=False):
+        """A wire through the grid points `mn`, with an mcon at each end when `vias` is set."""
+        tags = [True] + [False] * (len(mn) - 2) + [True] if vias else [False] * len(mn)
+        return self.design.route(grid=grid, mn=np.asarray(mn), via_tag=tags)
+
+    # poly, drawn between nm coordinates
+    def rect(self, layer, x0, y0, x1, y1, purpose="drawing"):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.design.append(Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose]))
+
+    def poly(self, column, y0, y1):
+        half = RULES["poly_width"] // 2
+        x = self.column_x(column)
+        self.rect("poly", x - half, y0, x + half, y1)
+
+    def poly_strap(self, first, last, row):
+        """Poly pad-high strap joining columns `first` to `last` on a track row."""
+        half = RULES["poly_width"] // 2
+        pad = RULES["contact"] // 2 + RULES["poly_licon_enclosure"]
+        y = self.track_y(row)
+        self.rect("poly", self.column_x(first) - half, y - pad, self.column_x(last) + half, y + pad)
+
+    def pad_top(self, row):
+        return self.track_y(row) + RULES["contact"] // 2 + RULES["poly_licon_enclosure"]
+
+    def npc_strip(self, first_row, last_row):
+        """NPC across the cell from one gate row to another, so that close gate contacts share one opening."""
+        margin = RULES["contact"] // 2 + RULES["npc_licon_enclosure"]
+        self.rect("npc", 0, self.track_y(first_row) - margin, self.width, self.track_y(last_row) + margin)
+
     def label(self, layer, x, y, text, purpose="label"):
-        self.design.append(Text(xy=[x, y], layer=[layer, purpose], text=text, name=self._name("T")))
-
-    def pin(self, net, x, y, layer="li1"):
-        self.place(templates.pin, x, y, {"net": net, "layer": layer})
-
-    def li(self, x0, y0, x1, y1, net=None):
-        self.rect("li1", x0, y0, x1, y1, net=net)
-
-    def li_wire(self, x0, y0, x1, y1, net=None):
-        """A li1 wire of minimum width along a straight line between two centre points."""
-        half = RULES["li_width"] // 2
-        self.li(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half, net)
-
-    def mcon(self, x, y):
-        half = RULES["contact"] // 2
-        self.rect("mcon", x - half, y - half, x + half, y + half)
-
-    def met1_jumper(self, x, y0, y1):
-        """Vertical met1 between two mcon centres, with the kit's end enclosure; the LEF puts it under OBS."""
-        side = RULES["contact"] // 2 + RULES["mcon_met1_enclosure"]
-        end = RULES["contact"] // 2 + RULES["mcon_met1_enclosure_end"]
-        self.rect("met1", x - side, min(y0, y1) - end, x + side, max(y0, y1) + end)
-
-    def npc_strip(self, y0, y1):
-        """NPC across the whole cell, so that neighbouring gate contacts share one opening."""
-        self.rect("npc", 0, y0, self.width, y1)
+        self.design.append(Text(xy=[x, y], layer=[layer, purpose], text=text))
 
     # template parts
-    def rails(self, labels=None):
+    def rails(self):
         rails = self.template["rails"]
-        names = labels or rails["order"]
+        names = rails["order"]
         half = um(rails["width_um"]) // 2
         li_half = um(rails["outer_li1_width_um"]) // 2
         for index, (net, y_um) in enumerate(zip(names, rails["y_um"])):
             y = um(y_um)
-            self.rect("met1", 0, y - half, self.width, y + half, net=net)
-            self.rect("met1", 0, y - half, self.width, y + half, purpose="pin", net=net)
+            self.rect("met1", 0, y - half, self.width, y + half)
+            self.rect("met1", 0, y - half, self.width, y + half, purpose="pin")
             self.label("met1", self.pitch // 2, y, net)
-            outer = index in (0, len(names) - 1)
-            if outer:
-                self.rect("li1", 0, y - li_half, self.width, y + li_half, net=net)
-                for i in range(self.sites):
-                    self.mcon(self.track(i, 0)[0], y)
+            if index in (0, len(names) - 1):
+                self.rect("li1", 0, y - li_half, self.width, y + li_half)
+                for site in range(self.sites):
+                    self.place(templates.mcon, self.rail_tracks, [site, index], {})
 
     def wells(self):
         nwell = self.template["nwell"]
+        row = self.template["row"]
         overhang = um(nwell["side_overhang_um"])
-        bottom, top = um(nwell["y_bottom_um"]), um(nwell["y_top_um"])
-        self.rect("nwell", -overhang, bottom, self.width + overhang, top)
-        self.label("nwell", self.pitch // 2, self.row_height, "VPB")
-        self.rect("nwell", self.pitch // 2 - 85, self.row_height - 85, self.pitch // 2 + 85,
-                  self.row_height + 85, purpose="pin")
-        self.label("pwell", self.pitch // 2, 0, "VNB")
-        self.rect("pwell", self.pitch // 2 - 85, -85, self.pitch // 2 + 85, 85, purpose="pin")
+        self.rect("nwell", -overhang, um(nwell["y_bottom_um"]), self.width + overhang, um(nwell["y_top_um"]))
 
-        # implants and threshold adjust run edge to edge, as the kit draws them
-        self.rect("hvtp", 0, 1250, self.width, self.flip(1250))
-        self.rect("psdm", 0, 1355, self.width, self.flip(1355))
-        self.rect("nsdm", 0, -190, self.width, 1015)
-        self.rect("nsdm", 0, self.flip(1015), self.width, self.flip(-190))
+        # well pins
+        half = um(row["well_pin_um"]) // 2
+        x = self.column_x(0)
+        self.label("nwell", x, self.row_height, "VPB")
+        self.rect("nwell", x - half, self.row_height - half, x + half, self.row_height + half, purpose="pin")
+        self.label("pwell", x, 0, "VNB")
+        self.rect("pwell", x - half, -half, x + half, half, purpose="pin")
+
+        # implants and threshold adjust
+        self.rect("hvtp", 0, um(row["hvtp_bottom_um"]), self.width, self.flip(um(row["hvtp_bottom_um"])))
+        self.rect("psdm", 0, um(row["psdm_bottom_um"]), self.width, self.flip(um(row["psdm_bottom_um"])))
+        nsdm = um(row["nsdm_bottom_um"]), um(row["nsdm_top_um"])
+        self.rect("nsdm", 0, nsdm[0], self.width, nsdm[1])
+        self.rect("nsdm", 0, self.flip(nsdm[1]), self.width, self.flip(nsdm[0]))
 
         self.rect("areaid_sc", 0, 0, self.width, self.height, purpose="identifier")
         self.rect("prBoundary", 0, 0, self.width, self.height, purpose="boundary")
 
+    def flip(self, y):
+        return self.height - y
+
     # export
     def shapes(self):
-        """Every drawn shape as (layer, purpose, x0, y0, x1, y1, net) in nm, instances flattened."""
+        """Every drawn shape as (layer, purpose, x0, y0, x1, y1, text) in nm, instances flattened."""
         for element in self.design.elements.values():
             if isinstance(element, VirtualInstance):
-                mirror = element.transform == "MX"
-                ox, oy = (int(v) for v in element.xy)
+                signs = TRANSFORMS.get(str(element.transform))
+                if signs is None:
+                    raise LayoutError(f"{self.name}: instance {element.name} has transform "
+                                      f"{element.transform}; the GDS export draws only {', '.join(TRANSFORMS)}")
+                origin = tuple(int(v) for v in element.xy)
                 for child in element.native_elements.values():
-                    yield from _flatten(child, ox, oy, mirror)
+                    yield _placed(child, origin, signs)
             else:
-                yield from _flatten(element, 0, 0, False)
+                yield _placed(element, (0, 0), (1, 1))
 
     def write_gds(self, path):
         library = gdstk.Library(name="efslice", unit=1e-6, precision=1e-9)
         top = library.new_cell(self.name)
         for layer, purpose, x0, y0, x1, y1, text in self.shapes():
             gds_layer, datatype = LAYERS[(layer, purpose)]
-            if text is not None and purpose == "label":
+            if text is not None:
                 top.add(gdstk.Label(text, (x0 / NM, y0 / NM), layer=gds_layer, texttype=datatype))
             else:
                 top.add(gdstk.rectangle((x0 / NM, y0 / NM), (x1 / NM, y1 / NM),
@@ -189,12 +266,18 @@ class DoubleRowCell:
         os.replace(temporary, path)
 
 
-def _flatten(element, ox, oy, mirror):
-    sign = -1 if mirror else 1
+def _placed(element, origin, signs):
+    """One shape moved by an instance's transform and origin; a text keeps its point."""
+    (sx, sy), (ox, oy) = signs, origin
+    layer, purpose = (str(v) for v in element.layer)
     if isinstance(element, Text):
         x, y = (int(v) for v in element.xy)
-        yield element.layer[0], element.layer[1], ox + x, oy + sign * y, None, None, element.text
-        return
+        return layer, purpose, ox + sx * x, oy + sy * y, None, None, element.text
     (x0, y0), (x1, y1) = (tuple(int(v) for v in p) for p in element.xy)
-    y0, y1 = sorted((oy + sign * y0, oy + sign * y1))
-    yield element.layer[0], element.layer[1], ox + x0, y0, ox + x1, y1, getattr(element, "netname", None)
+    # A routed wire's xy is its centre line, so its extensions are added here.
+    dx, dy = int(getattr(element, "hextension", 0)), int(getattr(element, "vextension", 0))
+    x0, x1 = sorted((x0, x1))
+    y0, y1 = sorted((y0, y1))
+    xs = sorted((ox + sx * (x0 - dx), ox + sx * (x1 + dx)))
+    ys = sorted((oy + sy * (y0 - dy), oy + sy * (y1 + dy)))
+    return layer, purpose, xs[0], ys[0], xs[1], ys[1], None

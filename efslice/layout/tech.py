@@ -34,6 +34,7 @@ RULES = {
     "mcon_met1_enclosure": 30,
     "mcon_met1_enclosure_end": 60,
     "poly_width": 150,
+    "poly_space": 210,
     "poly_endcap": 130,
     "poly_diff_space": 75,
     "diff_poly_extension": 250,

@@ -1,4 +1,4 @@
-"""laygo2 primitive templates: finger, diffusion contact, gate contact and pin."""
+"""laygo2 primitive templates: finger, diffusion contact, gate contact, mcon and pin."""
 import numpy as np
 from laygo2.object.physical import Rect, Pin, Text, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
@@ -9,14 +9,21 @@ CONTACT = RULES["contact"]
 HALF = CONTACT // 2
 
 
-def _rect(layer, x0, y0, x1, y1, purpose="drawing", net=None):
-    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose], netname=net)
+def _rect(layer, x0, y0, x1, y1, purpose="drawing"):
+    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, purpose])
 
 
-def _instance(name, cellname, elements, xy, bbox, transform="R0"):
-    return VirtualInstance(xy=np.asarray(xy), libname="efslice", cellname=cellname,
+def _instance(name, cellname, elements, bbox, transform="R0"):
+    bbox = np.asarray(bbox)
+    return VirtualInstance(xy=np.asarray([0, 0]), libname="efslice", cellname=cellname,
                            native_elements=elements, transform=transform,
-                           unit_size=np.asarray(bbox[1]) - np.asarray(bbox[0]), name=name)
+                           unit_size=bbox[1] - bbox[0], name=name)
+
+
+def _template(cellname, bbox, generate):
+    def build(name=None, shape=None, pitch=None, transform="R0", params=None):
+        return _instance(name, cellname, generate(params or {}), bbox(params or {}), transform)
+    return UserDefinedTemplate(bbox, lambda params: {}, build, name=cellname)
 
 
 def contact_stack(span, margin=0):
@@ -29,77 +36,94 @@ def contact_stack(span, margin=0):
     return [first + i * pitch for i in range(count)]
 
 
-# finger: diffusion of one gate, one pitch wide, centred on the gate
-def _finger_bbox(params):
-    return np.array([[-params["pitch"] // 2, 0], [params["pitch"] // 2, params["width"]]])
-
-
-def _finger_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-    half = params["pitch"] // 2
-    elements = {"diff": _rect("diff", -half, 0, half, params["width"])}
-    return _instance(name, "finger", elements, [0, 0], _finger_bbox(params), transform)
-
-
-finger = UserDefinedTemplate(_finger_bbox, lambda params: {}, _finger_generate, name="finger")
-
-
-# diffusion contact: a licon column on diffusion with its li1 strip
-def _sd_bbox(params):
-    return np.array([[-HALF, 0], [HALF, params["width"]]])
-
-
-def _sd_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+def _span(params):
+    """Diffusion extent in y: from the origin up, or centred on it."""
     width = params["width"]
-    centres = contact_stack(width, params.get("margin", 0))
+    return (-width // 2, width // 2) if params.get("centred") else (0, width)
+
+
+# finger
+def _finger_bbox(params):
+    y0, y1 = _span(params)
+    return [[0, y0], [params["pitch"], y1]]
+
+
+def _finger(params):
+    (x0, y0), (x1, y1) = _finger_bbox(params)
+    return {"diff": _rect("diff", x0, y0, x1, y1)}
+
+
+finger = _template("finger", _finger_bbox, _finger)
+
+
+# diffusion contact
+def _contact_bbox(params):
+    y0, y1 = _span(params)
+    return [[-HALF, y0], [HALF, y1]]
+
+
+def _contact(params):
+    y0, y1 = _span(params)
     enclosure = RULES["licon_diff_enclosure"]
-    elements = {"diff": _rect("diff", -HALF - enclosure, 0, HALF + enclosure, width)}
-    for i, y in enumerate(centres):
-        elements[f"licon{i}"] = _rect("licon1", -HALF, y - HALF, HALF, y + HALF)
+    elements = {"diff": _rect("diff", -HALF - enclosure, y0, HALF + enclosure, y1)}
+    centres = [y0 + c for c in contact_stack(y1 - y0, params.get("margin", 0))]
+    for index, y in enumerate(centres):
+        elements[f"licon{index}"] = _rect("licon1", -HALF, y - HALF, HALF, y + HALF)
     extension = RULES["li_licon_enclosure_end"]
-    elements["li"] = _rect("li1", -HALF, centres[0] - HALF - extension, HALF,
-                           centres[-1] + HALF + extension, net=params.get("net"))
-    return _instance(name, "sd_contact", elements, [0, 0], _sd_bbox(params), transform)
+    bottom, top = centres[0] - HALF - extension, centres[-1] + HALF + extension
+    tie = params.get("tie")
+    if tie == "li1":
+        bottom = min(bottom, params["rail"])
+    elif tie == "mcon":
+        rail = params["rail"]
+        elements["mcon"] = _rect("mcon", -HALF, rail - HALF, HALF, rail + HALF)
+    elements["li"] = _rect("li1", -HALF, bottom, HALF, top)
+    return elements
 
 
-sd_contact = UserDefinedTemplate(_sd_bbox, lambda params: {}, _sd_generate, name="sd_contact")
+sd_contact = _template("sd_contact", _contact_bbox, _contact)
 
 
-# gate contact: poly pad, licon, npc and li1 pad, centred on the licon
+# gate contact
 def _gate_bbox(params):
     x = HALF + RULES["poly_licon_enclosure_end"]
     y = HALF + RULES["poly_licon_enclosure"]
-    return np.array([[-x, -y], [x, y]])
+    lean = params.get("lean", 0)
+    return [[lean - x, -y], [lean + x, y]]
 
 
-def _gate_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+def _gate(params):
     (x0, y0), (x1, y1) = _gate_bbox(params)
+    lean = params.get("lean", 0)
     npc = HALF + RULES["npc_licon_enclosure"]
     li_x = HALF + RULES["li_licon_enclosure_end"]
-    elements = {
+    return {
         "poly": _rect("poly", x0, y0, x1, y1),
-        "licon": _rect("licon1", -HALF, -HALF, HALF, HALF),
-        "npc": _rect("npc", -npc, -npc, npc, npc),
-        "li": _rect("li1", -li_x, -HALF, li_x, HALF, net=params.get("net")),
+        "licon": _rect("licon1", lean - HALF, -HALF, lean + HALF, HALF),
+        "npc": _rect("npc", lean - npc, -npc, lean + npc, npc),
+        "li": _rect("li1", lean - li_x, -HALF, lean + li_x, HALF),
     }
-    return _instance(name, "gate_contact", elements, [0, 0], _gate_bbox(params), transform)
 
 
-gate_contact = UserDefinedTemplate(_gate_bbox, lambda params: {}, _gate_generate, name="gate_contact")
+gate_contact = _template("gate_contact", _gate_bbox, _gate)
 
 
-# pin: a contact-sized pin shape with its label, on li1 or met1
-def _pin_bbox(params):
-    return np.array([[-HALF, -HALF], [HALF, HALF]])
+# mcon between li1 and met1
+def _square_bbox(params):
+    return [[-HALF, -HALF], [HALF, HALF]]
 
 
-def _pin_generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+mcon = _template("mcon", _square_bbox, lambda params: {"mcon": _rect("mcon", -HALF, -HALF, HALF, HALF)})
+
+
+# pin
+def _pin(params):
     layer = params.get("layer", "li1")
     net = params["net"]
-    elements = {
+    return {
         "pin": Pin(xy=[[-HALF, -HALF], [HALF, HALF]], layer=[layer, "pin"], netname=net, name=net),
         "label": Text(xy=[0, 0], layer=[layer, "label"], text=net),
     }
-    return _instance(name, "pin", elements, [0, 0], _pin_bbox(params), transform)
 
 
-pin = UserDefinedTemplate(_pin_bbox, lambda params: {}, _pin_generate, name="pin")
+pin = _template("pin", _square_bbox, _pin)

@@ -76,21 +76,47 @@ on a missing model library, fails the run.
 
 ## Layout conventions
 
+Each cell's script (`cells/NAME/layout.py`) takes its columns, legs and finger
+widths from the sizer, places fingers and contacts on laygo2's placement grid
+by index, and draws li1 and met1 wires on its routing grids. A new beta redraws
+the cell. A finger under the width floor, over the finger ceiling, or more
+fingers per leg than the script's plan can hold stops the build with an error
+that names the cell, the device and the limit.
+
 | Item | Value |
 |---|---|
 | Poly columns | on the li1 tracks x = 0.23 + 0.46 i, one site in from each edge |
-| Diffusion contacts | on the site edges between columns |
+| Diffusion contacts and drain straps | on the site edges between columns |
 | NMOS fingers | 0.65 um at most, lower row from y = 0.235 um, upper row mirrored |
 | PMOS fingers | one diffusion across the middle rail, centred on it, 2.47 um at most |
 | Gate contacts | in the bands between NMOS and PMOS, on li1 tracks y = 0.17 + 0.34 j |
-| Pins | li1, on the track grid |
+| Pins | li1, each with at least one shape centred on a track |
 
-Where an output cannot cross a band of gate contacts in li1, it is carried by a
-short met1 jumper that the LEF puts under OBS (nand3_2 has two).
+A pin's access shape is a vertical shape centred on an x track, a horizontal
+one centred on a y track, or a pad centred on both. Sign-off does not judge
+this, so `efslice build` checks the LEF of every cell it writes
+(`python -m efslice.pin_grid LEF...` runs the same check alone).
+
+Where a net cannot cross a band of gate contacts in li1, it goes over in met1,
+which the LEF puts under OBS. nand3_2 has two such pieces: the lower NMOS
+drain's jumper to the output strap, and the wire that joins its two C contacts
+over A.
+
+The scripts were built and signed off at beta 2.5 and 4.5 as well as at the
+measured 3.38 (scratch copies with `sizing/beta.toml` edited, `make views`,
+`signoff run signoff/efslice.toml`; drc, lvs, pex, lef, abutment and logic
+passed at each):
+
+| Cell | Sites at 2.5 | Sites at 3.38 | Sites at 4.5 |
+|---|---|---|---|
+| efslice__inv_4 | 5 | 5 | 6 |
+| efslice__nand3_2 | 8 | 8 | 8 |
+| efslice__nor2_2 | 8 | 8 | 14 |
 
 ## Packages
 
 laygo2 provides the grids, templates and the design database. Its GDS export
 goes through gdspy, which PyPI serves only as a source package that needs a C++ build, so we export the laygo2
 design with gdstk and our own layer map (`efslice/layout/sky130.layermap`). The
-layout scripts and the database stay laygo2's.
+export draws instances in R0, MX, MY and R180 and stops on any other
+orientation, naming it. The layout scripts and the database stay laygo2's.
