@@ -2,10 +2,10 @@
 PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
-CELLS := inv_4 nand3_2 nor2_2
+CELLS := inv_4 nand3_2 nor2_2 a22oi_2 o21ai_2 a21oai_2
 SIGNOFF := signoff/efslice.toml
 
-.PHONY: all views build check test pn_check signoff cell clean
+.PHONY: all views build gds check test pn_check signoff cell clean
 
 all: views
 
@@ -23,6 +23,11 @@ views: $(VENV)/installed
 # views into build/ only, for sign-off against the committed copies
 build: $(VENV)/installed
 	$(BIN)/efslice build $(CELLS)
+
+# GDS alone, for the fault builds. python -m takes the package from this folder, which the
+# installed command would not.
+gds:
+	$(BIN)/python -m efslice layout $(CELLS)
 
 cell: $(VENV)/installed
 	$(BIN)/efslice build $(CELL) --update

@@ -78,10 +78,13 @@ def build_cell(short, gds_folder, views_folder):
 def run_layout(arguments):
     from efslice.sizing import sized_cell
 
-    sized = sized_cell(arguments.cell)
-    out = arguments.out or Path("build/gds") / f"{sized.spec.name}.gds"
-    load_layout(arguments.cell).build(sized).write_gds(out)
-    print(f"wrote {out}")
+    if arguments.out and len(arguments.cells) > 1:
+        raise ValueError("--out takes one cell")
+    for short in arguments.cells:
+        sized = sized_cell(short)
+        out = arguments.out or Path("build/gds") / f"{sized.spec.name}.gds"
+        load_layout(short).build(sized).write_gds(out)
+        print(f"wrote {out}")
 
 
 def run_lef(arguments):
@@ -120,8 +123,8 @@ def build_parser():
     verilog.add_argument("--out", type=Path, help="default: cells/CELL/NAME.v")
     verilog.set_defaults(run=run_verilog)
 
-    layout = commands.add_parser("layout", help="draw a cell's GDS with its layout script")
-    layout.add_argument("cell", help="cell folder under cells/, e.g. nand3_2")
+    layout = commands.add_parser("layout", help="draw cells' GDS with their layout scripts")
+    layout.add_argument("cells", nargs="+", help="cell folders under cells/, e.g. nand3_2")
     layout.add_argument("--out", type=Path, help="default: build/gds/NAME.gds")
     layout.set_defaults(run=run_layout)
 

@@ -10,7 +10,7 @@ from efslice.lef import write_lef
 from efslice.pin_grid import check_lef
 from efslice.sizing import sized_cell
 
-CELLS = ["inv_4", "nand3_2", "nor2_2"]
+CELLS = ["inv_4", "nand3_2", "nor2_2", "a22oi_2", "o21ai_2", "a21oai_2"]
 BETAS = [2.5, 3.38, 4.5]
 
 
@@ -31,18 +31,32 @@ def test_contact_stack_margin_keeps_clear():
 
 def sized_columns(short, sized):
     """Poly columns that each cell's plan needs, worked out from the sizer's legs and fingers."""
+    def count(kind, port):
+        return sized.legs[kind] * sized.fingers(kind, port)[0]
+
     if short == "inv_4":
         return max(sized.fingers("n", "A")[0], sized.fingers("p", "A")[0])
     if short == "nand3_2":
         return sized.legs["p"] * sized.fingers("p", "A")[0] * 3
-    return 2 * sized.legs["p"] * sized.fingers("p", "A")[0]
+    if short == "nor2_2":
+        return 2 * sized.legs["p"] * sized.fingers("p", "A")[0]
+    if short == "o21ai_2":
+        # B1 part beside the A1/A2 part, each as wide as its wider line
+        return max(count("n", "B1"), count("p", "B1")) + 2 * max(count("n", "A1"), count("p", "A1"))
+    if short == "a22oi_2":
+        return 2 * max(count("n", "A1"), count("p", "A1")) + 2 * max(count("n", "B1"), count("p", "B1"))
+    # a21oai_2: eleven PMOS columns, the NMOS line starting at the third
+    return 16
 
 
 @pytest.mark.parametrize("beta", BETAS)
 @pytest.mark.parametrize("short", CELLS)
 def test_cell_builds_across_the_beta_band(short, beta, tmp_path):
     sized = sized_cell(short, beta=beta)
-    cell = load_layout(short).build(sized)
+    try:
+        cell = load_layout(short).build(sized)
+    except LayoutError as error:
+        assert False, f"no layout at beta {beta}: {error}"
     assert cell.columns == sized_columns(short, sized)
     gds = tmp_path / f"{short}.gds"
     cell.write_gds(gds)
@@ -52,7 +66,9 @@ def test_cell_builds_across_the_beta_band(short, beta, tmp_path):
 
 
 @pytest.mark.parametrize("short, beta, columns", [
-    ("inv_4", 2.5, 3), ("inv_4", 4.5, 4), ("nor2_2", 3.38, 6), ("nor2_2", 4.5, 12)])
+    ("inv_4", 2.5, 3), ("inv_4", 4.5, 4), ("nor2_2", 3.38, 6), ("nor2_2", 4.5, 12),
+    ("o21ai_2", 2.5, 9), ("o21ai_2", 3.38, 9), ("o21ai_2", 4.5, 11),
+    ("a22oi_2", 2.5, 12), ("a22oi_2", 3.38, 12), ("a22oi_2", 4.5, 16), ("a21oai_2", 3.38, 16)])
 def test_columns_follow_beta(short, beta, columns):
     assert load_layout(short).build(sized_cell(short, beta=beta)).columns == columns
 

@@ -279,9 +279,10 @@ def test_file_cut_inside_a_pin_fails():
 
 def test_command_prints_one_line_per_lef(capsys):
     assert main([str(lef) for lef in LEFS] + ["--template", str(ROOT / "template" / "double_row.toml")]) == 0
-    assert capsys.readouterr().out.splitlines() == ["efslice__inv_4: 2 pins on the li1 tracks",
-                                                    "efslice__nand3_2: 4 pins on the li1 tracks",
-                                                    "efslice__nor2_2: 3 pins on the li1 tracks"]
+    expected = {"efslice__inv_4": 2, "efslice__nand3_2": 4, "efslice__nor2_2": 3,
+                "efslice__a22oi_2": 5, "efslice__o21ai_2": 4, "efslice__a21oai_2": 5}
+    assert capsys.readouterr().out.splitlines() == [f"{lef.stem}: {expected[lef.stem]} pins on the li1 tracks"
+                                                    for lef in LEFS]
 
 
 def test_command_fails_on_any_bad_lef(tmp_path, capsys):

@@ -72,6 +72,7 @@ def test_default_path_is_the_committed_template(monkeypatch):
     '["VPWR", "VPWR", "VGND"]',
     '["VPWR", "VGND", "VPWR"]',
     '["VGND", "VPWR"]',
+    '["VGND", "VPWR", "VPWR"]',
 ])
 def test_rail_order_rejected(tmp_path, order):
     rejects(garbled(tmp_path, "rails.order", order), "rails.order")

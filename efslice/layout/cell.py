@@ -132,11 +132,15 @@ class DoubleRowCell:
         return self.place(templates.finger, self.placement, [column, row], params,
                           "MX" if row == TOP else "R0")
 
-    def contact(self, edge, row, width, tie=False):
-        """Diffusion contact on a site edge; a tie reaches its row's rail, a drain keeps its li1 off the outer rail."""
+    def contact(self, edge, row, width, tie=False, margin=None):
+        """Diffusion contact on a site edge; a tie reaches its row's rail, a drain keeps its li1 off the outer rail.
+
+        A PMOS contact keeps `margin` nm of diffusion clear at each end, when given."""
         params = {"width": width, "centred": row == MIDDLE}
         if row == MIDDLE:
             params.update(tie="mcon" if tie else None, rail=0)
+            if margin is not None:
+                params["margin"] = margin
         elif tie:
             params.update(tie="li1", rail=-self.nfet_y)
         else:

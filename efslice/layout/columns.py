@@ -1,0 +1,304 @@
+"""Cells drawn as one line of poly columns: NMOS in the lower row, PMOS across the middle rail,
+and every gate contacted in the channel that the empty upper NMOS row leaves."""
+import itertools
+from dataclasses import dataclass
+
+from .cell import BOTTOM, MIDDLE, DoubleRowCell, LayoutError, finger_plan
+from .tech import RULES
+
+# li1 track rows
+NMOS_ROW = 1
+NMOS_MET1_ROW = 2
+NMOS_LI1_ROW = 3
+OUTPUT_ROW = 4
+PMOS_ROW = 7
+PMOS_MET1_ROW = 10
+GATE_ROWS = (12, 13, 14)
+GATE_MET1_ROWS = (12, 13)
+
+# pad choices tried before a plan is refused
+PAD_CHOICES_MAX = 200000
+
+GROUND, POWER = "VGND", "VPWR"
+
+
+@dataclass(frozen=True)
+class Column:
+    """One poly column: its gate, and the nets left and right of its NMOS and PMOS fingers."""
+    gate: str
+    nmos: tuple = None
+    pmos: tuple = None
+
+
+def line_edges(name, columns, kind):
+    """Net on each site edge of one diffusion line, refused where neighbours disagree or a gap is one column."""
+    edges = {}
+    last = None
+    for index, column in enumerate(columns, start=1):
+        ends = getattr(column, kind)
+        if ends is None:
+            continue
+        left, right = ends
+        if last is not None:
+            if last == index - 1 and edges[index] != left:
+                raise LayoutError(f"{name}: the {kind.upper()} line has {edges[index]} and {left} on edge {index}")
+            if last == index - 2:
+                raise LayoutError(f"{name}: the {kind.upper()} line has a one-column gap at column {index - 1}, "
+                                  f"too narrow for the diffusion spacing")
+        edges[index] = left
+        edges[index + 1] = right
+        last = index
+    return edges
+
+
+def draw(sized, columns, joins, tracks):
+    """Draw `columns` for a sized cell.
+
+    `joins` puts each NMOS inner net that sits on several edges on "met1" or "li1"; `tracks` gives
+    each input its channel row, as ("li1", row) or ("met1", row)."""
+    spec = sized.spec
+    name = spec.name
+    output = spec.output
+
+    # devices against the sizer
+    widths = {}
+    for kind, attribute in (("n", "nmos"), ("p", "pmos")):
+        for port in spec.inputs:
+            drawn = sum(1 for column in columns if column.gate == port and getattr(column, attribute))
+            count, width = finger_plan(sized, kind, port)
+            wanted = sized.legs[kind] * count
+            if drawn != wanted:
+                raise LayoutError(f"{name}: the plan draws {drawn} {'nfet' if kind == 'n' else 'pfet'} "
+                                  f"fingers of {port}, the sizer gives {wanted}")
+            widths[(kind, port)] = width
+    n_edges = line_edges(name, columns, "nmos")
+    p_edges = line_edges(name, columns, "pmos")
+
+    cell = DoubleRowCell(name, len(columns), sized.template)
+
+    # rails, wells and implants
+    cell.rails()
+    cell.wells()
+
+    # fingers
+    n_width, p_width = {}, {}
+    for index, column in enumerate(columns, start=1):
+        if column.nmos:
+            n_width[index] = widths[("n", column.gate)]
+            cell.finger(index, BOTTOM, n_width[index])
+        if column.pmos:
+            p_width[index] = widths[("p", column.gate)]
+            cell.finger(index, MIDDLE, p_width[index])
+
+    def edge_width(widths_by_column, edge):
+        return min(widths_by_column[c] for c in (edge - 1, edge) if c in widths_by_column)
+
+    def spans(edges):
+        found = {}
+        for edge, net in edges.items():
+            found.setdefault(net, []).append(edge)
+        return found
+
+    # NMOS contacts
+    n_nets = spans(n_edges)
+    n_joined = {}
+    for edge, net in sorted(n_edges.items()):
+        width = edge_width(n_width, edge)
+        if net == GROUND:
+            cell.contact(edge, BOTTOM, width, tie=True)
+            continue
+        if net != output and len(n_nets[net]) == 1:
+            if edge - 1 not in n_width or edge not in n_width:
+                raise LayoutError(f"{name}: inner net {net} ends the NMOS line at edge {edge}")
+            continue
+        cell.contact(edge, BOTTOM, width)
+        if net == output:
+            cell.route(cell.li1_edge, [[edge, NMOS_ROW], [edge, OUTPUT_ROW]])
+            continue
+        layer = joins.get(net)
+        if layer not in ("met1", "li1"):
+            raise LayoutError(f"{name}: NMOS net {net} sits on edges {n_nets[net]}; join it in met1 or li1")
+        row = NMOS_MET1_ROW if layer == "met1" else NMOS_LI1_ROW
+        cell.route(cell.li1_edge, [[edge, NMOS_ROW], [edge, row]])
+        n_joined.setdefault(layer, {})[net] = n_nets[net]
+
+    # NMOS joins
+    for layer, nets in n_joined.items():
+        ranges = sorted((min(edges), max(edges), net) for net, edges in nets.items())
+        for (_, high, first), (low, _, second) in zip(ranges, ranges[1:]):
+            if low <= high:
+                raise LayoutError(f"{name}: NMOS nets {first} and {second} overlap in {layer}")
+        for low, high, net in ranges:
+            if layer == "li1":
+                risers = [edge for edge, other in n_edges.items() if other == output and low < edge < high]
+                if risers:
+                    raise LayoutError(f"{name}: the li1 join of {net} crosses the output at edge {risers[0]}")
+                cell.route(cell.li1_edge, [[low, NMOS_LI1_ROW], [high, NMOS_LI1_ROW]])
+            else:
+                points = sorted(nets[net])
+                for left, right in zip(points, points[1:]):
+                    cell.route(cell.met1_edge, [[left, NMOS_MET1_ROW], [right, NMOS_MET1_ROW]], vias=True)
+
+    # PMOS contacts. All but the output's keep their li1 off the output strap.
+    strap_top = cell.track_y(OUTPUT_ROW) + RULES["li_width"] // 2
+    p_nets = spans(p_edges)
+    p_joined = {}
+    for edge, net in sorted(p_edges.items()):
+        width = edge_width(p_width, edge)
+        lowest = strap_top + RULES["li_space"] + RULES["li_licon_enclosure_end"]
+        margin = max(0, lowest - (cell.row_y(MIDDLE) - width // 2))
+        if net == POWER:
+            cell.contact(edge, MIDDLE, width, tie=True, margin=margin)
+            continue
+        if net == output:
+            cell.contact(edge, MIDDLE, width)
+            cell.route(cell.li1_edge, [[edge, OUTPUT_ROW], [edge, PMOS_ROW]])
+            continue
+        if len(p_nets[net]) == 1:
+            if edge - 1 not in p_width or edge not in p_width:
+                raise LayoutError(f"{name}: inner net {net} ends the PMOS line at edge {edge}")
+            continue
+        cell.contact(edge, MIDDLE, width, margin=margin)
+        cell.route(cell.li1_edge, [[edge, PMOS_ROW], [edge, PMOS_MET1_ROW]])
+        p_joined[net] = p_nets[net]
+
+    # PMOS joins
+    ranges = sorted((min(edges), max(edges), net) for net, edges in p_joined.items())
+    for (_, high, first), (low, _, second) in zip(ranges, ranges[1:]):
+        if low <= high:
+            raise LayoutError(f"{name}: PMOS nets {first} and {second} overlap in met1")
+    for net, edges in p_joined.items():
+        points = sorted(edges)
+        for left, right in zip(points, points[1:]):
+            cell.route(cell.met1_edge, [[left, PMOS_MET1_ROW], [right, PMOS_MET1_ROW]], vias=True)
+
+    # output strap
+    drains = sorted(edge for edges in (n_edges, p_edges) for edge, net in edges.items() if net == output)
+    if len(drains) < 2:
+        raise LayoutError(f"{name}: the output sits on fewer than two edges")
+    cell.route(cell.li1_edge, [[drains[0], OUTPUT_ROW], [drains[-1], OUTPUT_ROW]])
+
+    # gate channel
+    low = low_partners(name, columns)
+    pads = choose_pads(name, columns, tracks, set(low))
+    endcap = RULES["poly_endcap"]
+    for index, column in enumerate(columns, start=1):
+        if column.nmos:
+            bottom = cell.row_y(BOTTOM) - endcap
+        else:
+            bottom = cell.row_y(MIDDLE) - p_width[index] // 2 - endcap
+        if index in low:
+            continue
+        cell.poly(index, bottom, cell.pad_top(tracks[column.gate][1]))
+    strap_y = max(n_width.values()) + cell.row_y(BOTTOM) + RULES["poly_diff_space"]
+    half = RULES["poly_width"] // 2
+    for index, partner in low.items():
+        cell.poly(index, cell.row_y(BOTTOM) - endcap, strap_y + RULES["poly_width"])
+        left, right = sorted((index, partner))
+        cell.rect("poly", cell.column_x(left) - half, strap_y, cell.column_x(right) + half,
+                  strap_y + RULES["poly_width"])
+
+    for port, members, pad in pads:
+        row = tracks[port][1]
+        if len(members) > 1:
+            cell.poly_strap(members[0], members[-1], row)
+        cell.gate(pad, row, port)
+    rows = set()
+    for port in spec.inputs:
+        layer, row = tracks[port]
+        rows.add(row)
+        own = sorted(pad for other, _, pad in pads if other == port)
+        if layer == "li1":
+            if len(own) > 1:
+                cell.route(cell.li1, [[own[0], row], [own[-1], row]])
+        else:
+            for left, right in zip(own, own[1:]):
+                cell.route(cell.met1, [[left, row], [right, row]], vias=True)
+    cell.npc_strip(min(rows), max(rows))
+
+    # pins
+    for port in spec.inputs:
+        cell.pin(port, min(pad for other, _, pad in pads if other == port), tracks[port][1])
+    cell.pin(output, drains[0], OUTPUT_ROW)
+    return cell
+
+
+def low_partners(name, columns):
+    """NMOS-only columns beside the PMOS, each with the neighbour that it joins below the PMOS.
+
+    Such a column would pass too close to the PMOS end contact, so it stops short and shares the
+    poly of a neighbour with the same gate."""
+    low = {}
+    for index, column in enumerate(columns, start=1):
+        neighbours = [c for c in (index - 1, index + 1) if 1 <= c <= len(columns)]
+        if not column.nmos or column.pmos or not any(columns[c - 1].pmos for c in neighbours):
+            continue
+        partners = [c for c in neighbours if columns[c - 1].gate == column.gate and columns[c - 1].nmos]
+        if not partners:
+            raise LayoutError(f"{name}: NMOS-only column {index} ({column.gate}) sits beside the PMOS "
+                              f"with no neighbour of the same gate")
+        low[index] = partners[0]
+    return low
+
+
+def gate_runs(columns, low):
+    """Runs of neighbouring columns with one gate, as (gate, columns that reach the channel)."""
+    runs = []
+    for index, column in enumerate(columns, start=1):
+        if runs and runs[-1][0] == column.gate:
+            runs[-1][1].append(index)
+        else:
+            runs.append((column.gate, [index]))
+    return [(gate, [c for c in members if c not in low]) for gate, members in runs]
+
+
+def choose_pads(name, columns, tracks, low):
+    """One gate contact for each run, placed so that contacts of different gates keep the poly and li1 spacing.
+
+    Contacts on neighbouring columns need rows two apart, contacts on one row need a column between
+    them, and a li1 strap may not reach within a column of another gate's contact on its row."""
+    gates = {column.gate for column in columns}
+    for port in sorted(gates):
+        if port not in tracks:
+            raise LayoutError(f"{name}: input {port} has no channel track")
+        layer, row = tracks[port]
+        if layer == "li1" and row not in GATE_ROWS or layer == "met1" and row not in GATE_MET1_ROWS:
+            raise LayoutError(f"{name}: input {port} cannot run on {layer} row {row}")
+    runs = gate_runs(columns, low)
+    for gate, members in runs:
+        if not members:
+            raise LayoutError(f"{name}: a run of {gate} has no column that reaches the channel")
+
+    tried = 0
+    for choice in itertools.product(*(members for _, members in runs)):
+        tried += 1
+        if tried > PAD_CHOICES_MAX:
+            break
+        pads = [(gate, tracks[gate][1], pad) for (gate, _), pad in zip(runs, choice)]
+        if pads_fit(pads, tracks):
+            return [(gate, members, pad) for (gate, members), pad in zip(runs, choice)]
+    raise LayoutError(f"{name}: no placement of the gate contacts fits the channel tracks "
+                      f"({tried} tried)")
+
+
+def pads_fit(pads, tracks):
+    for (first, row1, col1), (second, row2, col2) in itertools.combinations(pads, 2):
+        if first == second:
+            continue
+        if col1 == col2 or abs(col1 - col2) == 1 and abs(row1 - row2) < 2:
+            return False
+        if row1 == row2 and abs(col1 - col2) < 2:
+            return False
+    straps = {}
+    for gate, row, col in pads:
+        low, high = straps.get(gate, (col, col))
+        straps[gate] = (min(low, col), max(high, col))
+    for gate, (low, high) in straps.items():
+        layer, row = tracks[gate]
+        for other, other_row, col in pads:
+            if other != gate and other_row == row and layer == "li1" and low - 1 <= col <= high + 1:
+                return False
+        for other, (other_low, other_high) in straps.items():
+            if other != gate and tracks[other] == tracks[gate] and not (high + 1 < other_low or other_high + 1 < low):
+                return False
+    return True

@@ -40,6 +40,9 @@ built yet.
 | efslice__inv_4 | Y = !A | 5 | 12.51 | inv_4 | 6.256 |
 | efslice__nand3_2 | Y = !(A & B & C) | 8 | 20.02 | nand3_2 | 10.010 |
 | efslice__nor2_2 | Y = !(A \| B) | 8 | 20.02 | nor2_2 | 6.256 |
+| efslice__a22oi_2 | Y = !(A1 & A2 \| B1 & B2) | 14 | 35.03 | a22oi_2 | 12.512 |
+| efslice__o21ai_2 | Y = !((A1 \| A2) & B1) | 11 | 27.53 | o21ai_2 | 8.758 |
+| efslice__a21oai_2 | Y = !((A1 \| B1 & B2) & C1) | 18 | 45.04 | o211ai_2 (no exact match) | 12.512 |
 
 Our cells are sized so that every pull-down and pull-up path matches the
 reference inverter times the drive, with the measured beta. The kit's cells are
@@ -89,8 +92,30 @@ that names the cell, the device and the limit.
 | Diffusion contacts and drain straps | on the site edges between columns |
 | NMOS fingers | 0.65 um at most, lower row from y = 0.235 um, upper row mirrored |
 | PMOS fingers | one diffusion across the middle rail, centred on it, 2.47 um at most |
-| Gate contacts | in the bands between NMOS and PMOS, on li1 tracks y = 0.17 + 0.34 j |
+| Gate contacts | inv_4, nand3_2 and nor2_2: in the bands between NMOS and PMOS; the complex gates: above the PMOS, on li1 tracks 12 to 14 |
 | Pins | li1, each with at least one shape centred on a track |
+
+The complex gates (a22oi_2, o21ai_2 and a21oai_2) draw every NMOS finger in the
+lower row and leave the upper NMOS row empty. Each band between NMOS and PMOS
+holds one gate-contact row at most once the PMOS fingers are 1.89 um wide, and
+these cells have NMOS inner nodes on three or more devices that must be joined
+across the output. The empty row gives the gates a channel of three contact
+rows instead. Their scripts state a plan of columns (each column's gate and the
+nets beside its NMOS and PMOS fingers), and the shared drawer
+(`efslice/layout/columns.py`) draws it:
+
+| Track row | Holds |
+|---|---|
+| 1 | NMOS contacts |
+| 2 | NMOS inner nets joined in met1 |
+| 3 | NMOS inner nets joined in li1, which may not cross the output |
+| 4 | output strap, met by NMOS and PMOS output contacts |
+| 10 | PMOS inner nets, met1 |
+| 12 to 14 | gate contacts, one row for each input, joined in li1 (one input may use met1) |
+
+An NMOS-only column next to the PMOS end stops below the PMOS and shares the
+poly of a neighbour with the same gate. Gate contacts of different inputs on
+neighbouring columns sit two rows apart, so their poly pads keep 0.21 um.
 
 A pin's access shape is a vertical shape centred on an x track, a horizontal
 one centred on a y track, or a pad centred on both. Sign-off does not judge
@@ -103,7 +128,7 @@ drain's jumper to the output strap, and the wire that joins its two C contacts
 over A.
 
 The scripts were built and signed off at beta 2.5 and 4.5 as well as at the
-measured 3.38 (scratch copies with `sizing/beta.toml` edited, `make views`,
+measured 3.38 (scratch copies with `sizing/beta.toml` edited, the views rebuilt,
 `signoff run signoff/efslice.toml`; drc, lvs, pex, lef, abutment and logic
 passed at each):
 
@@ -112,6 +137,14 @@ passed at each):
 | efslice__inv_4 | 5 | 5 | 6 |
 | efslice__nand3_2 | 8 | 8 | 8 |
 | efslice__nor2_2 | 8 | 8 | 14 |
+| efslice__a22oi_2 | 14 | 14 | 18 |
+| efslice__o21ai_2 | 11 | 11 | 13 |
+| efslice__a21oai_2 | not drawn | 18 | not drawn |
+
+a21oai_2's plan holds the finger counts of the measured beta, and at 2.5 and
+4.5 its script stops naming the count that differs. Those two builds are listed
+in `tests/known_misses.toml`, and the two scratch runs signed off the other five
+cells.
 
 ## Packages
 
