@@ -10,8 +10,8 @@ reading of the plan, entered where the case held, and the third the rows of the
 second-round review that have been built. The fourth holds faults found on the
 first three cells, by simulating them beside the kit's, by reading their code,
 by mutation draws over it, and by building the layout scripts at other values
-of beta. Changes of method made during the work are listed at
-the end.
+of beta, and the fifth those found on the complex gates. Changes of method made
+during the work are listed at the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -39,9 +39,12 @@ the end.
      - high
      - The fault is planted in the rail-drawing code after the loader. The
        loader keeps its own rejection of a template whose rails are out of order.
-     - ``tests/test_template.py`` (rail orders VGND VGND VPWR and VPWR VPWR
-       VGND are rejected, naming ``rails.order``). The fault entry itself comes
-       with the a21oai_2 stage (pending row ``fault:outer_rail_vpwr``).
+     - ``[[fault]] outer_rail_vpwr`` in ``signoff/efslice.toml``: the patch
+       labels the upper rail VPWR in ``DoubleRowCell.rails``, ``make gds``
+       redraws every cell, and lvs fails on nand3_2, whose upper NMOS sources
+       land on VPWR. ``tests/test_template.py`` rejects the rail orders VGND
+       VGND VPWR, VPWR VPWR VGND, VPWR VGND VPWR, VGND VPWR and the fault's
+       own VGND VPWR VPWR, naming ``rails.order``.
    * - R3
      - The sizer_best_path fault is invisible to the drive bench, because sizing
        the best path first still meets R on every path and only a21oai_2
@@ -84,8 +87,11 @@ the end.
      - high
      - Each fault build remakes only what its check reads (GDS, placement, or
        nothing).
-     - sizer_best_path has no build step. The layout faults come with the
-       a21oai_2 stage. CI time per stage is given with each stage's run.
+     - sizer_best_path has no build step. a21oai_swap redraws one GDS
+       (``python -m efslice layout a21oai_2``) and outer_rail_vpwr every GDS
+       (``make gds``), and neither build extracts or characterises. The faults
+       check took 9 to 10 s for all three in the ``signoff run`` of the
+       complex-gate stage. CI time per stage is given with each stage's run.
    * - R8
      - A p/n cross-check bound of a factor of 2 passes a doubled beta, which lies
        1.9 times away.
@@ -304,6 +310,31 @@ the end.
      - ``tests/test_layout.py``: one finger in each of the four orientations
        at known coordinates; R90, R270 and MXY fail naming the orientation.
 
+.. list-table:: Cases found on the complex gates
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F11
+     - a21oai_2 is drawn from one column plan, which holds the finger counts
+       of the measured beta. At beta 2.5 (two PMOS fingers of A1, B1 and B2,
+       one of C1) and 4.5 (four, and two of C1) the script stops, naming the
+       first count that differs, so a new measured beta would not redraw this
+       cell.
+     - medium
+     - None yet. A throw-away search of single PMOS lines over the two-leg
+       NMOS line, under the channel's routing rules, found no plan of 14 to 17
+       columns at 2.5. o21ai_2 and a22oi_2 take their counts from the sizer and
+       were signed off at 2.5 and 4.5.
+     - Listed misses ``test_cell_builds_across_the_beta_band[a21oai_2-2.5]``
+       and ``[a21oai_2-4.5]`` in ``tests/known_misses.toml``; the scratch
+       sign-off runs at 2.5 and 4.5 (drc, lvs, pex, lef, original, abutment
+       and logic passed for the other five cells).
+
 Design changes
 --------------
 
@@ -347,3 +378,19 @@ Changes of method made during the work, with the run that decided them.
        signoff/efslice.toml`` at 3.38 and on scratch copies at 2.5 and 4.5.
        The first of these runs failed m1.2 on the lower jumper, whose mcon
        then moved one track up.
+   * - D4
+     - a22oi_2, o21ai_2 and a21oai_2 draw every NMOS finger in the lower row
+       and contact their gates in the channel that the empty upper NMOS row
+       leaves (li1 tracks 12 to 14). With 1.89 um PMOS fingers each band
+       between NMOS and PMOS holds one gate-contact row and one li1 row, and
+       o21ai_2's NMOS node k (on all nine NMOS fingers) must be joined across
+       the output, so the plans worked by hand with NMOS in both rows left columns whose gate no
+       contact row could reach. The output strap stays in the lower band, NMOS
+       inner nets go to met1 (track 2) or li1 (track 3), and PMOS inner nets
+       to met1 (track 10). The shared drawer ``efslice/layout/columns.py``
+       draws any plan of columns in this style, and each script states its
+       plan. a21oai_2 is the widest (16 columns, NMOS-limited at 14 fingers).
+     - Worked from the kit's rule values on o21ai_2 by hand, column orders
+       from a throw-away search, then ``signoff run signoff/efslice.toml`` at
+       3.38 (drc, lvs, pex, lef, original, abutment and logic passed for all
+       six cells at the first run) and on scratch copies at 2.5 and 4.5.

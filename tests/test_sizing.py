@@ -231,6 +231,34 @@ def test_nor2_2_cell():
     assert sized.fingers("p", "B") == (1, 1.90)
 
 
+def test_a21oai_2_cell_least_area():
+    # D = B = C = 3 and A = 1.5 in the pull-down, D = beta and A = B = C = 2 beta in the pull-up, then
+    # drive 2 in widths
+    sized = size_cell(cell("a21oai_2"), 3.4, TEMPLATE)
+    assert sized.units == approx({("n", "A1"): 1.5, ("n", "B1"): 3, ("n", "B2"): 3, ("n", "C1"): 3,
+                                  ("p", "A1"): 6.8, ("p", "B1"): 6.8, ("p", "B2"): 6.8, ("p", "C1"): 3.4})
+    assert sized.widths_um[("n", "A1")] == pytest.approx(1.26)
+    assert sized.widths_um[("p", "C1")] == pytest.approx(2.856)
+    assert sized.legs == {"n": 2, "p": 1}
+    assert sized.fingers("n", "A1") == (1, 0.63)
+    assert sized.fingers("n", "B2") == (2, 0.63)
+
+
+def test_a22oi_2_cell():
+    sized = size_cell(cell("a22oi_2"), 3.4, TEMPLATE)
+    assert sized.units == approx({("n", port): 2 for port in ("A1", "A2", "B1", "B2")}
+                                 | {("p", port): 6.8 for port in ("A1", "A2", "B1", "B2")})
+    assert sized.legs == {"n": 3, "p": 1}
+    assert sized.fingers("n", "B2") == (1, 0.56)
+
+
+def test_o21ai_2_cell():
+    sized = size_cell(cell("o21ai_2"), 3.4, TEMPLATE)
+    assert sized.units == approx({("n", "A1"): 2, ("n", "A2"): 2, ("n", "B1"): 2,
+                                  ("p", "A1"): 6.8, ("p", "A2"): 6.8, ("p", "B1"): 3.4})
+    assert sized.fingers("p", "B1") == (2, 1.43)
+
+
 def test_row_pmos_uses_row_ceiling():
     spec = dataclasses.replace(cell("nand3_2"), pmos="row")
     assert size_cell(spec, 3.4, TEMPLATE).fingers("p", "A") == (2, 0.71)

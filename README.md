@@ -20,7 +20,8 @@ Two commands do all the work on a fresh machine:
 | `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, and copies the views into `cells/NAME/` |
 | `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, then `signoff run signoff/efslice.toml` on views rebuilt into `build/` |
 
-`make cell CELL=nand3_2` rebuilds one cell while working on it.
+`make cell CELL=nand3_2` rebuilds one cell while working on it, and `make gds`
+redraws every cell's GDS alone, which is what the layout faults' builds run.
 `.ci/run` installs what CI needs and runs `make check`.
 
 efslice supports Python 3.11 only. `make` and `.ci/run` stop with a message
