@@ -320,20 +320,24 @@ during the work are listed at the end.
      - Fix, or reason for none
      - Covered by
    * - F11
-     - a21oai_2 is drawn from one column plan, which holds the finger counts
-       of the measured beta. At beta 2.5 (two PMOS fingers of A1, B1 and B2,
-       one of C1) and 4.5 (four, and two of C1) the script stops, naming the
-       first count that differs, so a new measured beta would not redraw this
-       cell.
+     - a21oai_2 is drawn from one column plan. At first it held only the finger
+       counts of the measured beta, and the script stopped at beta 2.5 (two
+       PMOS fingers of A1, B1 and B2, one of C1) and 4.5 (four, and two of C1),
+       naming the first count that differed. A new measured beta would not have
+       redrawn this cell.
      - medium
-     - None yet. A throw-away search of single PMOS lines over the two-leg
-       NMOS line, under the channel's routing rules, found no plan of 14 to 17
-       columns at 2.5. o21ai_2 and a22oi_2 take their counts from the sizer and
-       were signed off at 2.5 and 4.5.
-     - Listed misses ``test_cell_builds_across_the_beta_band[a21oai_2-2.5]``
-       and ``[a21oai_2-4.5]`` in ``tests/known_misses.toml``; the scratch
-       sign-off runs at 2.5 and 4.5 (drc, lvs, pex, lef, original, abutment
-       and logic passed for the other five cells).
+     - The plan now takes three or four PMOS fingers of A1, B1 and B2 with two
+       of C1 (beta from about 2.95 to 5.8). At four the B1 and B2 fingers take two
+       more columns and the fourth A1 sits over the NMOS line's second A1. Below
+       2.95 there is no plan yet.
+       A throw-away search of single PMOS lines over the two-leg NMOS line,
+       under the channel's routing rules, found none of 14 to 17 columns at
+       2.5.
+     - ``tests/test_layout.py`` builds a21oai_2 at 3.38 and 4.5; the build at
+       2.5 is the listed miss
+       ``test_cell_builds_across_the_beta_band[a21oai_2-2.5]``. Scratch
+       sign-off runs at 2.5 (five cells) and 4.5 (six cells): drc, lvs, pex,
+       lef, original, abutment and logic passed.
 
 Design changes
 --------------

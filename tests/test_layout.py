@@ -45,7 +45,7 @@ def sized_columns(short, sized):
         return max(count("n", "B1"), count("p", "B1")) + 2 * max(count("n", "A1"), count("p", "A1"))
     if short == "a22oi_2":
         return 2 * max(count("n", "A1"), count("p", "A1")) + 2 * max(count("n", "B1"), count("p", "B1"))
-    # a21oai_2: eleven PMOS columns, the NMOS line starting at the third
+    # a21oai_2: the NMOS line from the third column to the sixteenth, the PMOS line inside it
     return 16
 
 
@@ -68,7 +68,8 @@ def test_cell_builds_across_the_beta_band(short, beta, tmp_path):
 @pytest.mark.parametrize("short, beta, columns", [
     ("inv_4", 2.5, 3), ("inv_4", 4.5, 4), ("nor2_2", 3.38, 6), ("nor2_2", 4.5, 12),
     ("o21ai_2", 2.5, 9), ("o21ai_2", 3.38, 9), ("o21ai_2", 4.5, 11),
-    ("a22oi_2", 2.5, 12), ("a22oi_2", 3.38, 12), ("a22oi_2", 4.5, 16), ("a21oai_2", 3.38, 16)])
+    ("a22oi_2", 2.5, 12), ("a22oi_2", 3.38, 12), ("a22oi_2", 4.5, 16), ("a21oai_2", 3.38, 16),
+    ("a21oai_2", 4.5, 16)])
 def test_columns_follow_beta(short, beta, columns):
     assert load_layout(short).build(sized_cell(short, beta=beta)).columns == columns
 

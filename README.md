@@ -140,12 +140,12 @@ passed at each):
 | efslice__nor2_2 | 8 | 8 | 14 |
 | efslice__a22oi_2 | 14 | 14 | 18 |
 | efslice__o21ai_2 | 11 | 11 | 13 |
-| efslice__a21oai_2 | not drawn | 18 | not drawn |
+| efslice__a21oai_2 | not drawn | 18 | 18 |
 
-a21oai_2's plan holds the finger counts of the measured beta, and at 2.5 and
-4.5 its script stops naming the count that differs. Those two builds are listed
-in `tests/known_misses.toml`, and the two scratch runs signed off the other five
-cells.
+a21oai_2's plan draws three or four PMOS fingers of A1, B1 and B2 and two of C1,
+which the sizer gives for beta from about 2.95 to 5.8. At 2.5 its script stops,
+naming the counts that differ. That build is listed in `tests/known_misses.toml`,
+and the scratch run at 2.5 signed off the other five cells.
 
 ## Packages
 
