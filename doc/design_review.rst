@@ -332,7 +332,8 @@ during the work are listed at the end.
        2.95 there is no plan yet.
        A throw-away search of single PMOS lines over the two-leg NMOS line,
        under the channel's routing rules, found none of 14 to 17 columns at
-       2.5.
+       2.5. A plan of 14 columns with the PMOS in two pieces was drawn, but
+       its gate contacts fitted none of the channel's track choices.
      - ``tests/test_layout.py`` builds a21oai_2 at 3.38 and 4.5; the build at
        2.5 is the listed miss
        ``test_cell_builds_across_the_beta_band[a21oai_2-2.5]``. Scratch

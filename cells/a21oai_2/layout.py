@@ -6,31 +6,35 @@ from efslice.layout.columns import Column, draw
 
 NAME = "efslice__a21oai_2"
 
-# The NMOS line holds leg 0 then leg 1 from the third column on. The PMOS line starts at the first
-# column and runs A1 A1 C1 C1 A1, then the B1/B2 fingers, then one more A1 when the sizer gives four
-# of each.
-GATES = ["A1", "A1", "C1", "C1", "A1", "B1", "B2", "B2", "B1", "B1", "B2", "B2", "B1", "A1", "C1", "C1"]
-NMOS = [None, None, "k0", "VGND", "k0", "Y", "j0", "k0", "j0", "Y", "j1", "k1", "j1", "Y", "k1", "VGND", "k1"]
+# NMOS line, leg 0 then leg 1: gates, and the net on each edge
+NMOS_GATES = "C1 C1 A1 B1 B2 B2 B1 B1 B2 B2 B1 A1 C1 C1".split()
+NMOS_NETS = "k0 VGND k0 Y j0 k0 j0 Y j1 k1 j1 Y k1 VGND k1".split()
 JOINS = {"k0": "met1", "k1": "met1", "j0": "li1", "j1": "li1"}
 TRACKS = {"A1": ("met1", 12), "B2": ("li1", 12), "C1": ("li1", 13), "B1": ("li1", 14)}
 
-
-def pmos_edges(sized):
-    a = sized.legs["p"] * finger_plan(sized, "p", "A1")[0]
-    c = sized.legs["p"] * finger_plan(sized, "p", "C1")[0]
-    if a not in (3, 4) or c != 2:
-        raise LayoutError(f"{NAME}: the plan draws 3 or 4 pfet fingers of A1, B1 and B2 and 2 of C1; "
-                          f"the sizer gives {a} and {c}")
-    edges = ["Y", "m", "Y", "VPWR", "Y", "m"] + ["VPWR", "m"] * a
-    return edges + ["Y"] if a == 4 else edges
+# PMOS plans by the sizer's pfet fingers of A1 (as of B1 and B2) and of C1: the PMOS-only columns
+# ahead of the NMOS line, and the PMOS net on every edge ("." where there is no PMOS). The fourth
+# A1 finger sits over the NMOS line's second A1.
+PLANS = {
+    (3, 2): (["A1", "A1"], "Y m Y VPWR Y m VPWR m VPWR m VPWR m . . . . ."),
+    (4, 2): (["A1", "A1"], "Y m Y VPWR Y m VPWR m VPWR m VPWR m VPWR m Y . ."),
+}
 
 
 def build(sized):
-    pmos = pmos_edges(sized)
+    counts = tuple(sized.legs["p"] * finger_plan(sized, "p", port)[0] for port in ("A1", "C1"))
+    if counts not in PLANS:
+        raise LayoutError(f"{NAME}: the plans draw {', '.join(f'{a} and {c}' for a, c in PLANS)} pfet fingers "
+                          f"of A1 and of C1; the sizer gives {counts[0]} and {counts[1]}")
+    prefix, pmos_text = PLANS[counts]
+    gates = prefix + NMOS_GATES
+    n_nets = [None] * len(prefix) + NMOS_NETS
+    p_nets = [None if net == "." else net for net in pmos_text.split()]
+
     columns = []
-    for index, gate in enumerate(GATES):
-        n_ends = (NMOS[index], NMOS[index + 1]) if NMOS[index] else None
-        p_ends = (pmos[index], pmos[index + 1]) if index + 1 < len(pmos) else None
+    for index, gate in enumerate(gates):
+        n_ends = (n_nets[index], n_nets[index + 1]) if n_nets[index] else None
+        p_ends = (p_nets[index], p_nets[index + 1]) if p_nets[index] and p_nets[index + 1] else None
         columns.append(Column(gate, n_ends, p_ends))
     return draw(sized, columns, JOINS, TRACKS)
 
