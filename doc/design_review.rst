@@ -389,13 +389,13 @@ Changes of method made during the work, with the run that decided them.
        leaves (li1 tracks 12 to 14). With 1.89 um PMOS fingers each band
        between NMOS and PMOS holds one gate-contact row and one li1 row, and
        o21ai_2's NMOS node k (on all nine NMOS fingers) must be joined across
-       the output, so the plans worked by hand with NMOS in both rows left columns whose gate no
-       contact row could reach. The output strap stays in the lower band, NMOS
+       the output, so the plans worked out with NMOS in both rows left
+       columns whose gate no contact row could reach. The output strap stays in the lower band, NMOS
        inner nets go to met1 (track 2) or li1 (track 3), and PMOS inner nets
        to met1 (track 10). The shared drawer ``efslice/layout/columns.py``
        draws any plan of columns in this style, and each script states its
        plan. a21oai_2 is the widest (16 columns, NMOS-limited at 14 fingers).
-     - Worked from the kit's rule values on o21ai_2 by hand, column orders
+     - Cases worked from the kit's rule values on o21ai_2, column orders
        from a throw-away search, then ``signoff run signoff/efslice.toml`` at
        3.38 (drc, lvs, pex, lef, original, abutment and logic passed for all
        six cells at the first run) and on scratch copies at 2.5 and 4.5.
