@@ -57,9 +57,10 @@ the end.
      - medium
      - Window 0.60 to 1.10 at every corner.
      - The locked spec rows ``drive_*`` (the limits are in
-       ``signoff/efslice.limits.toml``). The drive bench and its tests with a
-       case just past each limit come with the next stage (pending row
-       ``study:drive_bench``).
+       ``signoff/efslice.limits.toml``), judged at tt and ss on the drive
+       bench (``benches/drive/``, ``[[bench]] drive`` in
+       ``signoff/efslice.toml``). ``tests/test_drive.py`` keeps a ratio of
+       1.1001 as the largest and 0.5999 as the least and prints them so.
    * - R5
      - tapcell leaves 13.3 um between taps in each double row and a slice is
        wider, so FIRM slices overlap taps (DPL-0005).

@@ -2,21 +2,19 @@
 import argparse
 import json
 import math
-import os
-import re
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from .files import read_toml, write_atomic
+from .spice import (MODELS, SpiceError, delay_slope, fill_deck, model_library, ngspice_version,
+                    parse_figures, pdk_root, run_ngspice)
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pn_ratio"
 BUILD = ROOT / "build" / "pn_ratio"
 BETA_FILE = "sizing/beta.toml"
-MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 PLACEHOLDER = "@PDK_ROOT@"
 CORNER = "tt_025C_1v80"
 UNIT_NFET_UM = 0.42
@@ -28,36 +26,9 @@ SLOPE_FIGURES = ("c_1", "c_2", "tphl_1", "tplh_1", "tphl_2", "tplh_2")
 CHAIN_FIGURES = ("tphl", "tplh", "skew")
 
 
-class PnRatioError(Exception):
-    pass
-
-
-# ngspice output
-_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=(.*)$")
-
-
-def parse_figures(text, names):
-    """{name: value} for each `name = value` line that is asked for; a missing, repeated or non-numeric one fails."""
-    wanted = list(names)
-    found = {}
-    for line in text.splitlines():
-        match = _FIGURE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, raw = match.group(1), match.group(2).strip()
-        if name in found:
-            raise PnRatioError(f"ngspice output: {name} appears more than once")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise PnRatioError(f"ngspice output: {name} = {raw!r} is not a number") from None
-        if not math.isfinite(value):
-            raise PnRatioError(f"ngspice output: {name} = {raw!r} is not a finite number")
-        found[name] = value
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise PnRatioError("ngspice output lacks " + ", ".join(missing))
-    return found
+# The runner's failures and the bench's own share one type.
+PnRatioError = SpiceError
+_pdk_root = pdk_root
 
 
 def interpolate_crossing(beta_a, gap_a, beta_b, gap_b):
@@ -75,18 +46,6 @@ def interpolate(beta_a, value_a, beta_b, value_b, beta):
     if beta_a == beta_b:
         raise PnRatioError(f"cannot interpolate: both points are at beta = {beta_a}")
     return value_a + (value_b - value_a) * (beta - beta_a) / (beta_b - beta_a)
-
-
-def delay_slope(point_a, point_b):
-    """Slope of 50 % delay against load, s/F, from two (load, delay) points in either order."""
-    (load_a, delay_a), (load_b, delay_b) = point_a, point_b
-    if load_a == load_b:
-        raise PnRatioError(f"both delays are at the same load, {load_a:.4g} F")
-    slope = (delay_b - delay_a) / (load_b - load_a)
-    if not slope > 0:
-        raise PnRatioError(f"delay does not grow with load: {delay_a:.4g} s at {load_a:.4g} F, "
-                           f"{delay_b:.4g} s at {load_b:.4g} F")
-    return slope
 
 
 @dataclass(frozen=True)
@@ -256,44 +215,10 @@ def measurement_from_output(text):
 def prepare_deck(name, folder, pdk_root):
     """Copy a committed deck into the run folder with the model path filled in."""
     template = BENCH / name
-    text = template.read_text(encoding="utf-8")
-    if text.count(PLACEHOLDER) != 1:
+    if template.read_text(encoding="utf-8").count(PLACEHOLDER) != 1:
         raise PnRatioError(f"{template}: expected {PLACEHOLDER} exactly once")
-    models = Path(pdk_root) / MODELS
-    if not models.is_file():
-        raise PnRatioError(f"model library not found: {models} (set PDK_ROOT)")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n", encoding="utf-8")
-    deck = folder / name
-    deck.write_text(text.replace(PLACEHOLDER, str(pdk_root)), encoding="utf-8")
-    return deck
-
-
-def run_ngspice(deck, ngspice="ngspice"):
-    """`ngspice -b` in the deck's folder, one thread; stdout, or a failure naming the log."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run([ngspice, "-b", deck.name], cwd=deck.parent, env=environment,
-                              capture_output=True, text=True)
-    except FileNotFoundError:
-        raise PnRatioError(f"ngspice not found ({ngspice!r} is not on PATH)") from None
-    log = deck.with_suffix(".log")
-    log.write_text(done.stdout + done.stderr, encoding="utf-8")
-    if done.returncode != 0:
-        tail = "\n".join(done.stderr.strip().splitlines()[-5:])
-        raise PnRatioError(f"ngspice exited with {done.returncode} (see {log}):\n{tail}")
-    return done.stdout
-
-
-def ngspice_version(ngspice="ngspice"):
-    try:
-        done = subprocess.run([ngspice, "--version"], capture_output=True, text=True)
-    except FileNotFoundError:
-        raise PnRatioError(f"ngspice not found ({ngspice!r} is not on PATH)") from None
-    for line in done.stdout.splitlines():
-        if "ngspice-" in line:
-            return line.strip("* \t")
-    raise PnRatioError("ngspice --version printed no version line")
+    model_library(pdk_root)
+    return fill_deck(template, Path(folder), {"PDK_ROOT": pdk_root})
 
 
 @dataclass(frozen=True)
@@ -310,10 +235,6 @@ class BenchRun:
                 f"{low:g} and {high:g} fF with 50 ps ramps, {len(search.steps) - 2}-step bisection of beta in "
                 f"[{search.search[0]:g}, {search.search[1]:g}]; Idsat at nfet 0.42 um, "
                 f"pfet {self.measurement.w_p_isat_um:g} um; real slews with 100 ps ramps into four copies")
-
-
-def _pdk_root(pdk_root):
-    return pdk_root or os.environ.get("PDK_ROOT") or "/opt/pdk"
 
 
 def measure(pdk_root=None, folder=BUILD, ngspice="ngspice"):

@@ -68,6 +68,11 @@ device fixed and sizes the free devices of each path into what is left of R.
 It stops, naming the path, when the fixed devices leave no budget or a path
 still lies above R (nand3_2 with A = 1 fails, A = 2 gives B = C = 4).
 
+The drive bench (`benches/drive/`) checks the sized cells on the extracted
+netlists. It measures every arc's effective resistance in its slowest side state
+against inv_4 scaled to the cell's drive, and sign-off runs it at tt and ss
+as the `drive_*` spec rows.
+
 Tests that fail today stay in the suite and are listed in
 `tests/known_misses.toml` with their reason. pytest reports them as misses, and
 fails when a listed case starts to pass so that the list stays true. Only a
