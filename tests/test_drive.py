@@ -473,7 +473,7 @@ def test_slope_and_capacitance_against_a_second_deck(tmp_path, capsys):
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(hand_run, [tmp_path / "hand_1", tmp_path / "hand_2"], loads))
 
-    # slope by hand: delay difference over load difference, in ps/fF
+    # second-deck slope: delay difference over load difference, in ps/fF
     for edge, name in (("fall", "output_fall"), ("rise", "output_rise")):
         hand = 1e12 * (runs[1][name] - runs[0][name]) / (loads[1] - loads[0])
         assert hand == pytest.approx(bench[f"nand3_2_A_{edge}_slope_ps_per_ff"], rel=0.03), edge
