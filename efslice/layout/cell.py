@@ -161,8 +161,14 @@ class DoubleRowCell:
 
     # wires on the routing grids
     def route(self, grid, mn, vias=False):
-        """A wire through the grid points `mn`, with an mcon at each end when `vias` is set."""
-        tags = [True] + [False] * (len(mn) - 2) + [True] if vias else [False] * len(mn)
+        """A wire through the grid points `mn`, with an mcon at each end when `vias` is set, or at
+        every point when it is "every"."""
+        if vias == "every":
+            tags = [True] * len(mn)
+        elif vias:
+            tags = [True] + [False] * (len(mn) - 2) + [True]
+        else:
+            tags = [False] * len(mn)
         return self.design.route(grid=grid, mn=np.asarray(mn), via_tag=tags)
 
     # poly, drawn between nm coordinates

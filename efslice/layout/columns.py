@@ -124,20 +124,14 @@ def draw(sized, columns, joins, tracks):
 
     # NMOS joins
     for layer, nets in n_joined.items():
-        ranges = sorted((min(edges), max(edges), net) for net, edges in nets.items())
-        for (_, high, first), (low, _, second) in zip(ranges, ranges[1:]):
-            if low <= high:
-                raise LayoutError(f"{name}: NMOS nets {first} and {second} overlap in {layer}")
-        for low, high, net in ranges:
+        for low, high, net in spans_apart(name, "NMOS", layer, nets):
             if layer == "li1":
                 risers = [edge for edge, other in n_edges.items() if other == output and low < edge < high]
                 if risers:
                     raise LayoutError(f"{name}: the li1 join of {net} crosses the output at edge {risers[0]}")
                 cell.route(cell.li1_edge, [[low, NMOS_LI1_ROW], [high, NMOS_LI1_ROW]])
             else:
-                points = sorted(nets[net])
-                for left, right in zip(points, points[1:]):
-                    cell.route(cell.met1_edge, [[left, NMOS_MET1_ROW], [right, NMOS_MET1_ROW]], vias=True)
+                cell.route(cell.met1_edge, [[edge, NMOS_MET1_ROW] for edge in sorted(nets[net])], vias="every")
 
     # PMOS contacts. All but the output's keep their li1 off the output strap.
     strap_top = cell.track_y(OUTPUT_ROW) + RULES["li_width"] // 2
@@ -163,14 +157,8 @@ def draw(sized, columns, joins, tracks):
         p_joined[net] = p_nets[net]
 
     # PMOS joins
-    ranges = sorted((min(edges), max(edges), net) for net, edges in p_joined.items())
-    for (_, high, first), (low, _, second) in zip(ranges, ranges[1:]):
-        if low <= high:
-            raise LayoutError(f"{name}: PMOS nets {first} and {second} overlap in met1")
-    for net, edges in p_joined.items():
-        points = sorted(edges)
-        for left, right in zip(points, points[1:]):
-            cell.route(cell.met1_edge, [[left, PMOS_MET1_ROW], [right, PMOS_MET1_ROW]], vias=True)
+    for _, _, net in spans_apart(name, "PMOS", "met1", p_joined):
+        cell.route(cell.met1_edge, [[edge, PMOS_MET1_ROW] for edge in sorted(p_joined[net])], vias="every")
 
     # output strap
     drains = sorted(edge for edges in (n_edges, p_edges) for edge, net in edges.items() if net == output)
@@ -211,9 +199,8 @@ def draw(sized, columns, joins, tracks):
         if layer == "li1":
             if len(own) > 1:
                 cell.route(cell.li1, [[own[0], row], [own[-1], row]])
-        else:
-            for left, right in zip(own, own[1:]):
-                cell.route(cell.met1, [[left, row], [right, row]], vias=True)
+        elif len(own) > 1:
+            cell.route(cell.met1, [[pad, row] for pad in own], vias="every")
     cell.npc_strip(min(rows), max(rows))
 
     # pins
@@ -221,6 +208,15 @@ def draw(sized, columns, joins, tracks):
         cell.pin(port, min(pad for other, _, pad in pads if other == port), tracks[port][1])
     cell.pin(output, drains[0], OUTPUT_ROW)
     return cell
+
+
+def spans_apart(name, kind, layer, nets):
+    """(first edge, last edge, net) of each joined net, refused where two nets' spans on one track overlap."""
+    ranges = sorted((min(edges), max(edges), net) for net, edges in nets.items())
+    for (_, high, first), (low, _, second) in zip(ranges, ranges[1:]):
+        if low <= high:
+            raise LayoutError(f"{name}: {kind} nets {first} and {second} overlap in {layer}")
+    return ranges
 
 
 def low_partners(name, columns):
