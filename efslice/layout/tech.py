@@ -33,6 +33,7 @@ RULES = {
     "li_space": 170,
     "mcon_met1_enclosure": 30,
     "mcon_met1_enclosure_end": 60,
+    "met1_space": 140,
     "poly_width": 150,
     "poly_space": 210,
     "poly_endcap": 130,
