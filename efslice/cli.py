@@ -54,6 +54,7 @@ def build_cell(short, gds_folder, views_folder):
     """Every view of one cell, each written apart: CDL and Verilog from the spec, GDS from the script, LEF from the GDS."""
     from efslice.lef import write_lef
     from efslice.netlist import write_cdl
+    from efslice.pin_access import check_lef as check_access
     from efslice.pin_grid import check_lef
     from efslice.sizing import sized_cell
     from efslice.verilog import write_verilog
@@ -72,6 +73,7 @@ def build_cell(short, gds_folder, views_folder):
     views["lef"] = views_folder / f"{spec.name}.lef"
     write_atomic(views["lef"], write_lef(gds, spec.ports, spec.inputs, [spec.output]))
     check_lef(views["lef"], sized.template)
+    check_access(views["lef"], sized.template)
     return spec, views
 
 

@@ -112,6 +112,45 @@ def antenna_areas(cell, li_nets):
     return areas
 
 
+def signal_nets(cell, li_nets, met_nets, signals):
+    """li1 and met1 boxes of each signal net, traced from its labelled li1 through mcon and met1.
+
+    A net's met1 and any li1 that it reaches belong to its pin, so the router can land on them."""
+    li_boxes, li_pieces = _merged(cell, "li1")
+    met_boxes, met_pieces = _merged(cell, "met1")
+    mcons = [_centre(box) for box in _rects(cell, ("mcon", "drawing"))]
+    links = [(_piece_of(li_pieces, point), _piece_of(met_pieces, point)) for point in mcons]
+    labelled_li = {index: net for net, entries in li_nets.items() for index, _ in entries}
+    labelled_met = {index: net for net, entries in met_nets.items() for index, _ in entries}
+
+    owner_li, owner_met = {}, {}
+    for net in signals:
+        reached = {index for index, _ in li_nets.get(net, [])}
+        metals = set()
+        while True:
+            metals = {met for li, met in links if li in reached and met is not None}
+            grown = reached | {li for li, met in links if met in metals and li is not None}
+            if grown == reached:
+                break
+            reached = grown
+        for owners, labelled, found, layer in ((owner_li, labelled_li, reached, "li1"),
+                                                (owner_met, labelled_met, metals, "met1")):
+            for index in found:
+                other = owners.get(index) or labelled.get(index)
+                if other is not None and other != net:
+                    raise LefError(f"{cell.name}: {other} and {net} are shorted on {layer}")
+                owners[index] = net
+
+    traced = {}
+    for owners, boxes, pieces, layer in ((owner_li, li_boxes, li_pieces, "li1"),
+                                         (owner_met, met_boxes, met_pieces, "met1")):
+        for box in boxes:
+            net = owners.get(_piece_of(pieces, _centre(box)))
+            if net is not None:
+                traced.setdefault(net, {}).setdefault(layer, []).append(box)
+    return traced
+
+
 def write_lef(gds_path, ports, inputs, outputs, site="efslice_dh"):
     library = gdstk.read_gds(str(gds_path))
     tops = library.top_level()
@@ -126,6 +165,11 @@ def write_lef(gds_path, ports, inputs, outputs, site="efslice_dh"):
     li_nets, li_obs = _nets(cell, "li1")
     met_nets, met_obs = _nets(cell, "met1")
     antenna = antenna_areas(cell, li_nets)
+    signals = [port for port in ports if port not in POWER]
+    traced = signal_nets(cell, li_nets, met_nets, signals)
+    claimed = {box for layers in traced.values() for boxes in layers.values() for box in boxes}
+    li_obs = [box for box in li_obs if box not in claimed]
+    met_obs = [box for box in met_obs if box not in claimed]
     wells = {"VPB": _rects(cell, ("nwell", "drawing")), "VNB": _rects(cell, ("pwell", "pin"))}
 
     short = cell.name.removeprefix("efslice__")
@@ -144,7 +188,7 @@ def write_lef(gds_path, ports, inputs, outputs, site="efslice_dh"):
             if direction is None:
                 raise LefError(f"{cell.name}: port {port} is neither an input nor an output")
         if layer == "li1":
-            pieces = _by_piece(li_nets.get(port, []))
+            pieces = [traced[port]] if traced.get(port, {}).get("li1") else []
         elif layer == "met1":
             pieces = _by_piece(met_nets.get(port, []))
         else:
@@ -158,9 +202,11 @@ def write_lef(gds_path, ports, inputs, outputs, site="efslice_dh"):
             lines.append(f"    ANTENNADIFFAREA {antenna[port][1]:.6f} ;")
         if layer == "met1":
             lines.append("    SHAPE ABUTMENT ;")
-        for boxes in pieces:
-            lines += ["    PORT", f"      LAYER {layer} ;"]
-            lines += [f"        RECT {' '.join(_um(v) for v in box)} ;" for box in boxes]
+        for piece in pieces:
+            lines.append("    PORT")
+            for piece_layer, boxes in (piece.items() if isinstance(piece, dict) else [(layer, piece)]):
+                lines.append(f"      LAYER {piece_layer} ;")
+                lines += [f"        RECT {' '.join(_um(v) for v in box)} ;" for box in boxes]
             lines.append("    END")
         lines.append(f"  END {port}")
     unclaimed = [net for net in list(li_nets) if net not in ports]

@@ -160,3 +160,91 @@ def test_choose_pads_skips_a_column_that_stops_short():
     columns = [Column("B1"), Column("B1"), Column("A1")]
     pads = choose_pads("cell", columns, {"A1": ("li1", 12), "B1": ("li1", 14)}, {2})
     assert [(gate, members, pad) for gate, members, pad in pads] == [("B1", [1], 1), ("A1", [3], 3)]
+
+
+def test_met1_straps_on_neighbouring_rows_may_not_overlap():
+    # 0.23 um wires on rows 0.34 um apart leave 0.11 um, under the 0.14 um met1 spacing
+    tracks = {"A1": ("met1", 12), "C1": ("met1", 13)}
+    overlapping = [("A1", 12, 2), ("A1", 12, 8), ("C1", 13, 4), ("C1", 13, 10)]
+    apart = [("A1", 12, 2), ("A1", 12, 5), ("C1", 13, 7), ("C1", 13, 10)]
+    assert not pads_fit(overlapping, tracks) and not pads_fit(overlapping[::-1], tracks)
+    assert pads_fit(apart, tracks) and pads_fit(apart[::-1], tracks)
+
+
+def test_met1_straps_on_rows_two_apart_may_overlap():
+    tracks = {"A1": ("met1", 12), "C1": ("met1", 14)}
+    assert both_orders_with([("A1", 12, 2), ("A1", 12, 8), ("C1", 14, 4), ("C1", 14, 10)], tracks)
+
+
+def both_orders_with(pads, tracks):
+    return pads_fit(pads, tracks) and pads_fit(pads[::-1], tracks)
+
+
+def a21oai_plan():
+    module = load_layout("a21oai_2")
+    sized = sized_cell("a21oai_2")
+    captured = {}
+
+    def keep(sized, columns, joins, tracks):
+        captured.update(columns=list(columns), joins=joins, tracks=tracks)
+
+    original = module.draw
+    module.draw = keep
+    try:
+        module.build(sized)
+    finally:
+        module.draw = original
+    return sized, captured["columns"], captured["joins"], captured["tracks"]
+
+
+def test_a21oai_with_two_met1_inputs_on_neighbouring_rows_is_refused():
+    sized, columns, joins, tracks = a21oai_plan()
+    crowded = dict(tracks, A1=("met1", 12), C1=("met1", 13))
+    with pytest.raises(LayoutError, match=r"no placement of the gate contacts fits the channel tracks"):
+        draw(sized, columns, joins, crowded)
+
+
+def test_a21oai_plan_draws_with_a_strap_under_the_gate_row():
+    sized, columns, joins, tracks = a21oai_plan()
+    assert tracks["A1"] == ("li1", 12, 11)
+    assert draw(sized, columns, joins, tracks).columns == len(columns)
+
+
+@pytest.mark.parametrize("track", [("li1", 13, 11), ("li1", 12, 10), ("met1", 12, 11)])
+def test_a_strap_off_its_contact_row_is_only_taken_under_row_12(track):
+    sized, columns, joins, tracks = a21oai_plan()
+    with pytest.raises(LayoutError, match=rf"input A1 cannot join its {track[0]} contacts on row {track[1]} "
+                                          rf"with a strap on row {track[2]}"):
+        draw(sized, columns, joins, dict(tracks, A1=track))
+
+
+def test_tall_pmos_contacts_under_the_strap_are_refused():
+    sized, columns, joins, tracks = a21oai_plan()
+    for port in ("A1", "B1", "B2", "C1"):
+        count, _ = sized.finger_split[("p", port)]
+        sized.finger_split[("p", port)] = (count, 2.3)
+    with pytest.raises(LayoutError, match=r"the li1 of the PMOS contact on edge \d+ comes \d+ nm too close "
+                                          r"to the strap of A1 on row 11"):
+        draw(sized, columns, joins, tracks)
+
+
+def test_an_empty_column_is_named():
+    columns, joins, tracks = o21ai_columns()
+    columns.insert(3, Column(columns[3].gate))
+    with pytest.raises(LayoutError, match=rf"column 4 \({columns[3].gate}\) has neither NMOS nor PMOS"):
+        draw(sized_cell("o21ai_2"), columns, joins, tracks)
+
+
+def test_a_cut_search_says_so(monkeypatch):
+    columns, joins, _ = o21ai_columns()
+    crowded = {"A1": ("li1", 12), "A2": ("li1", 13), "B1": ("li1", 12)}
+    monkeypatch.setattr("efslice.layout.columns.PAD_CHOICES_MAX", 1)
+    with pytest.raises(LayoutError, match=r"stopped after 1 choices with none fitting .*the rest were not tried"):
+        draw(sized_cell("o21ai_2"), columns, joins, crowded)
+
+
+def test_a_whole_search_says_how_many_it_tried():
+    columns, joins, _ = o21ai_columns()
+    crowded = {"A1": ("li1", 12), "A2": ("li1", 13), "B1": ("li1", 12)}
+    with pytest.raises(LayoutError, match=r"no placement of the gate contacts fits the channel tracks \(all \d+ tried\)"):
+        draw(sized_cell("o21ai_2"), columns, joins, crowded)

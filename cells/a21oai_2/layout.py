@@ -10,7 +10,7 @@ NAME = "efslice__a21oai_2"
 NMOS_GATES = "C1 C1 A1 B1 B2 B2 B1 B1 B2 B2 B1 A1 C1 C1".split()
 NMOS_NETS = "k0 VGND k0 Y j0 k0 j0 Y j1 k1 j1 Y k1 VGND k1".split()
 JOINS = {"k0": "met1", "k1": "met1", "j0": "li1", "j1": "li1"}
-TRACKS = {"A1": ("met1", 12), "B2": ("li1", 12), "C1": ("li1", 13), "B1": ("li1", 14)}
+TRACKS = {"A1": ("li1", 12, 11), "B2": ("li1", 12), "C1": ("li1", 13), "B1": ("li1", 14)}
 
 # PMOS plans by the sizer's pfet fingers of A1 (as of B1 and B2) and of C1: the PMOS-only columns
 # ahead of the NMOS line, and the PMOS net on every edge ("." where there is no PMOS). The fourth

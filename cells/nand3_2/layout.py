@@ -15,6 +15,7 @@ OUTPUT_ROW = 4
 PMOS_ROW = 7
 GATE_ROW = 12
 TOP_NMOS_ROW = 14
+C_MET1_ROW = 10
 
 
 def build(sized):
@@ -82,11 +83,13 @@ def build(sized):
     cell.poly_strap(a_columns[0], a_columns[-1], GATE_ROW)
     cell.gate(a_columns[0], GATE_ROW, "A")
 
-    # C contacts, joined in met1 over A
+    # C contacts, joined in met1 over the PMOS. A met1 strap along the gate row would cover
+    # A's li1, where the router has to land.
     c_columns = [column for column, port in enumerate(order, start=1) if port == "C"]
     for column in c_columns:
         cell.gate(column, GATE_ROW, "C")
-    cell.route(cell.met1, [[c_columns[0], GATE_ROW], [c_columns[-1], GATE_ROW]], vias=True)
+    cell.route(cell.met1, [[c_columns[0], GATE_ROW], [c_columns[0], C_MET1_ROW],
+                           [c_columns[-1], C_MET1_ROW], [c_columns[-1], GATE_ROW]], vias=True)
 
     # pins
     cell.pin("A", a_columns[0], GATE_ROW)

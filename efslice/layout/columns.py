@@ -5,6 +5,7 @@ from dataclasses import dataclass
 
 from .cell import BOTTOM, MIDDLE, DoubleRowCell, LayoutError, finger_plan
 from .tech import RULES
+from .templates import contact_stack
 
 # li1 track rows
 NMOS_ROW = 1
@@ -15,6 +16,7 @@ PMOS_ROW = 7
 PMOS_MET1_ROW = 10
 GATE_ROWS = (12, 13, 14)
 GATE_MET1_ROWS = (12, 13)
+UNDER_ROW = 11              # li1 strap under the lowest gate row, reached by a stub from each contact
 
 # pad choices tried before a plan is refused
 PAD_CHOICES_MAX = 200000
@@ -55,10 +57,14 @@ def draw(sized, columns, joins, tracks):
     """Draw `columns` for a sized cell.
 
     `joins` puts each NMOS inner net that sits on several edges on "met1" or "li1"; `tracks` gives
-    each input its channel row, as ("li1", row) or ("met1", row)."""
+    each input its channel row, as ("li1", row) or ("met1", row), or ("li1", 12, 11) for contacts on
+    row 12 joined by a li1 strap on row 11."""
     spec = sized.spec
     name = spec.name
     output = spec.output
+    for index, column in enumerate(columns, start=1):
+        if column.nmos is None and column.pmos is None:
+            raise LayoutError(f"{name}: column {index} ({column.gate}) has neither NMOS nor PMOS")
 
     # devices against the sizer
     widths = {}
@@ -133,8 +139,21 @@ def draw(sized, columns, joins, tracks):
             else:
                 cell.route(cell.met1_edge, [[edge, NMOS_MET1_ROW] for edge in sorted(nets[net])], vias="every")
 
-    # PMOS contacts. All but the output's keep their li1 off the output strap.
+    # PMOS contacts. All but the output's keep their li1 off the output strap, and every one keeps
+    # its li1 below a strap on the row under the gate contacts.
     strap_top = cell.track_y(OUTPUT_ROW) + RULES["li_width"] // 2
+    under = [port for port in spec.inputs if port in tracks and strap_row(tracks[port]) == UNDER_ROW]
+    ceiling = cell.track_y(UNDER_ROW) - RULES["li_width"] // 2 - RULES["li_space"]
+
+    def p_contact(edge, width, **params):
+        if under:
+            stack = contact_stack(width, params.get("margin", 0))
+            top = cell.row_y(MIDDLE) - width // 2 + stack[-1] + RULES["contact"] // 2 + RULES["li_licon_enclosure_end"]
+            if top > ceiling:
+                raise LayoutError(f"{name}: the li1 of the PMOS contact on edge {edge} comes "
+                                  f"{top - ceiling} nm too close to the strap of {under[0]} on row {UNDER_ROW}")
+        cell.contact(edge, MIDDLE, width, **params)
+
     p_nets = spans(p_edges)
     p_joined = {}
     for edge, net in sorted(p_edges.items()):
@@ -142,19 +161,23 @@ def draw(sized, columns, joins, tracks):
         lowest = strap_top + RULES["li_space"] + RULES["li_licon_enclosure_end"]
         margin = max(0, lowest - (cell.row_y(MIDDLE) - width // 2))
         if net == POWER:
-            cell.contact(edge, MIDDLE, width, tie=True, margin=margin)
+            p_contact(edge, width, tie=True, margin=margin)
             continue
         if net == output:
-            cell.contact(edge, MIDDLE, width)
+            p_contact(edge, width)
             cell.route(cell.li1_edge, [[edge, OUTPUT_ROW], [edge, PMOS_ROW]])
             continue
         if len(p_nets[net]) == 1:
             if edge - 1 not in p_width or edge not in p_width:
                 raise LayoutError(f"{name}: inner net {net} ends the PMOS line at edge {edge}")
             continue
-        cell.contact(edge, MIDDLE, width, margin=margin)
+        p_contact(edge, width, margin=margin)
         cell.route(cell.li1_edge, [[edge, PMOS_ROW], [edge, PMOS_MET1_ROW]])
         p_joined[net] = p_nets[net]
+    riser_top = cell.track_y(PMOS_MET1_ROW) + RULES["li_width"] // 2
+    if under and p_joined and riser_top > ceiling:
+        raise LayoutError(f"{name}: the PMOS risers to row {PMOS_MET1_ROW} come {riser_top - ceiling} nm "
+                          f"too close to the strap of {under[0]} on row {UNDER_ROW}")
 
     # PMOS joins
     for _, _, net in spans_apart(name, "PMOS", "met1", p_joined):
@@ -193,14 +216,19 @@ def draw(sized, columns, joins, tracks):
         cell.gate(pad, row, port)
     rows = set()
     for port in spec.inputs:
-        layer, row = tracks[port]
+        layer, row = tracks[port][:2]
+        strap = strap_row(tracks[port])
         rows.add(row)
         own = sorted(pad for other, _, pad in pads if other == port)
-        if layer == "li1":
+        if layer == "met1":
             if len(own) > 1:
-                cell.route(cell.li1, [[own[0], row], [own[-1], row]])
-        elif len(own) > 1:
-            cell.route(cell.met1, [[pad, row] for pad in own], vias="every")
+                cell.route(cell.met1, [[pad, row] for pad in own], vias="every")
+            continue
+        if strap != row:
+            for pad in own:
+                cell.route(cell.li1, [[pad, row], [pad, strap]])
+        if len(own) > 1:
+            cell.route(cell.li1, [[own[0], strap], [own[-1], strap]])
     cell.npc_strip(min(rows), max(rows))
 
     # pins
@@ -257,9 +285,13 @@ def choose_pads(name, columns, tracks, low):
     for port in sorted(gates):
         if port not in tracks:
             raise LayoutError(f"{name}: input {port} has no channel track")
-        layer, row = tracks[port]
+        layer, row = tracks[port][:2]
         if layer == "li1" and row not in GATE_ROWS or layer == "met1" and row not in GATE_MET1_ROWS:
             raise LayoutError(f"{name}: input {port} cannot run on {layer} row {row}")
+        strap = strap_row(tracks[port])
+        if strap != row and (layer != "li1" or row != GATE_ROWS[0] or strap != UNDER_ROW):
+            raise LayoutError(f"{name}: input {port} cannot join its {layer} contacts on row {row} "
+                              f"with a strap on row {strap}")
     runs = gate_runs(columns, low)
     for gate, members in runs:
         if not members:
@@ -267,14 +299,20 @@ def choose_pads(name, columns, tracks, low):
 
     tried = 0
     for choice in itertools.product(*(members for _, members in runs)):
+        if tried == PAD_CHOICES_MAX:
+            raise LayoutError(f"{name}: the search for gate contact places stopped after {tried} choices "
+                              f"with none fitting the channel tracks; the rest were not tried")
         tried += 1
-        if tried > PAD_CHOICES_MAX:
-            break
         pads = [(gate, tracks[gate][1], pad) for (gate, _), pad in zip(runs, choice)]
         if pads_fit(pads, tracks):
             return [(gate, members, pad) for (gate, members), pad in zip(runs, choice)]
     raise LayoutError(f"{name}: no placement of the gate contacts fits the channel tracks "
-                      f"({tried} tried)")
+                      f"(all {tried} tried)")
+
+
+def strap_row(track):
+    """Row of the strap that joins an input's contacts: the contact row unless a third entry gives another."""
+    return track[2] if len(track) > 2 else track[1]
 
 
 def pads_fit(pads, tracks):
@@ -290,11 +328,19 @@ def pads_fit(pads, tracks):
         low, high = straps.get(gate, (col, col))
         straps[gate] = (min(low, col), max(high, col))
     for gate, (low, high) in straps.items():
-        layer, row = tracks[gate]
+        layer, row = tracks[gate][:2]
+        strap = strap_row(tracks[gate])
         for other, other_row, col in pads:
-            if other != gate and other_row == row and layer == "li1" and low - 1 <= col <= high + 1:
+            if other != gate and other_row == strap and layer == "li1" and low - 1 <= col <= high + 1:
                 return False
         for other, (other_low, other_high) in straps.items():
-            if other != gate and tracks[other] == tracks[gate] and not (high + 1 < other_low or other_high + 1 < low):
+            if other == gate or tracks[other][0] != layer:
+                continue
+            other_strap = strap_row(tracks[other])
+            # li1 straps keep a column apart on one row; met1 wires are 0.23 um wide, so on
+            # neighbouring rows they stand 0.11 um apart and may not overlap at all
+            if other_strap == strap and not (high + 1 < other_low or other_high + 1 < low):
+                return False
+            if layer == "met1" and abs(other_strap - strap) == 1 and not (high < other_low or other_high < low):
                 return False
     return True
