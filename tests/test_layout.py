@@ -45,8 +45,10 @@ def sized_columns(short, sized):
         return max(count("n", "B1"), count("p", "B1")) + 2 * max(count("n", "A1"), count("p", "A1"))
     if short == "a22oi_2":
         return 2 * max(count("n", "A1"), count("p", "A1")) + 2 * max(count("n", "B1"), count("p", "B1"))
-    # a21oai_2: the NMOS line from the third column to the sixteenth, the PMOS line inside it
-    return 16
+    # a21oai_2: the PMOS-only columns of the plan for the sizer's counts, then the NMOS line
+    script = load_layout("a21oai_2")
+    prefix, _ = script.PLANS[(count("p", "A1"), count("p", "C1"))]
+    return len(prefix) + len(script.NMOS_GATES)
 
 
 @pytest.mark.parametrize("beta", BETAS)

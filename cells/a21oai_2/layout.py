@@ -21,7 +21,7 @@ PLANS = {
 }
 
 
-def build(sized):
+def plan(sized):
     counts = tuple(sized.legs["p"] * finger_plan(sized, "p", port)[0] for port in ("A1", "C1"))
     if counts not in PLANS:
         raise LayoutError(f"{NAME}: the plans draw {', '.join(f'{a} and {c}' for a, c in PLANS)} pfet fingers "
@@ -36,7 +36,11 @@ def build(sized):
         n_ends = (n_nets[index], n_nets[index + 1]) if n_nets[index] else None
         p_ends = (p_nets[index], p_nets[index + 1]) if p_nets[index] and p_nets[index + 1] else None
         columns.append(Column(gate, n_ends, p_ends))
-    return draw(sized, columns, JOINS, TRACKS)
+    return columns
+
+
+def build(sized):
+    return draw(sized, plan(sized), JOINS, TRACKS)
 
 
 if __name__ == "__main__":
