@@ -1,3 +1,4 @@
+import re
 import tomllib
 from pathlib import Path
 
@@ -9,19 +10,28 @@ KNOWN_MISSES = Path(__file__).with_name("known_misses.toml")
 
 def _misses():
     data = tomllib.loads(KNOWN_MISSES.read_text(encoding="utf-8"))
-    return {entry["test"]: " ".join(entry["reason"].split()) for entry in data.get("miss", [])}
+    misses = {}
+    for entry in data.get("miss", []):
+        for key in ("test", "says", "reason"):
+            if not isinstance(entry.get(key), str) or not entry[key].strip():
+                raise pytest.UsageError(f"{KNOWN_MISSES.name}: {entry.get('test')} has no text in '{key}'")
+        misses[entry["test"]] = (entry["says"], " ".join(entry["reason"].split()))
+    return misses
+
+
+def pytest_configure(config):
+    config.known_misses = _misses()
 
 
 def pytest_collection_modifyitems(config, items):
-    misses = _misses()
-    config.known_misses = {}
+    misses = config.known_misses
     for item in items:
-        reason = misses.get(item.nodeid)
-        if reason:
-            config.known_misses[item.nodeid] = reason
-            # Only a failed assertion counts as the listed miss; any other exception, such as a
-            # missing model library, fails the run as it would in any other test.
-            item.add_marker(pytest.mark.xfail(raises=AssertionError, strict=True, reason=f"known miss: {reason}"))
+        if item.nodeid in misses:
+            says, reason = misses[item.nodeid]
+            # Only a failed assertion whose message holds the listed text counts as the miss. Any
+            # other message or exception, such as a missing model library, fails the run.
+            expected = pytest.RaisesExc(AssertionError, match=re.escape(says))
+            item.add_marker(pytest.mark.xfail(raises=expected, strict=True, reason=f"known miss: {reason}"))
 
     # A listed case is stale when its function is gone from a collected module, or when other
     # cases of its function ran but it did not (a parameter that changed). We look functions up in
@@ -48,8 +58,9 @@ def pytest_collection_modifyitems(config, items):
 
 
 def pytest_terminal_summary(terminalreporter, config):
-    misses = getattr(config, "known_misses", {})
-    if misses:
+    seen = [report.nodeid for report in terminalreporter.stats.get("xfailed", [])
+            if report.nodeid in config.known_misses]
+    if seen:
         terminalreporter.section("known misses")
-        for test, reason in misses.items():
-            terminalreporter.write_line(f"{test}: {reason}")
+        for test in seen:
+            terminalreporter.write_line(f"{test}: {config.known_misses[test][1]}")

@@ -33,7 +33,7 @@ def test_listed_miss_with_a_broken_kit_fails(tmp_path):
 CONFTEST = (ROOT / "tests" / "conftest.py").read_text(encoding="utf-8")
 SUITE = '''
 def test_assertion():
-    assert 1 == 2
+    assert 1 == 2, "one is not two"
 
 
 def test_crash():
@@ -46,51 +46,76 @@ def test_passes():
 
 @pytest.mark.parametrize("value", [1, 2])
 def test_values(value):
-    assert value == 1
+    assert value == 1, f"value {value} is not one"
 '''
 
 
 def throwaway(pytester, listed):
+    """Suite and list; listed maps each case to its expected text, None for no 'says' line."""
     pytester.makeconftest(CONFTEST)
     pytester.makepyfile(test_suite="import pytest\n" + SUITE)
-    entries = "".join(f'[[miss]]\ntest = "{test}"\nreason = "case"\n\n' for test in listed)
+    entries = ""
+    for test, says in listed.items():
+        says_line = "" if says is None else f'says = "{says}"\n'
+        entries += f'[[miss]]\ntest = "{test}"\n{says_line}reason = "case"\n\n'
     pytester.path.joinpath("known_misses.toml").write_text(entries, encoding="utf-8")
 
 
+# what counts as the miss
+
 def test_listed_assertion_is_a_miss(pytester):
-    throwaway(pytester, ["test_suite.py::test_assertion"])
-    pytester.runpytest("test_suite.py::test_assertion").assert_outcomes(xfailed=1)
+    throwaway(pytester, {"test_suite.py::test_assertion": "one is not two"})
+    result = pytester.runpytest("test_suite.py::test_assertion")
+    result.assert_outcomes(xfailed=1)
+    result.stdout.fnmatch_lines(["*known misses*", "test_suite.py::test_assertion: case"])
+
+
+def test_listed_assertion_with_another_message_fails(pytester):
+    throwaway(pytester, {"test_suite.py::test_assertion": "one is not three"})
+    result = pytester.runpytest("test_suite.py::test_assertion")
+    result.assert_outcomes(failed=1)
+    result.stdout.no_fnmatch_line("*known misses*")
 
 
 def test_listed_crash_fails(pytester):
-    throwaway(pytester, ["test_suite.py::test_crash"])
+    throwaway(pytester, {"test_suite.py::test_crash": "no model library"})
     pytester.runpytest("test_suite.py::test_crash").assert_outcomes(failed=1)
 
 
 def test_listed_case_that_passes_fails(pytester):
-    throwaway(pytester, ["test_suite.py::test_passes"])
+    throwaway(pytester, {"test_suite.py::test_passes": "one is not two"})
     pytester.runpytest("test_suite.py::test_passes").assert_outcomes(failed=1)
 
 
+@pytest.mark.parametrize("says", [None, "", "  "])
+def test_entry_without_expected_text_stops_the_run(pytester, says):
+    throwaway(pytester, {"test_suite.py::test_assertion": says})
+    result = pytester.runpytest("test_suite.py")
+    assert result.ret == pytest.ExitCode.USAGE_ERROR
+    result.stderr.fnmatch_lines(["*test_suite.py::test_assertion has no text in 'says'*"])
+
+
+def test_listed_parameter_is_a_miss(pytester):
+    throwaway(pytester, {"test_suite.py::test_values[2]": "value 2 is not one"})
+    pytester.runpytest("test_suite.py").assert_outcomes(passed=2, failed=2, xfailed=1)
+
+
+# stale entries, and runs of part of the suite
+
 def test_stale_entry_stops_the_run(pytester):
-    throwaway(pytester, ["test_suite.py::test_gone"])
+    throwaway(pytester, {"test_suite.py::test_gone": "one is not two"})
     result = pytester.runpytest("test_suite.py")
     assert result.ret == pytest.ExitCode.USAGE_ERROR
     result.stderr.fnmatch_lines(["*lists tests that do not exist*test_gone*"])
 
 
-def test_other_tests_run_by_node_id(pytester):
-    throwaway(pytester, ["test_suite.py::test_assertion"])
-    pytester.runpytest("test_suite.py::test_passes").assert_outcomes(passed=1)
-
-
-def test_listed_parameter_is_a_miss(pytester):
-    throwaway(pytester, ["test_suite.py::test_values[2]"])
-    pytester.runpytest("test_suite.py").assert_outcomes(passed=2, failed=2, xfailed=1)
-
-
 def test_stale_parameter_stops_the_run(pytester):
-    throwaway(pytester, ["test_suite.py::test_values[3]"])
+    throwaway(pytester, {"test_suite.py::test_values[3]": "value 3 is not one"})
     result = pytester.runpytest("test_suite.py")
     assert result.ret == pytest.ExitCode.USAGE_ERROR
     result.stderr.fnmatch_lines(["*lists tests that do not exist*test_values?3?*"])
+
+
+def test_other_tests_run_by_node_id(pytester):
+    throwaway(pytester, {"test_suite.py::test_assertion": "one is not two"})
+    pytester.runpytest("test_suite.py::test_passes").assert_outcomes(passed=1)
