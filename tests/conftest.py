@@ -21,6 +21,21 @@ def _misses():
 
 def pytest_configure(config):
     config.known_misses = _misses()
+    config.cases_collected = {}
+
+
+# Every case of every collected module is noted, including those that a node id or -k leaves out
+# of the run. pytest reports a module that collected without error only in a run of whole files,
+# so we take its cases from the collection itself.
+@pytest.hookimpl(wrapper=True)
+def pytest_make_collect_report(collector):
+    report = yield
+    if report.passed:
+        for node in report.result:
+            if isinstance(node, pytest.Item):
+                file = node.nodeid.partition("::")[0]
+                collector.config.cases_collected.setdefault(file, set()).add(node.nodeid)
+    return report
 
 
 def pytest_collection_modifyitems(config, items):
@@ -33,25 +48,14 @@ def pytest_collection_modifyitems(config, items):
             expected = pytest.RaisesExc(AssertionError, match=re.escape(says))
             item.add_marker(pytest.mark.xfail(raises=expected, strict=True, reason=f"known miss: {reason}"))
 
-    # A listed case is stale when its function is gone from a collected module, or when other
-    # cases of its function ran but it did not (a parameter that changed). We look functions up in
-    # the module, so that a run of other test functions by node id still passes.
-    defined, ran = {}, {}
-    for item in items:
-        module = getattr(item, "module", None)
-        if module is not None:
-            file, _, case = item.nodeid.partition("::")
-            defined.setdefault(file, {name for name in vars(module) if name.startswith("test")})
-            ran.setdefault(f"{file}::{case.split('[')[0]}", set()).add(item.nodeid)
+    # A listed case is stale when its module file is gone, or when its module was collected and
+    # holds no such case (a function that was removed or a parameter that changed).
     stale = []
     for test in misses:
-        file, _, case = test.partition("::")
-        function = case.split("[")[0]
-        if file not in defined:
-            continue
-        if function not in defined[file]:
+        file = test.partition("::")[0]
+        if not (config.rootpath / file).is_file():
             stale.append(test)
-        elif test not in ran.get(f"{file}::{function}", {test}) and not config.getoption("keyword"):
+        elif file in config.cases_collected and test not in config.cases_collected[file]:
             stale.append(test)
     if stale:
         raise pytest.UsageError(f"{KNOWN_MISSES.name} lists tests that do not exist: {stale}")

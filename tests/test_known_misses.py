@@ -116,6 +116,37 @@ def test_stale_parameter_stops_the_run(pytester):
     result.stderr.fnmatch_lines(["*lists tests that do not exist*test_values?3?*"])
 
 
+def test_stale_parameter_stops_a_run_by_node_id(pytester):
+    throwaway(pytester, {"test_suite.py::test_values[3]": "value 3 is not one"})
+    result = pytester.runpytest("test_suite.py::test_values[1]")
+    assert result.ret == pytest.ExitCode.USAGE_ERROR
+    result.stderr.fnmatch_lines(["*lists tests that do not exist*test_values?3?*"])
+
+
+def test_missing_module_stops_a_run_of_another_module(pytester):
+    throwaway(pytester, {"test_gone.py::test_assertion": "one is not two"})
+    result = pytester.runpytest("test_suite.py::test_passes")
+    assert result.ret == pytest.ExitCode.USAGE_ERROR
+    result.stderr.fnmatch_lines(["*lists tests that do not exist*test_gone.py::test_assertion*"])
+
+
 def test_other_tests_run_by_node_id(pytester):
     throwaway(pytester, {"test_suite.py::test_assertion": "one is not two"})
     pytester.runpytest("test_suite.py::test_passes").assert_outcomes(passed=1)
+
+
+def test_other_parameter_runs_by_node_id(pytester):
+    throwaway(pytester, {"test_suite.py::test_values[2]": "value 2 is not one"})
+    pytester.runpytest("test_suite.py::test_values[1]").assert_outcomes(passed=1)
+
+
+def test_listed_parameter_run_by_node_id_is_a_miss(pytester):
+    throwaway(pytester, {"test_suite.py::test_values[2]": "value 2 is not one"})
+    result = pytester.runpytest("test_suite.py::test_values[2]")
+    result.assert_outcomes(xfailed=1)
+    result.stdout.fnmatch_lines(["*known misses*", "test_suite.py::test_values?2?: case"])
+
+
+def test_other_tests_run_by_keyword(pytester):
+    throwaway(pytester, {"test_suite.py::test_values[2]": "value 2 is not one"})
+    pytester.runpytest("test_suite.py", "-k", "values and 1").assert_outcomes(passed=1)
