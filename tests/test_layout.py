@@ -7,6 +7,7 @@ from efslice.layout.cell import MIDDLE, DoubleRowCell, LayoutError
 from efslice.layout.tech import LAYERS
 from efslice.layout.templates import contact_stack
 from efslice.lef import write_lef
+from efslice.pin_access import check_lef as check_access
 from efslice.pin_grid import check_lef
 from efslice.sizing import sized_cell
 
@@ -65,6 +66,7 @@ def test_cell_builds_across_the_beta_band(short, beta, tmp_path):
     lef = tmp_path / f"{short}.lef"
     lef.write_text(write_lef(gds, sized.spec.ports, sized.spec.inputs, [sized.spec.output]))
     check_lef(lef, sized.template)
+    check_access(lef, sized.template)
 
 
 @pytest.mark.parametrize("short, beta, columns", [
