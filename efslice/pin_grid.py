@@ -4,9 +4,12 @@ import sys
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+from .layout.tech import RULES
 from .template import DEFAULT_PATH, TemplateError, load_template, lookup, number
 
 LAYER = "li1"
+CONTACT = RULES["contact"]
+STRAP_LENGTH = 2 * CONTACT
 EXEMPT_USES = {"POWER", "GROUND"}
 TRACK_KEYS = ["pins.x_origin_um", "pins.x_pitch_um", "pins.y_origin_um", "pins.y_pitch_um"]
 
@@ -95,12 +98,31 @@ def on_track(doubled_centre, origin, pitch):
     return (doubled_centre - 2 * origin) % (2 * pitch) == 0
 
 
+def holds_crossing(low, high, origin, pitch):
+    # first track whose contact starts at low or above, in doubled nanometres
+    lowest = 2 * low + CONTACT
+    track = 2 * origin + -(-(lowest - 2 * origin) // (2 * pitch)) * 2 * pitch
+    return track + CONTACT <= 2 * high
+
+
+def is_strap(low, high, origin, pitch):
+    return high - low >= STRAP_LENGTH and holds_crossing(low, high, origin, pitch)
+
+
 def access_shapes(boxes, grid):
     x_origin, x_pitch, y_origin, y_pitch = grid
-    # a vertical shape needs its centre x on a track, a horizontal one its centre y, a pad both
-    return [(x0, y0, x1, y1) for x0, y0, x1, y1 in boxes
-            if (x1 - x0 > y1 - y0 or on_track(x0 + x1, x_origin, x_pitch))
-            and (x1 - x0 < y1 - y0 or on_track(y0 + y1, y_origin, y_pitch))]
+    shapes = []
+    for x0, y0, x1, y1 in boxes:
+        x_centred = on_track(x0 + x1, x_origin, x_pitch)
+        y_centred = on_track(y0 + y1, y_origin, y_pitch)
+
+        # A shape under two contacts long is a pad whatever its aspect, so a near-square pad
+        # off one track cannot pass as a strap along it.
+        vertical = x_centred and is_strap(y0, y1, y_origin, y_pitch)
+        horizontal = y_centred and is_strap(x0, x1, x_origin, x_pitch)
+        if vertical or horizontal or (x_centred and y_centred):
+            shapes.append((x0, y0, x1, y1))
+    return shapes
 
 
 def off_grid(text, grid, source):

@@ -146,6 +146,61 @@ def test_y_strap_on_a_site_edge_fails():
                                  "centred on a track (centres: 0.9200 1.5350)")
 
 
+# Straps and pads
+
+def test_near_square_pad_off_its_y_track_fails():
+    path = CASES / "pad_half_nm_off.lef"
+    with pytest.raises(PinGridError) as caught:
+        check_lef(path, TEMPLATE)
+    assert str(caught.value) == (f"{path}: efslice__case: pin A has no li1 shape "
+                                 "centred on a track (centres: 0.6900 1.1905)")
+
+
+def test_pad_one_nanometre_taller_on_the_crossing_passes():
+    assert failures(with_shapes(rect(605, 1104, 775, 1276))) == []
+
+
+def test_short_shape_between_y_tracks_fails():
+    path = CASES / "short_vertical.lef"
+    with pytest.raises(PinGridError) as caught:
+        check_lef(path, TEMPLATE)
+    assert str(caught.value) == (f"{path}: efslice__case: pin A has no li1 shape "
+                                 "centred on a track (centres: 0.6900 1.0200)")
+
+
+# Shapes holding a contact at x 0.690, y 1.190 with their other end off the track. A strap
+# must be two contacts (0.34 um) long, and anything shorter is a pad.
+@pytest.mark.parametrize("box, passes", [
+    ((605, 1105, 775, 1445), True),
+    ((605, 1105, 775, 1444), False),
+    ((605, 935, 775, 1275), True),
+    ((605, 936, 775, 1275), False),
+    ((605, 1105, 945, 1275), True),
+    ((605, 1105, 944, 1275), False),
+    ((435, 1105, 775, 1275), True),
+    ((436, 1105, 775, 1275), False),
+], ids=["up_340", "up_339", "down_340", "down_339", "right_340", "right_339", "left_340", "left_339"])
+def test_strap_length_limit(box, passes):
+    assert (failures(with_shapes(rect(*box))) == []) is passes
+
+
+# 0.5 um straps whose ends reach a contact on a crossing by 0 or miss it by 1 nm
+@pytest.mark.parametrize("box, passes", [
+    ((605, 765, 775, 1265), True),
+    ((605, 766, 775, 1266), False),
+    ((605, 775, 775, 1275), True),
+    ((605, 774, 775, 1274), False),
+    ((605, 1105, 1105, 1275), True),
+    ((606, 1105, 1106, 1275), False),
+    ((735, 1105, 1235, 1275), True),
+    ((734, 1105, 1234, 1275), False),
+], ids=["vertical_low_end", "vertical_low_end_short", "vertical_high_end", "vertical_high_end_short",
+        "horizontal_left_end", "horizontal_left_end_short", "horizontal_right_end",
+        "horizontal_right_end_short"])
+def test_strap_must_hold_a_crossing(box, passes):
+    assert (failures(with_shapes(rect(*box))) == []) is passes
+
+
 # Several shapes and pins
 
 @pytest.mark.parametrize("order", [1, -1], ids=["off_first", "on_first"])
