@@ -17,6 +17,7 @@ from .spice import (SpiceError, delay_slope, fill_deck, logged_errors, model_lib
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "drive" / "drive.sp"
 LIMITS = ROOT / "signoff" / "efslice.limits.toml"
+CONFIG = ROOT / "signoff" / "efslice.toml"
 SPEC_FOLDERS = (ROOT / "cells",)
 BUILD = ROOT / "build" / "drive"
 REFERENCE = "inv_4"
@@ -185,6 +186,27 @@ def netlist_cells(texts, spec_folders=SPEC_FOLDERS):
     if REFERENCE not in [spec.short for spec in specs]:
         raise DriveError(f"the netlists have no {NAME_PREFIX}{REFERENCE}, which every ratio is taken against")
     return specs
+
+
+def library_cells(config=CONFIG):
+    """The cells of the configuration's [library], as sign-off names them."""
+    library = read_toml(config, DriveError).get("library", {})
+    cells = library.get("cells") if isinstance(library, dict) else None
+    if not (isinstance(cells, list) and cells and all(isinstance(name, str) and name for name in cells)):
+        raise DriveError(f"{config}: [library] cells is not a list of cell names")
+    return cells
+
+
+def check_library(specs, library, config=CONFIG):
+    """Sign-off builds the netlist from the bench's own cell list, so we hold it to the library's."""
+    measured = [spec.name for spec in specs]
+    missing = [name for name in library if name not in measured]
+    if missing:
+        raise DriveError(f"the netlist has no {', '.join(missing)}, a library cell of {config}, "
+                         f"so the bench would not measure it")
+    extra = [name for name in measured if name not in library]
+    if extra:
+        raise DriveError(f"the netlist has {', '.join(extra)}, which is not a library cell of {config}")
 
 
 def find_spec(name, spec_folders=SPEC_FOLDERS):
@@ -448,6 +470,9 @@ def main(argv=None):
     parser.add_argument("--corner", help="tt or ss, or a corner name of the limits file")
     parser.add_argument("--netlist", nargs="+", help="CDL or extracted netlists of the cells, inv_4 among them")
     parser.add_argument("--folder", help="run folder (default build/drive/CORNER)")
+    parser.add_argument("--config", default=str(CONFIG),
+                        help="sign-off configuration whose [library] cells the netlist must hold under signoff "
+                             "(default signoff/efslice.toml)")
     parser.add_argument("--specs", action="append", default=[],
                         help="another folder of NAME/spec.toml, searched before cells/")
     parser.add_argument("--pdk-root", default=None)
@@ -466,6 +491,8 @@ def main(argv=None):
         if arguments.netlist:
             netlist = folder / "cells.spice"
             netlist.write_text("".join(f"* {label}\n{text}\n" for label, text in texts), encoding="utf-8")
+        else:
+            check_library(specs, library_cells(arguments.config), arguments.config)
         version = ngspice_version(arguments.ngspice).split()[0]
         result = run_bench(specs, header, netlist, folder, corner, vdd, arguments.ngspice)
     except SpiceError as error:

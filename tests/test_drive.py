@@ -393,9 +393,17 @@ def fake_ngspice(tmp_path, stderr=""):
     return str(script)
 
 
-def signoff_environment(monkeypatch, tmp_path, vdd="1.8"):
+def library_config(tmp_path, shorts=FIRST_CELLS, text=None):
+    """A sign-off configuration whose [library] holds the given cells."""
+    config = tmp_path / "library.toml"
+    names = ", ".join(f'"efslice__{short}"' for short in shorts)
+    config.write_text(f"[library]\ncells = [{names}]\n" if text is None else text, encoding="utf-8")
+    return str(config)
+
+
+def signoff_environment(monkeypatch, tmp_path, vdd="1.8", shorts=FIRST_CELLS):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(cdl(short).read_text(encoding="utf-8") for short in FIRST_CELLS), encoding="utf-8")
+    netlist.write_text("".join(cdl(short).read_text(encoding="utf-8") for short in shorts), encoding="utf-8")
     header = tmp_path / "header.spice"
     header.write_text("* header\n", encoding="utf-8")
     for name, value in [("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path / "run"),
@@ -405,7 +413,7 @@ def signoff_environment(monkeypatch, tmp_path, vdd="1.8"):
 
 def test_command_under_signoff(monkeypatch, tmp_path, capsys):
     signoff_environment(monkeypatch, tmp_path)
-    assert drive.main(["--ngspice", fake_ngspice(tmp_path)]) == 0
+    assert drive.main(["--ngspice", fake_ngspice(tmp_path), "--config", library_config(tmp_path)]) == 0
     out = capsys.readouterr().out
     figures = spice.parse_figures(out, ["fall_ratio_max", "rise_ratio_max", "fall_ratio_min", "rise_ratio_min"])
     assert figures["rise_ratio_min"] == 1.0 and 0.6 < figures["fall_ratio_min"] < figures["fall_ratio_max"]
@@ -416,13 +424,14 @@ def test_command_under_signoff(monkeypatch, tmp_path, capsys):
 
 def test_command_fails_at_another_supply(monkeypatch, tmp_path, capsys):
     signoff_environment(monkeypatch, tmp_path, vdd="1.6")
-    assert drive.main(["--ngspice", fake_ngspice(tmp_path)]) == 1
+    assert drive.main(["--ngspice", fake_ngspice(tmp_path), "--config", library_config(tmp_path)]) == 1
     assert "not at the corner's 1.6 V" in capsys.readouterr().err
 
 
 def test_command_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys):
     signoff_environment(monkeypatch, tmp_path)
-    assert drive.main(["--ngspice", fake_ngspice(tmp_path, "Error: measure fall_3 failed\\n")]) == 1
+    ngspice = fake_ngspice(tmp_path, "Error: measure fall_3 failed\\n")
+    assert drive.main(["--ngspice", ngspice, "--config", library_config(tmp_path)]) == 1
     assert "ngspice reported 1 errors" in capsys.readouterr().err
 
 
@@ -431,8 +440,58 @@ def test_command_fails_when_ngspice_fails(monkeypatch, tmp_path, capsys):
     script = tmp_path / "failing-ngspice"
     script.write_text('#!/bin/sh\n[ "$1" = --version ] && echo "** ngspice-45" && exit 0\nexit 1\n')
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    assert drive.main(["--ngspice", str(script)]) == 1
+    assert drive.main(["--ngspice", str(script), "--config", library_config(tmp_path)]) == 1
     assert "exited with 1" in capsys.readouterr().err
+
+
+# the library's cells under signoff
+LIBRARY = ["efslice__inv_4", "efslice__nand3_2", "efslice__nor2_2", "efslice__a22oi_2", "efslice__o21ai_2",
+           "efslice__a21oai_2"]
+
+
+def test_library_cells_from_the_signoff_configuration():
+    assert drive.library_cells() == LIBRARY
+
+
+@pytest.mark.parametrize("library, message", [
+    (["efslice__inv_4", "efslice__nand3_2", "efslice__nor2_2", "efslice__a21oai_2"],
+     "the netlist has no efslice__a21oai_2, a library cell of"),
+    (["efslice__inv_4", "efslice__nor2_2"], "the netlist has efslice__nand3_2, which is not a library cell"),
+], ids=["library_cell_not_in_the_netlist", "netlist_cell_not_in_the_library"])
+def test_netlist_and_library_must_hold_the_same_cells(library, message):
+    specs = [spec(short) for short in FIRST_CELLS]
+    with pytest.raises(DriveError, match=message):
+        drive.check_library(specs, library)
+    drive.check_library(specs, [f"efslice__{short}" for short in reversed(FIRST_CELLS)])
+
+
+def test_command_under_signoff_fails_naming_the_unmeasured_library_cells(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    assert drive.main(["--ngspice", fake_ngspice(tmp_path)]) == 1
+    assert ("the netlist has no efslice__a22oi_2, efslice__o21ai_2, efslice__a21oai_2, a library cell of "
+            f"{drive.CONFIG}") in capsys.readouterr().err
+
+
+def test_command_under_signoff_fails_on_a_cell_outside_the_library(monkeypatch, tmp_path, capsys):
+    signoff_environment(monkeypatch, tmp_path)
+    config = library_config(tmp_path, ("inv_4", "nor2_2"))
+    assert drive.main(["--ngspice", fake_ngspice(tmp_path), "--config", config]) == 1
+    assert "the netlist has efslice__nand3_2, which is not a library cell" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such file"),
+    ("[library\n", "not valid TOML"),
+    ("[other]\ncells = []\n", "\\[library\\] cells is not a list of cell names"),
+    ("[library]\ncells = []\n", "\\[library\\] cells is not a list of cell names"),
+    ("[library]\ncells = \"efslice__inv_4\"\n", "\\[library\\] cells is not a list of cell names"),
+    ("[library]\ncells = [\"efslice__inv_4\", 4]\n", "\\[library\\] cells is not a list of cell names"),
+    ("library = 1\n", "\\[library\\] cells is not a list of cell names"),
+])
+def test_unreadable_library_fails(tmp_path, text, message):
+    config = tmp_path / "absent.toml" if text is None else library_config(tmp_path, text=text)
+    with pytest.raises(DriveError, match=message):
+        drive.library_cells(config)
 
 
 @pytest.mark.parametrize("arguments, message", [
