@@ -27,10 +27,15 @@ combinations.
 Under sign-off the `[[bench]]` entry `drive` in `signoff/efslice.toml` runs
 `.venv/bin/python -m efslice.drive` once per corner. It reads the model header, the extracted
 netlist of the listed cells, the run folder and the supply from the `SIGNOFF_` variables.
-Outside sign-off the same command takes a corner and any netlists that hold inv_4:
+Outside sign-off the same command takes a corner and any netlists that hold inv_4. The
+schematic netlists are committed, and `signoff extract` writes the extracted ones
+(`build/extracted/CELL.spice`) from the layouts that `make build` leaves in `build/gds`:
 
 ```
 python -m efslice.drive --corner tt --netlist cells/*/efslice__*.cdl
+
+make build
+signoff extract signoff/efslice.toml
 python -m efslice.drive --corner ss --netlist build/extracted/*.spice --folder build/drive/ss
 ```
 
@@ -41,9 +46,12 @@ because ngspice-45 takes about 9 s to read the models through it and under 0.5 s
 includes. `--specs DIR` adds a folder of `NAME/spec.toml` for cells that are not in `cells/`.
 
 Every top-level subcircuit of the netlists must be an efslice cell with a spec and the spec's
-port order. The bench stops with a message, and exits with 1, on a cell without a spec, a
-netlist without inv_4, an ngspice error, or any figure that is missing, garbled or out of
-place.
+port order. Under sign-off the netlist must also hold exactly the cells of `[library] cells` in
+`signoff/efslice.toml` (`--config` names another file). Sign-off hands the bench the netlists
+of the cells in the bench's own `cell` list, so a library cell left off that list fails the
+bench by name instead of going unmeasured. The bench stops with a message, and exits with 1, on a cell
+without a spec, a netlist without inv_4 or with other cells than the library's, an ngspice
+error, or any figure that is missing, garbled or out of place.
 
 ## Deck
 
