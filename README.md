@@ -21,7 +21,8 @@ Two commands do all the work on a fresh machine:
 | `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, then `signoff run signoff/efslice.toml` on views rebuilt into `build/` |
 
 `make cell CELL=nand3_2` rebuilds one cell while working on it, and `make gds`
-redraws every cell's GDS alone, which is what the layout faults' builds run.
+redraws every cell's GDS alone. A layout fault's build runs `make gds`, or
+`.venv/bin/python -m efslice layout CELL` for a fault in one cell (a21oai_swap).
 `.ci/run` installs what CI needs and runs `make check`.
 
 efslice supports Python 3.11 only. `make` and `.ci/run` stop with a message
