@@ -10,8 +10,10 @@ reading of the plan, entered where the case held, and the third the rows of the
 second-round review that have been built. The fourth holds faults found on the
 first three cells, by simulating them beside the kit's, by reading their code,
 by mutation draws over it, and by building the layout scripts at other values
-of beta, and the fifth those found on the complex gates. Changes of method made
-during the work are listed at the end.
+of beta, and the fifth those found on the complex gates. The sixth holds the
+faults that a routing probe of eight bit slices found, and those of a reading of
+the drawer, the drive bench and the test harness that followed. Changes of method
+made during the work are listed at the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -164,7 +166,9 @@ during the work are listed at the end.
      - high
      - Straps are drawn on a second li1 grid on the site edges. Every pin needs
        at least one access shape centred on a track: a vertical shape on an x
-       track, a horizontal one on a y track, a pad on both.
+       track, a horizontal one on a y track, a pad on both. A shape counts as
+       vertical or horizontal only when it is at least 0.34 um long and holds a
+       contact centred on a track crossing (F16).
      - ``tests/test_pin_grid.py``: every committed LEF passes; a pad moved
        5 nm either way in x or in y fails, a vertical shape moved in x and a
        horizontal one moved in y fail, a Y strap alone on a site edge fails, a
@@ -196,8 +200,9 @@ during the work are listed at the end.
        exception counted as the expected failure. With ``PDK_ROOT`` on a
        folder that does not exist, the chain case reported "1 xfailed".
      - high
-     - Listed misses are marked ``xfail(raises=AssertionError)``, so only a
-       failed assertion counts as the miss and a crash fails the run.
+     - Listed misses are marked ``xfail`` on an AssertionError whose message
+       holds the entry's ``says`` text (F12), so only the stated failure counts
+       as the miss and a crash fails the run.
      - ``tests/test_known_misses.py`` runs the listed chain case in a
        subprocess with ``PDK_ROOT`` on a missing folder and expects a failure
        that names the missing model library.
@@ -263,9 +268,9 @@ during the work are listed at the end.
        whenever any of its tests ran, so ``pytest FILE::TEST`` on any other
        test of that file stopped with "lists tests that do not exist".
      - low
-     - A listed entry is stale when its function is gone from the collected
-       module, or when other cases of its function ran and it did not (a
-       changed parameter), as before.
+     - A listed entry is stale when its test file is gone, or when its
+       collected module has no such function or parameter, whatever subset of
+       the tests runs (F14).
      - ``tests/test_known_misses.py`` on a throw-away suite: a listed assertion
        is a miss, a listed crash fails, a listed case that passes fails, a
        stale entry and a stale parameter stop the run, another test runs by
@@ -340,6 +345,137 @@ during the work are listed at the end.
        ``test_cell_builds_across_the_beta_band[a21oai_2-2.5]``. Scratch
        sign-off runs at 2.5 (five cells) and 4.5 (six cells): drc, lvs, pex,
        lef, original, abutment and logic passed.
+
+.. list-table:: Cases found by the routing probe and the reading that followed
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - Eight bit slices of the six cells, placed between kit registers,
+       stopped in detailed routing with DRT-0073 on nand3_2's A and
+       a21oai_2's A1. nand3_2's A and a21oai_2's B2 lay under another input's
+       met1 gate strap (C's and A1's), and the LEF wrote every signal net's
+       met1 under OBS, so C and A1 were blocked by their own straps too.
+       Sign-off and the pin-grid check passed both cells.
+     - high
+     - The LEF writes a signal net's met1, with the li1 that it joins, into
+       that net's PIN. nand3_2's C strap drops at each contact to track 10
+       and crosses over the PMOS; a21oai_2's A1 is joined in li1 on track 11
+       under the gate row, with a stub from each contact. Our own pin-access
+       check counts, from the LEF, the lattice points where an mcon and its
+       met1 pad reach each pin, and ``efslice build`` fails on a pin with
+       none. No cell changed its width.
+     - ``tests/test_pin_access.py``: every committed LEF, the buried-pin case
+       ``tests/cases/pin_access/buried_pin.lef`` (nand3_2 as built before)
+       failing on A and C, an obstruction 5 nm clear and 5 nm close, a pad
+       that fits one orientation only, an mcon 5 nm outside the li1, spacing
+       measured corner to corner, the least-accessed pin with unequal counts
+       in both orders, garbled and missing LEFs. ``tests/test_layout.py``
+       runs the check on every cell built at beta 2.5, 3.38 and 4.5.
+       OPENROAD_COVER
+   * - A2
+     - The first definition of an access point took x and y from the met1
+       track lattice, but li1 is the router's vertical layer here. By that
+       definition inv_4's A could never reach two points, and the met1 x grid
+       is not fixed to the cell (a mirrored nand3_2 falls off it).
+     - high
+     - Access points lie on x of the li1 tracks and y of the met1 tracks,
+       which stay fixed to the cell in every flip. The two-per-pin rule is
+       judged on OpenROAD's own access points, which include points off the
+       tracks.
+     - ``tests/test_pin_access.py`` (points read back on that lattice), and
+       the OpenROAD comparison in A1.
+   * - F12
+     - The a21oai_2 listed miss took any failure: the beta-band test turned
+       every ``LayoutError`` into a failed assertion, and a broken plan added
+       for the counts (2, 1) stopped inside the drawer while pytest still
+       printed 1 xfailed with the old reason. The test also counted 16 columns
+       for a21oai_2 whatever its plan.
+     - high
+     - Each entry of ``tests/known_misses.toml`` gives the text that its failed
+       assertion must hold (``says``), and any other failure, or an entry
+       without that text, fails the run. a21oai_2's columns are counted from
+       its plan table.
+     - ``tests/test_known_misses.py`` on a throw-away suite: a listed
+       assertion with the stated text is a miss, another message fails, a
+       crash fails, a pass fails, an entry with no text stops the run. The
+       (2, 1) plan was tried once in a copy and failed the run.
+   * - F13
+     - ``GATE_MET1_ROWS`` held tracks 12 and 13, and the contact check
+       compared only identical tracks, so the drawer accepted a21oai_2 with A1
+       in met1 on track 12 and C1 on track 13, two wires 0.11 um apart where
+       they overlap (met1 spacing is 0.14 um).
+     - medium
+     - Met1 straps on neighbouring tracks may not overlap in x.
+     - ``tests/test_columns.py``: overlapping and apart straps in both
+       orders, straps two tracks apart, and a21oai_2 with A1 and C1 in met1
+       on tracks 12 and 13 refused.
+   * - F14
+     - ``pytest "tests/test_layout.py::test_cell_builds_across_the_beta_band[a21oai_2-3.38]"``
+       stopped with "known_misses.toml lists tests that do not exist", and an
+       entry whose whole test file was gone was skipped without a word.
+     - low
+     - Stale entries are judged from every case that each collected module
+       holds, so a run by node id of any parameter works, and an entry whose
+       file does not exist stops every run.
+     - ``tests/test_known_misses.py``: another parameter run by node id, the
+       listed parameter run by node id (a miss), a keyword run, a stale
+       parameter run by node id, an entry naming a missing file while another
+       file runs.
+   * - F15
+     - The drive bench's cell list in ``signoff/efslice.toml`` was a copy of
+       ``[library] cells``. A cell added to the library but not to the bench
+       would never be measured, and the drive rows would still pass. The
+       Makefile's ``CELLS`` is a third copy.
+     - medium
+     - Under sign-off the bench reads ``[library] cells`` and fails, naming
+       the cell, when the netlist lacks a library cell or holds one outside
+       it. A test holds the Makefile's list to the library.
+     - ``tests/test_drive.py`` (a missing cell and an extra one, an unreadable
+       library), ``tests/test_library_lists.py``.
+   * - F16
+     - The pin-grid check passed a 0.170 x 0.171 um pad 0.5 nm off its y
+       track, because a taller shape counted as vertical, and a 0.17 x 0.22 um
+       shape on an x track that crossed no y track.
+     - low
+     - A strap must be at least 0.34 um long and hold a contact centred on a
+       track crossing; a shorter shape is a pad and needs both centres on
+       tracks.
+     - ``tests/test_pin_grid.py``: both shapes as cases, the length limit at
+       0.340 and 0.339 um in four directions, a strap end 1 nm short of a
+       crossing.
+   * - F17
+     - A column plan with an empty column (no NMOS and no PMOS) stopped with
+       ``KeyError: 4``, which the command line did not catch.
+     - low
+     - The drawer refuses such a column with a ``LayoutError`` naming it.
+     - ``tests/test_columns.py::test_an_empty_column_is_named``.
+   * - F18
+     - The gate-contact search stopped after 200,000 choices and then said
+       that no placement fits, which it had not shown.
+     - low
+     - A cut search says where it stopped and that the rest were not tried;
+       a whole search says how many it tried.
+     - ``tests/test_columns.py``: the search cut after one choice, and a whole
+       search with no fit.
+   * - F19
+     - Three documents said what was not true: the drive bench's README ran
+       ``--netlist build/extracted/*.spice`` with nothing that writes it, the
+       README said every layout fault builds with ``make gds`` (a21oai_swap
+       builds one cell), and the header of
+       ``tests/cases/drive/ngspice_ok.out`` named a command that no longer
+       writes that file.
+     - low
+     - The bench README runs ``signoff extract`` first; the README names both
+       fault builds; the header gives the three-cell command that writes the
+       file now.
+     - The bench README's command run at ss (passed, largest fall ratio
+       1.0869); the header's command run at tt and its output compared.
 
 Design changes
 --------------

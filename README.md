@@ -79,10 +79,12 @@ against inv_4 scaled to the cell's drive, and sign-off runs it at tt and ss
 as the `drive_*` spec rows.
 
 Tests that fail today stay in the suite and are listed in
-`tests/known_misses.toml` with their reason. pytest reports them as misses, and
-fails when a listed case starts to pass so that the list stays true. Only a
-failed assertion counts as such a miss: a listed case that crashes, for example
-on a missing model library, fails the run.
+`tests/known_misses.toml` with their reason and the text that their failed
+assertion must hold (`says`). pytest reports them as misses, and fails when a
+listed case starts to pass so that the list stays true. Only a failed assertion
+whose message holds that text counts as the miss. A listed case that fails for
+another reason, or crashes (for example on a missing model library), fails the
+run, and so does an entry whose test file, function or parameter is gone.
 
 ## Layout conventions
 
@@ -118,21 +120,50 @@ nets beside its NMOS and PMOS fingers), and the shared drawer
 | 3 | NMOS inner nets joined in li1, which may not cross the output |
 | 4 | output strap, met by NMOS and PMOS output contacts |
 | 10 | PMOS inner nets, met1 |
-| 12 to 14 | gate contacts, one row for each input, joined in li1 (one input may use met1) |
+| 11 | li1 strap of one input whose contacts sit on row 12, reached by a stub from each contact |
+| 12 to 14 | gate contacts, one row for each input, joined in li1 on their own row or on row 11 |
 
 An NMOS-only column next to the PMOS end stops below the PMOS and shares the
 poly of a neighbour with the same gate. Gate contacts of different inputs on
 neighbouring columns sit two rows apart, so their poly pads keep 0.21 um.
+An input may still be joined in met1 on row 12 or 13, but met1 wires on
+neighbouring rows stand only 0.11 um apart, so the drawer refuses two that
+overlap. None of the current plans uses met1 in the channel, because a met1 strap
+covers the other inputs' li1 on its row (see Pin access below).
 
-A pin's access shape is a vertical shape centred on an x track, a horizontal
-one centred on a y track, or a pad centred on both. Sign-off does not judge
-this, so `efslice build` checks the LEF of every cell it writes
-(`python -m efslice.pin_grid LEF...` runs the same check alone).
+A pin's access shape is a strap centred on a track (vertical on an x track,
+horizontal on a y track) or a pad centred on both. A strap is at least 0.34 um
+long and holds a 0.17 um contact centred on a track crossing, and a shorter
+shape counts as a pad. Sign-off does not judge this, so `efslice build` checks
+the LEF of every cell it writes (`python -m efslice.pin_grid LEF...` runs the
+same check alone).
 
-Where a net cannot cross a band of gate contacts in li1, it goes over in met1,
-which the LEF puts under OBS. nand3_2 has two such pieces: the lower NMOS
-drain's jumper to the output strap, and the wire that joins its two C contacts
-over A.
+## Pin access
+
+A pin on a track can still be out of the router's reach. In this platform li1
+is the router's vertical layer and met1 its horizontal one, so OpenROAD's
+detailed router lands an mcon with its met1 pad at points whose x lies on a li1
+track (0.23 + 0.46 i) and whose y lies on a met1 track (0.17 + 0.34 j). That
+lattice stays fixed to the cell in every flip, because a site is one li1 pitch
+wide and the cell is 16 met1 pitches high. Another net's met1 over a pin blocks
+it, and the router then stops with DRT-0073. So no met1 of one net lies over
+another net's pin, and the LEF writes a signal net's met1, with any li1 that the
+met1 joins, into that net's PIN. Only the met1 of nets without a pin (NMOS and
+PMOS inner nets) goes under OBS.
+
+Two pieces of met1 moved for this, and no cell changed its width:
+
+| Cell | Before | After |
+|---|---|---|
+| nand3_2 | C's two contacts joined in met1 along track 12 (x 0.545 to 3.135), over A's contact | the met1 drops at each C contact to track 10 and crosses over the PMOS |
+| a21oai_2 | A1's three contacts joined in met1 along track 12 (x 0.545 to 6.815), over B2's strap | A1 joined in li1 on track 11, under the gate row, with a stub down from each contact |
+
+`efslice build` also runs our pin-access check on every LEF it writes
+(`python -m efslice.pin_access LEF...` alone). It counts, on that lattice, the
+points where an mcon lies inside the pin's li1 and its met1 pad (the kit's L1M1
+via, 0.29 x 0.23 um in either orientation) keeps 0.14 um from every other net's
+met1, rails included. A point on the pin's own met1 counts too. A signal pin with
+no such point fails the build, naming the cell and the pin.
 
 The scripts were built and signed off at beta 2.5 and 4.5 as well as at the
 measured 3.38 (scratch copies with `sizing/beta.toml` edited, the views rebuilt,
