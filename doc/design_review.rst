@@ -377,7 +377,11 @@ made during the work are listed at the end.
        measured corner to corner, the least-accessed pin with unequal counts
        in both orders, garbled and missing LEFs. ``tests/test_layout.py``
        runs the check on every cell built at beta 2.5, 3.38 and 4.5.
-       OPENROAD_COVER
+       ``tests/test_pin_access_openroad.py`` runs OpenROAD's ``pin_access`` on
+       every cell in R0, MX, MY and R180: every pin gets at least two of
+       OpenROAD's access points (three or more on every pin now), our check
+       gives no pin a point where OpenROAD has none, and the buried-pin case
+       stops with DRT-0073 in its own session and fails our check.
    * - A2
      - The first definition of an access point took x and y from the met1
        track lattice, but li1 is the router's vertical layer here. By that

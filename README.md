@@ -165,6 +165,28 @@ via, 0.29 x 0.23 um in either orientation) keeps 0.14 um from every other net's
 met1, rails included. A point on the pin's own met1 counts too. A signal pin with
 no such point fails the build, naming the cell and the pin.
 
+OpenROAD's own `pin_access` is the second method. `tests/test_pin_access_openroad.py`
+places every cell in a small block in R0, MX, MY and R180, with the platform's
+technology LEF and tracks, and reads the access points back per pin
+(`flow/pin_access/pin_access.py` under `openroad -python`, run by
+`efslice/pin_access_openroad.py` in `build/pin_access/`). Every pin must get at
+least two of OpenROAD's points in every orientation, and the test fails where our
+check finds a point and OpenROAD none. OpenROAD also tries points off the
+tracks, so it finds more than our lattice on some pins. `make check` therefore
+needs `openroad` and the flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`), and the test writes both counts to
+`build/pin_access/counts.txt` and prints them. The counts of the current cells,
+the same in every orientation (pytest on this commit):
+
+| Cell | Pin: ours / OpenROAD |
+|---|---|
+| inv_4 | A 1 / 3, Y 2 / 17 |
+| nand3_2 | A 1 / 3, B 2 / 4, C 10 / 12, Y 7 / 7 |
+| nor2_2 | A 5 / 5, B 4 / 4, Y 4 / 4 |
+| a22oi_2 | A1 4 / 4, A2 5 / 5, B1 5 / 5, B2 4 / 4, Y 12 / 12 |
+| o21ai_2 | A1 5 / 5, A2 4 / 4, B1 1 / 3, Y 7 / 7 |
+| a21oai_2 | A1 5 / 5, B1 8 / 8, B2 5 / 5, C1 14 / 14, Y 13 / 13 |
+
 The scripts were built and signed off at beta 2.5 and 4.5 as well as at the
 measured 3.38 (scratch copies with `sizing/beta.toml` edited, the views rebuilt,
 `signoff run signoff/efslice.toml`; drc, lvs, pex, lef, abutment and logic
