@@ -1,15 +1,12 @@
 """Router access to every signal pin of a LEF: lattice points where an mcon and its met1 pad fit."""
-import argparse
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .layout.tech import RULES
-from .pin_grid import PinGridError, nanometres, parse_rect, tracks
-from .template import DEFAULT_PATH, TemplateError, load_template
+from .pin_grid import PinGridError, lef_command, nanometres, parse_rect, tracks
 
 EXEMPT_USES = {"POWER", "GROUND"}
-LAYERS = ("li1", "met1")
 
 
 class PinAccessError(ValueError):
@@ -196,27 +193,16 @@ def check_lef(path, template):
     return name, points
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m efslice.pin_access",
-        description="Count the router's access points on every signal pin of each LEF.")
-    parser.add_argument("lefs", nargs="+", metavar="LEF")
-    parser.add_argument("--template", default=DEFAULT_PATH)
-    arguments = parser.parse_args(argv)
+def report(lef, template):
+    name, points = check_lef(lef, template)
+    counts = {pin: len(found) for pin, found in points.items()}
+    listed = ", ".join(f"{pin} {count}" for pin, count in counts.items())
+    return f"{name}: access points {listed}; least {least_accessed(counts)}"
 
-    failed = False
-    for lef in arguments.lefs:
-        try:
-            name, points = check_lef(lef, load_template(arguments.template))
-        except (PinAccessError, TemplateError) as problem:
-            print(problem, file=sys.stderr)
-            failed = True
-            continue
-        counts = {pin: len(found) for pin, found in points.items()}
-        least = least_accessed(counts)
-        listed = ", ".join(f"{pin} {count}" for pin, count in counts.items())
-        print(f"{name}: access points {listed}; least {least}")
-    return 1 if failed else 0
+
+def main(argv=None):
+    return lef_command(argv, "python -m efslice.pin_access",
+                       "Count the router's access points on every signal pin of each LEF.", report, (PinAccessError,))
 
 
 if __name__ == "__main__":

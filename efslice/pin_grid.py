@@ -155,10 +155,9 @@ def check_lef(path, template):
     return macro, len(pins)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python -m efslice.pin_grid",
-        description="Check that every signal pin has an li1 shape centred on a track.")
+def lef_command(argv, prog, description, report, errors):
+    """Run `report(lef, template)` on every LEF given, printing its line or the error; 1 if any failed."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("lefs", nargs="+", metavar="LEF")
     parser.add_argument("--template", default=DEFAULT_PATH)
     arguments = parser.parse_args(argv)
@@ -166,12 +165,21 @@ def main(argv=None):
     failed = False
     for lef in arguments.lefs:
         try:
-            macro, count = check_lef(lef, load_template(arguments.template))
-            print(f"{macro}: {count} pin{'s' if count != 1 else ''} on the {LAYER} tracks")
-        except (PinGridError, TemplateError) as problem:
+            print(report(lef, load_template(arguments.template)))
+        except (*errors, TemplateError) as problem:
             print(problem, file=sys.stderr)
             failed = True
     return 1 if failed else 0
+
+
+def report(lef, template):
+    macro, count = check_lef(lef, template)
+    return f"{macro}: {count} pin{'s' if count != 1 else ''} on the {LAYER} tracks"
+
+
+def main(argv=None):
+    return lef_command(argv, "python -m efslice.pin_grid",
+                       "Check that every signal pin has an li1 shape centred on a track.", report, (PinGridError,))
 
 
 if __name__ == "__main__":

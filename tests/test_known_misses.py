@@ -102,32 +102,18 @@ def test_listed_parameter_is_a_miss(pytester):
 
 # stale entries, and runs of part of the suite
 
-def test_stale_entry_stops_the_run(pytester):
-    throwaway(pytester, {"test_suite.py::test_gone": "one is not two"})
-    result = pytester.runpytest("test_suite.py")
+@pytest.mark.parametrize("listed, run, named", [
+    ("test_suite.py::test_gone", "test_suite.py", "test_gone"),
+    ("test_suite.py::test_values[3]", "test_suite.py", "test_values?3?"),
+    ("test_suite.py::test_values[3]", "test_suite.py::test_values[1]", "test_values?3?"),
+    ("test_gone.py::test_assertion", "test_suite.py::test_passes", "test_gone.py::test_assertion"),
+])
+def test_stale_entry_stops_the_run(pytester, listed, run, named):
+    # a function or parameter gone from its module, or a whole module gone, whatever part of the suite runs
+    throwaway(pytester, {listed: "one is not two"})
+    result = pytester.runpytest(run)
     assert result.ret == pytest.ExitCode.USAGE_ERROR
-    result.stderr.fnmatch_lines(["*lists tests that do not exist*test_gone*"])
-
-
-def test_stale_parameter_stops_the_run(pytester):
-    throwaway(pytester, {"test_suite.py::test_values[3]": "value 3 is not one"})
-    result = pytester.runpytest("test_suite.py")
-    assert result.ret == pytest.ExitCode.USAGE_ERROR
-    result.stderr.fnmatch_lines(["*lists tests that do not exist*test_values?3?*"])
-
-
-def test_stale_parameter_stops_a_run_by_node_id(pytester):
-    throwaway(pytester, {"test_suite.py::test_values[3]": "value 3 is not one"})
-    result = pytester.runpytest("test_suite.py::test_values[1]")
-    assert result.ret == pytest.ExitCode.USAGE_ERROR
-    result.stderr.fnmatch_lines(["*lists tests that do not exist*test_values?3?*"])
-
-
-def test_missing_module_stops_a_run_of_another_module(pytester):
-    throwaway(pytester, {"test_gone.py::test_assertion": "one is not two"})
-    result = pytester.runpytest("test_suite.py::test_passes")
-    assert result.ret == pytest.ExitCode.USAGE_ERROR
-    result.stderr.fnmatch_lines(["*lists tests that do not exist*test_gone.py::test_assertion*"])
+    result.stderr.fnmatch_lines([f"*lists tests that do not exist*{named}*"])
 
 
 def test_other_tests_run_by_node_id(pytester):
