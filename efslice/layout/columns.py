@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from .cell import BOTTOM, MIDDLE, DoubleRowCell, LayoutError, finger_plan
 from .tech import RULES
-from .templates import contact_stack
+from .templates import contact_li1
 
 # li1 track rows
 NMOS_ROW = 1
@@ -147,8 +147,8 @@ def draw(sized, columns, joins, tracks):
 
     def p_contact(edge, width, **params):
         if under:
-            stack = contact_stack(width, params.get("margin", 0))
-            top = cell.row_y(MIDDLE) - width // 2 + stack[-1] + RULES["contact"] // 2 + RULES["li_licon_enclosure_end"]
+            _, (_, top) = contact_li1(-width // 2, width // 2, params.get("margin", 0))
+            top += cell.row_y(MIDDLE)
             if top > ceiling:
                 raise LayoutError(f"{name}: the li1 of the PMOS contact on edge {edge} comes "
                                   f"{top - ceiling} nm too close to the strap of {under[0]} on row {UNDER_ROW}")

@@ -62,15 +62,20 @@ def _contact_bbox(params):
     return [[-HALF, y0], [HALF, y1]]
 
 
+def contact_li1(y0, y1, margin=0):
+    """Licon centres of a diffusion contact from y0 to y1, and the y extent of the li1 over them."""
+    centres = [y0 + c for c in contact_stack(y1 - y0, margin)]
+    extension = RULES["li_licon_enclosure_end"]
+    return centres, (centres[0] - HALF - extension, centres[-1] + HALF + extension)
+
+
 def _contact(params):
     y0, y1 = _span(params)
     enclosure = RULES["licon_diff_enclosure"]
     elements = {"diff": _rect("diff", -HALF - enclosure, y0, HALF + enclosure, y1)}
-    centres = [y0 + c for c in contact_stack(y1 - y0, params.get("margin", 0))]
+    centres, (bottom, top) = contact_li1(y0, y1, params.get("margin", 0))
     for index, y in enumerate(centres):
         elements[f"licon{index}"] = _rect("licon1", -HALF, y - HALF, HALF, y + HALF)
-    extension = RULES["li_licon_enclosure_end"]
-    bottom, top = centres[0] - HALF - extension, centres[-1] + HALF + extension
     tie = params.get("tie")
     if tie == "li1":
         bottom = min(bottom, params["rail"])
