@@ -192,14 +192,10 @@ def place(network, top, bottom, new_node, switches):
         place(member, nodes[index], nodes[index + 1], new_node, switches)
 
 
-def size_cell(spec, beta, template):
+def unit_widths(spec, beta):
+    """{(kind, port): width} of each network sized to the reference inverter, in unit widths."""
     if isinstance(beta, bool) or not isinstance(beta, (int, float)) or not beta > 0:
         raise SizingError(f"{spec.name}: beta is {beta!r}, must be a positive number")
-    for key in ["devices.nfet", "devices.pfet", "devices.length_um",
-                "devices.nfet_min_width_um", "devices.pfet_min_width_um",
-                "devices.nfet_finger_max_um", "devices.pfet_finger_max_um",
-                "devices.pfet_shared_finger_max_um"]:
-        lookup(template, key)
 
     units = {}
     for kind, network in KINDS.items():
@@ -214,6 +210,16 @@ def size_cell(spec, beta, template):
             raise SizingError(f"{spec.name}: {network}: {error}") from None
         for port in spec.inputs:
             units[(kind, port)] = sized[port]
+    return units
+
+
+def size_cell(spec, beta, template):
+    units = unit_widths(spec, beta)
+    for key in ["devices.nfet", "devices.pfet", "devices.length_um",
+                "devices.nfet_min_width_um", "devices.pfet_min_width_um",
+                "devices.nfet_finger_max_um", "devices.pfet_finger_max_um",
+                "devices.pfet_shared_finger_max_um"]:
+        lookup(template, key)
     return SizedCell(spec, beta, template, units)
 
 
