@@ -93,7 +93,7 @@ def path_effort(stages, H, c_in=1.0):
     return PathEffort(
         stages=stages, G=G, B=B, H=H, F=F, f=f, P=P, D=P + N * f, inputs=tuple(inputs),
         sizes=tuple(value / stage.g for value, stage in zip(inputs, stages)),
-        electrical=tuple(f / stage.g for stage in stages), load=load)
+        electrical=tuple(f / (stage.g * stage.b) for stage in stages), load=load)
 
 
 # lecture g and p of a cell

@@ -64,7 +64,8 @@ def test_branching_of_two_at_the_nand3():
     assert path.F == pytest.approx(250 / 9, rel=1e-9)
     assert path.f == pytest.approx(f, rel=1e-9)
     close(path.inputs, inputs)
-    close(path.electrical, (f, f * 3 / 5, f * 3 / 5, f))
+    # on-path fanout, as the lecture's f = g h b has it
+    close(path.electrical, (f, f * 3 / 5 / 2, f * 3 / 5, f))
     assert 5 / path.inputs[-1] == pytest.approx(f, rel=1e-9)
     assert path.D == pytest.approx(7 + 4 * f, rel=1e-9)
 
