@@ -4,10 +4,14 @@ VENV := .venv
 BIN := $(VENV)/bin
 CELLS := inv_4 nand3_2 nor2_2 a22oi_2 o21ai_2 a21oai_2
 SIGNOFF := signoff/efslice.toml
+EXTRACTED := $(CELLS:%=build/extracted/efslice__%.spice)
 
-.PHONY: all views build gds check test pn_check signoff cell clean
+.PHONY: all views build gds check test pn_check effort effort_run signoff signoff_run cell clean
 
+# views, and the effort page from their extracted netlists
 all: views
+	$(MAKE) --no-print-directory effort_run
+	cp build/effort/effort.md doc/effort.md
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) efslice/python_version.py
@@ -38,12 +42,23 @@ test: $(VENV)/installed
 pn_check: $(VENV)/installed
 	$(BIN)/python -m efslice.pn_ratio --check
 
+# g and p of every cell, fitted from ngspice on the extracted netlists, into build/effort/
+effort: build
+	$(MAKE) --no-print-directory effort_run
+
+effort_run:
+	signoff extract $(SIGNOFF)
+	$(BIN)/python -m efslice.effort_bench --netlist $(EXTRACTED) --table build/effort/effort.md
+
 signoff: build
+	$(MAKE) --no-print-directory signoff_run
+
+signoff_run:
 	signoff run $(SIGNOFF)
 
 # each stage prints its wall time, for the CI budget
 check: $(VENV)/installed
-	@for stage in test pn_check signoff; do \
+	@for stage in test pn_check build effort_run signoff_run; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage || exit 1; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

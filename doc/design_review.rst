@@ -81,8 +81,12 @@ made during the work are listed at the end.
      - medium
      - The H = 5 example is the effort module's test. The built tree is
        analysed on its real path with its branching.
-     - Not built yet: the effort module's tests and the comparison report's path
-       table. Pending rows ``study:logical_effort`` and ``datapath:comparison``.
+     - ``tests/test_effort.py``: the H = 5 example against closed-form figures
+       written in the test, a path with b = 2 at the NAND3 (B = 2), unequal g in
+       both orders, and the failures of an empty path, a bad H, g, b or p. Not
+       built yet: the analysis of the datapath's real path and the comparison
+       report's path table. Pending rows ``datapath:rtl`` and
+       ``datapath:comparison``.
    * - R7
      - Fault builds that rebuild every view take 50 minutes, and a fault that
        fails LVS can never be characterised because ``signoff extract`` refuses

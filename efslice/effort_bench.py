@@ -326,7 +326,8 @@ def main(argv=None):
     parser.add_argument("--netlist", nargs="+", required=True, help="netlists of the cells, inv_4 among them")
     parser.add_argument("--corner", default=CORNER, help="corner of the limits file (default tt)")
     parser.add_argument("--folder", help="run folder (default build/effort/CORNER)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="ngspice sessions at a time")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice sessions at a time (default: the cores this process may use)")
     parser.add_argument("--specs", action="append", default=[],
                         help="another folder of NAME/spec.toml, searched before cells/")
     parser.add_argument("--table", help="write the page of fitted and lecture g and p here")

@@ -17,11 +17,12 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, and copies the views into `cells/NAME/` |
-| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, then `signoff run signoff/efslice.toml` on views rebuilt into `build/` |
+| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, copies the views into `cells/NAME/`, and writes the effort page `doc/effort.md` from the extracted cells |
+| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views rebuilt into `build/`, the effort bench on their extraction, then `signoff run signoff/efslice.toml` |
 
 `make cell CELL=nand3_2` rebuilds one cell while working on it, and `make gds`
-redraws every cell's GDS alone. A layout fault's build runs `make gds`, or
+redraws every cell's GDS alone. `make effort` runs the effort bench into
+`build/effort/`. A layout fault's build runs `make gds`, or
 `.venv/bin/python -m efslice layout CELL` for a fault in one cell (a21oai_swap).
 `.ci/run` installs what CI needs and runs `make check`.
 
@@ -77,6 +78,23 @@ The drive bench (`benches/drive/`) checks the sized cells on the extracted
 netlists. It measures every arc's effective resistance in its slowest side state
 against inv_4 scaled to the cell's drive, and sign-off runs it at tt and ss
 as the `drive_*` spec rows.
+
+## Logical effort
+
+`python -m efslice.effort` computes a path's efforts G, B, H and F, the stage
+effort f and each stage's input capacitance and size, from g, p and b given per
+stage, so that the lecture's values and our measured ones can both be used. For
+the INV-NAND3-NOR2-INV path of ECE4740 Digital VLSI Design, Lecture 12 ("Example
+1: optimize delay") with H = 5 and the lecture's g it prints F = 13.89 (125/9),
+f = 1.930 and stage inputs 1, 1.930, 2.236 and 2.590. `tests/test_effort.py`
+recomputes these in closed form.
+
+The effort bench (`benches/effort/`) fits g and p of every input of every cell
+from ngspice on the extracted netlists, and `doc/effort.md` sets them beside the
+lecture's. The lecture's values are worked on our own networks at its p/n ratio
+of 2 and at our measured beta. They are reported and never used as pass marks.
+
+## Known misses
 
 Tests that fail today stay in the suite and are listed in
 `tests/known_misses.toml` with their reason and the text that their failed
