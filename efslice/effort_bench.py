@@ -180,7 +180,10 @@ def write_deck(spec, arcs, folder, header, netlist, corner, fanouts=FANOUTS):
 # ngspice output
 def delays_from_output(text, arcs, vdd, fanouts=FANOUTS):
     """{arc: {(h, edge): s}} from one cell's session, with the supply and levels of every run checked."""
-    supplies = parse_figures(text, [f"supply_{fanout}" for fanout in fanouts])
+    try:
+        supplies = parse_figures(text, [f"supply_{fanout}" for fanout in fanouts])
+    except SpiceError as error:
+        raise EffortBenchError(str(error)) from None
     for name, supply in supplies.items():
         if not math.isclose(supply, vdd, rel_tol=1e-3):
             raise EffortBenchError(f"{name}: the deck ran at {supply} V, not at the corner's {vdd} V")
