@@ -12,8 +12,9 @@ first three cells, by simulating them beside the kit's, by reading their code,
 by mutation draws over it, and by building the layout scripts at other values
 of beta, and the fifth those found on the complex gates. The sixth holds the
 faults that a routing probe of eight bit slices found, and those of a reading of
-the drawer, the drive bench and the test harness that followed. Changes of method
-made during the work are listed at the end.
+the drawer, the drive bench and the test harness that followed, and the seventh
+those found while building the effort bench. Changes of method made during the
+work are listed at the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -485,6 +486,44 @@ made during the work are listed at the end.
      - The bench README's command run at ss (passed, largest fall ratio
        1.0869); the header's command run at tt and its output compared.
 
+.. list-table:: Cases found on the effort bench
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - ngspice passes an instance's m on only to subcircuits that some line
+       calls with an m of its own, and the kit's transistors are subcircuits.
+       An inv_4 with m = 2 into 40 fF gave 77.0 ps, the delay of one inv_4 into
+       40 fF, where two in parallel gave 49.3 ps. A chain drawn with m would
+       read a fanout of h as one copy, and g would come out about h times too
+       small.
+     - high
+     - The bench writes its copy of the netlists with ``m=1`` on every kit
+       device, after which m scales the transistors as well as the wiring.
+     - ``tests/test_effort_bench.py``: ``test_m_scales_the_devices_only_with_multipliers``
+       (twice the nfet and pfet current at m = 2, and the same current
+       without the rewrite), ``test_every_device_of_a_cell_gets_m``.
+   * - E2
+     - A missing, garbled or repeated supply line of an effort session raised
+       the runner's plain error where every other line raised the bench's own.
+     - low
+     - The supply lines are read inside the bench's error, as the drive bench
+       reads its first lines.
+     - ``tests/test_effort_bench.py``: ``test_broken_output_fails``.
+   * - E3
+     - The lecture's "sizes" are stage input capacitances (1.93, 2.23, 2.59),
+       while its sizing recipe calls s_i = C_in / g the size. A module that
+       printed one under the other's name would be read wrongly.
+     - low
+     - ``efslice/effort.py`` gives both, as ``inputs`` and ``sizes``, and the
+       README names the printed figures stage inputs.
+     - ``tests/test_effort.py``: the H = 5 example checks both.
+
 Design changes
 --------------
 
@@ -544,3 +583,15 @@ Changes of method made during the work, with the run that decided them.
        from a throw-away search, then ``signoff run signoff/efslice.toml`` at
        3.38 (drc, lvs, pex, lef, original, abutment and logic passed for all
        six cells at the first run) and on scratch copies at 2.5 and 4.5.
+   * - D5
+     - The effort bench draws each measurement as a chain of five copies of
+       the cell scaled with m (1/h^2, 1/h, 1, h, h^2), instead of h copies in
+       parallel, runs every side state at h = 4 and fits only each input's
+       slowest at h = 1 to 8, and uses trtol 1. All side states at all eight
+       fanouts in one session per input took 371 s of processor time (83 s on
+       eight cores), which would not fit the benches' three minutes on two
+       cores. The bench as built takes 122 s.
+     - ``python -m efslice.effort_bench`` on the extracted cells, once with
+       every side state at every fanout and once as built, and the bench as
+       built with trtol 0.15 (same side states, tau within 0.11 %, every g
+       within 0.003 and every p within 0.007 of the trtol 1 run).

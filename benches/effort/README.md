@@ -92,4 +92,5 @@ then the input capacitance against that of an inverter of equal drive,
 
 and it must agree with the bench's fit within 10 %. Both run on the schematic netlists at
 tt. B1 was chosen because o21ai_2's A inputs lie about 50 % higher, so a swapped input fails
-as well as a factor of 2.
+as well as a factor of 2. In the test run at the closing of the effort stage the deck gave
+1.172 and the bench 1.148, 2 % apart, with A1 and A2 fitted at 1.72.
