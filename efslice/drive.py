@@ -449,14 +449,20 @@ def _standalone_inputs(arguments):
     if not arguments.corner:
         raise DriveError("--netlist needs --corner")
     corner, process, vdd, temp = corner_settings(arguments.corner)
-    folder = Path(arguments.folder or BUILD / corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(header_text(process, vdd, temp, pdk_root(arguments.pdk_root)), encoding="utf-8")
+    folder, header = run_folder(arguments.folder or BUILD / corner, process, vdd, temp, arguments.pdk_root)
     return corner, vdd, str(header), arguments.netlist, folder
 
 
-def _read(path):
+def run_folder(folder, process, vdd, temp, root=None):
+    """The run folder, made, and the model header written into it."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_text(process, vdd, temp, pdk_root(root)), encoding="utf-8")
+    return folder, header
+
+
+def read_text(path):
     try:
         return Path(path).read_text(encoding="utf-8")
     except OSError as problem:
@@ -486,7 +492,7 @@ def main(argv=None):
         else:
             corner, vdd, header, netlist, folder = _signoff_inputs()
             files = [netlist]
-        texts = [(str(path), _read(path)) for path in files]
+        texts = [(str(path), read_text(path)) for path in files]
         specs = netlist_cells(texts, [*arguments.specs, *SPEC_FOLDERS])
         if arguments.netlist:
             netlist = folder / "cells.spice"

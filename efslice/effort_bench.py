@@ -9,11 +9,11 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .drive import (REFERENCE, SPICEINIT, Arc, cell_arcs, corner_settings, header_text, instance_line,
-                    netlist_cells)
+from .drive import (REFERENCE, SPICEINIT, Arc, cell_arcs, corner_settings, instance_line, netlist_cells, read_text,
+                    run_folder)
 from .effort import LECTURE_BETA, EffortError, lecture_effort
 from .sizing import SizingError, measured_beta
-from .spice import SpiceError, fill_deck, logged_errors, ngspice_version, parse_figures, pdk_root, run_ngspice
+from .spice import SpiceError, fill_deck, logged_errors, ngspice_version, parse_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "effort" / "effort.sp"
@@ -316,13 +316,6 @@ def table(result, version, beta, process, vdd, temp):
         ""])
 
 
-def _read(path):
-    try:
-        return Path(path).read_text(encoding="utf-8")
-    except OSError as problem:
-        raise EffortBenchError(f"{path}: cannot be read ({problem})") from None
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m efslice.effort_bench",
                                      description="g and p of every cell and input from 50 % delay against fanout.")
@@ -343,11 +336,8 @@ def main(argv=None):
         if arguments.jobs < 1:
             raise EffortBenchError(f"--jobs {arguments.jobs}: at least one session must run")
         corner, process, vdd, temp = corner_settings(arguments.corner)
-        folder = Path(arguments.folder or BUILD / corner).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(header_text(process, vdd, temp, pdk_root(arguments.pdk_root)), encoding="utf-8")
-        texts = [(str(path), _read(path)) for path in arguments.netlist]
+        folder, header = run_folder(arguments.folder or BUILD / corner, process, vdd, temp, arguments.pdk_root)
+        texts = [(str(path), read_text(path)) for path in arguments.netlist]
         specs = netlist_cells(texts, [*map(Path, arguments.specs), ROOT / "cells"])
         netlist = folder / "cells.spice"
         netlist.write_text("".join(f"* {label}\n{with_multipliers(text)}\n" for label, text in texts),
