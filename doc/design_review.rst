@@ -507,7 +507,9 @@ work are listed at the end.
        device, after which m scales the transistors as well as the wiring.
      - ``tests/test_effort_bench.py``: ``test_m_scales_the_devices_only_with_multipliers``
        (twice the nfet and pfet current at m = 2, and the same current
-       without the rewrite), ``test_every_device_of_a_cell_gets_m``.
+       without the rewrite), ``test_every_device_of_a_cell_gets_m``, and
+       ``test_device_line_out_of_form_fails`` (a kit device line that the
+       rewrite cannot read stops the bench).
    * - E2
      - A missing, garbled or repeated supply line of an effort session raised
        the runner's plain error where every other line raised the bench's own.

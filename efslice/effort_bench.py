@@ -134,8 +134,16 @@ def with_multipliers(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line)
-    return "\n".join(line + " m=1" if _DEVICE.match(line) and not _MULTIPLIER.search(line) else line
-                     for line in lines) + "\n"
+    written = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][:1].upper() == "X" and any(word.lower().startswith("sky130_fd_pr__") for word in words):
+            if not _MULTIPLIER.search(line):
+                if not _DEVICE.match(line):
+                    raise EffortBenchError(f"a kit device line the bench cannot give m=1: {line.strip()}")
+                line += " m=1"
+        written.append(line)
+    return "\n".join(written) + "\n"
 
 
 # copies before the one under test, and after it

@@ -200,6 +200,12 @@ def test_continued_device_line_is_joined_first():
     assert effort_bench.with_multipliers(text) == joined
 
 
+@pytest.mark.parametrize("line", [SCHEMATIC.replace(" w=", " w = "), "X2 Y A sky130_fd_pr__nfet_01v8 VGND VNB w=0.56"])
+def test_device_line_out_of_form_fails(line):
+    with pytest.raises(EffortBenchError, match="cannot give m=1"):
+        effort_bench.with_multipliers(line + "\n")
+
+
 def test_every_device_of_a_cell_gets_m():
     text = effort_bench.with_multipliers(cdl("o21ai_2").read_text(encoding="utf-8"))
     devices = [line for line in text.splitlines() if "sky130_fd_pr__" in line and not line.startswith("*")]
