@@ -45,9 +45,12 @@ class Arc:
     side: tuple
 
     @property
+    def levels(self):
+        return ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in self.side)
+
+    @property
     def label(self):
-        levels = ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in self.side)
-        return f"{self.cell} {self.pin}" + (f" with {levels}" if levels else "")
+        return f"{self.cell} {self.pin}" + (f" with {self.levels}" if self.levels else "")
 
 
 def cell_arcs(spec):

@@ -281,19 +281,15 @@ def report(result, version, seconds):
     return "\n".join(lines)
 
 
-def side_text(arc):
-    return ", ".join(f"{pin} {'high' if level else 'low'}" for pin, level in arc.side) or "none"
-
-
 def table(result, version, beta, process, vdd, temp):
     """The committed page: fitted g and p of every input beside the lecture's."""
-    reference = result.fits[(REFERENCE, next(spec for spec in result.specs if spec.short == REFERENCE).inputs[0])]
+    reference = next(fit for (cell, _), fit in result.fits.items() if cell == REFERENCE)
     rows = []
     for spec in result.specs:
         lecture = {label: lecture_effort(spec, value) for label, value in (("2", LECTURE_BETA), ("beta", beta))}
         for pin in spec.inputs:
             fit = result.fits[(spec.short, pin)]
-            rows.append(f"| {spec.short} | {pin} | {side_text(fit.arc)} | {lecture['2'][0][pin]:.2f} | "
+            rows.append(f"| {spec.short} | {pin} | {fit.arc.levels or 'none'} | {lecture['2'][0][pin]:.2f} | "
                         f"{lecture['beta'][0][pin]:.2f} | {fit.g:.2f} | {lecture['2'][1]:.2f} | "
                         f"{lecture['beta'][1]:.2f} | {fit.p:.2f} | {fit.residual:.2f} |")
     return "\n".join([

@@ -85,7 +85,7 @@ as the `drive_*` spec rows.
 effort f and each stage's input capacitance and size, from g, p and b given per
 stage, so that the lecture's values and our measured ones can both be used. For
 the INV-NAND3-NOR2-INV path of ECE4740 Digital VLSI Design, Lecture 12 ("Example
-1: optimize delay") with H = 5 and the lecture's g it prints F = 13.89 (125/9),
+1: optimize delay") with H = 5 and the lecture's g it gives F = 13.89 (125/9),
 f = 1.930 and stage inputs 1, 1.930, 2.236 and 2.590. `tests/test_effort.py`
 recomputes these in closed form.
 
