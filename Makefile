@@ -5,11 +5,17 @@ BIN := $(VENV)/bin
 CELLS := inv_4 nand3_2 nor2_2 a22oi_2 o21ai_2 a21oai_2
 SIGNOFF := signoff/efslice.toml
 EXTRACTED := $(CELLS:%=build/extracted/efslice__%.spice)
+DP8 := build/dp8
+export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all views build gds check test pn_check effort effort_run signoff signoff_run cell clean
+.PHONY: all views build gds check test pn_check effort effort_run signoff signoff_run cell clean \
+	datapath dp8_netlist proof dp8_place pitch
 
-# views, and the effort page from their extracted netlists
+# views, the placed datapath, and the effort page from the cells' extracted netlists
 all: views
+	$(MAKE) --no-print-directory datapath
+	cp $(DP8)/netlist.v $(DP8)/place.tcl flow/dp8/
 	$(MAKE) --no-print-directory effort_run
 	cp build/effort/effort.md doc/effort.md
 
@@ -50,6 +56,25 @@ effort_run:
 	signoff extract $(SIGNOFF)
 	$(BIN)/python -m efslice.effort_bench --netlist $(EXTRACTED) --table build/effort/effort.md
 
+# dp8: netlist and placement script from the slice description, proved equal to the RTL before
+# the placed DEF is written, then the pitch of the placed slices
+datapath: $(VENV)/installed
+	$(MAKE) --no-print-directory dp8_netlist proof dp8_place pitch
+
+dp8_netlist:
+	$(BIN)/python -m efslice.datapath.block --out $(DP8)
+
+proof:
+	$(BIN)/python -m efslice.datapath.proof $(DP8)/netlist.v
+
+# The slice_widened fault runs this and pitch alone, on a copy with its patch.
+dp8_place: dp8_netlist
+	rm -f $(DP8)/placed.def
+	openroad -exit -no_init -log $(DP8)/place.log $(DP8)/place.tcl > /dev/null
+
+pitch:
+	$(BIN)/python -m efslice.datapath.pitch $(DP8)/placed.def
+
 signoff: build
 	$(MAKE) --no-print-directory signoff_run
 
@@ -58,7 +83,7 @@ signoff_run:
 
 # each stage prints its wall time, for the CI budget
 check: $(VENV)/installed
-	@for stage in test pn_check build effort_run signoff_run; do \
+	@for stage in test pn_check build datapath effort_run signoff_run; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage || exit 1; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
