@@ -130,6 +130,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="write dp8's netlist and placement script")
     parser.add_argument("--out", type=Path, default=Path("build/dp8"), help="folder for netlist.v and place.tcl")
     arguments = parser.parse_args(argv)
+    try:
+        slices.tap_reach()
+    except slices.SliceError as error:
+        print(f"dp8: {error}", file=sys.stderr)
+        return 1
     for name, text in (("netlist.v", netlist()), ("place.tcl", place_script())):
         write_atomic(arguments.out / name, text)
         print(f"wrote {arguments.out / name}")

@@ -8,6 +8,7 @@ DOUBLE_ROW_NM = 2 * KIT_ROW_NM
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
 TIE = "sky130_fd_sc_hd__conb_1"
+TAP_REACH_NM = 14000
 
 # floorplan, in nm; the core is a whole number of sites wide and of double rows high
 DIE = (0, 0, 74520, 76160)
@@ -94,6 +95,25 @@ def column_sites():
 
 def slice_width():
     return sum(column.sites for column in COLUMNS)
+
+
+class SliceError(ValueError):
+    pass
+
+
+def tap_reach(columns=COLUMNS):
+    """The farthest any cell edge of the slice lies from its tap column, in nm."""
+    taps = [index for index, column in enumerate(columns) if column.physical]
+    if len(taps) != 1:
+        raise SliceError(f"a slice needs exactly one tap column, not {len(taps)}")
+    left = sum(column.sites for column in columns[:taps[0]])
+    right = left + columns[taps[0]].sites
+    width = sum(column.sites for column in columns)
+    reach = max(left, width - right) * SITE_NM
+    if reach > TAP_REACH_NM:
+        raise SliceError(f"a cell of the slice lies {reach / 1000:.2f} um from the tap column, "
+                         f"past {TAP_REACH_NM / 1000:g} um")
+    return reach
 
 
 @dataclass(frozen=True)

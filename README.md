@@ -1,7 +1,8 @@
 # efslice
 
-efslice is a small library of double-height complex-gate cells for SKY130 and,
-in later stages, an 8-bit pitch-matched datapath built from them. A cell is two
+efslice is a small library of double-height complex-gate cells for SKY130 and
+an 8-bit pitch-matched datapath built from them (placed so far, routed in a
+later stage). A cell is two
 sky130_fd_sc_hd rows stacked with the upper one flipped, so both outer rails
 carry VGND and one n-well is shared across the middle VPWR rail. Cells sit on
 their own site, `efslice_dh` (0.46 x 5.44 um), and abut the kit's cells and taps.
@@ -17,20 +18,27 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, copies the views into `cells/NAME/`, and writes the effort page `doc/effort.md` from the extracted cells |
-| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views rebuilt into `build/`, the effort bench on their extraction, then `signoff run signoff/efslice.toml` |
+| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, copies the views into `cells/NAME/`, writes dp8's netlist and placement script into `flow/dp8/` with the placed DEF in `build/dp8/`, and writes the effort page `doc/effort.md` from the extracted cells |
+| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views rebuilt into `build/`, dp8 proved, placed and pitch-checked, the effort bench on the cells' extraction, then `signoff run signoff/efslice.toml` |
 
 `make cell CELL=nand3_2` rebuilds one cell while working on it, and `make gds`
-redraws every cell's GDS alone. `make effort` runs the effort bench into
+redraws every cell's GDS alone. `make datapath` writes dp8's netlist and
+placement script into `build/dp8/`, proves the netlist equal to `rtl/dp8.v`,
+places the slices with OpenROAD and runs the pitch checker on the placed DEF
+(see `doc/datapath.md`). `make effort` runs the effort bench into
 `build/effort/`. A layout fault's build runs `make gds`, or
 `.venv/bin/python -m efslice layout CELL` for a fault in one cell (a21oai_swap).
+The slice_widened fault runs `make dp8_place pitch` on its copy, which rewrites
+the placement script, places the slices again and runs the pitch checker.
 `.ci/run` installs what CI needs and runs `make check`.
 
 efslice supports Python 3.11 only. `make` and `.ci/run` stop with a message
 that names the Python they found when it is another version.
 
 The machine must have the sign-off command `signoff`, with the tools it calls
-(Magic, Netgen, KLayout, ngspice), and the SKY130 kit under `$PDK_ROOT`
+(Magic, Netgen, KLayout, ngspice), Yosys, Icarus Verilog, OpenROAD with the
+OpenROAD-flow-scripts sky130hd platform under `$FLOW_HOME` (default
+`/opt/orfs/flow`), and the SKY130 kit under `$PDK_ROOT`
 (default `/opt/pdk`). Only a last line of `SIGNOFF PASS` from `signoff run` means
 that the library is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`, which is the one list of what is not met or not

@@ -1,0 +1,96 @@
+# dp8, the pitch-matched datapath
+
+dp8 selects one of two 8-bit operands and compares the result with a third. It computes
+y = sel ? a : b and registers two flags, eq (y equals c) and zero (y is 0). Every input and both
+flags are registered on clk by the kit's sky130_fd_sc_hd__dfxtp_1, so a vector applied before one
+rising edge shows on eq and zero after the next. The RTL is `rtl/dp8.v`, and `tests/dp8_tb.v` is its
+self-checking testbench.
+
+| Port | Width | Direction | Meaning |
+|---|---|---|---|
+| clk | 1 | input | register clock |
+| a, b | 8 | input | selector operands |
+| sel | 1 | input | 1 selects a |
+| c | 8 | input | compared with y |
+| eq | 1 | output | y == c, registered |
+| zero | 1 | output | y == 0, registered |
+
+## Bit slices
+
+Each bit is one slice, exactly one double row (5.44 um) high, and slice i sits in the double row
+above slice i - 1. The cells of a slice stand in fixed columns, so a column has the same x in every
+slice and the vertical nets (sel_q, sel_n) run straight down the block. A slice is 39 sites
+(17.94 um) wide.
+
+| Column | Cell | Sites | x in the slice (sites) | Function |
+|---|---|---|---|---|
+| select | efslice__a22oi_2 | 14 | 0 | y_n = !(a & sel \| b & sel_n) |
+| tap | sky130_fd_sc_hd__tapvpwrvgnd_1, twice | 1 | 14 | well and substrate taps of both kit rows |
+| invert | efslice__inv_4 | 5 | 15 | y = !y_n |
+| nand | efslice__nand3_2 | 8 | 20 | t = !(y & c), with B and C both on c |
+| xnor | efslice__o21ai_2 | 11 | 28 | e = !((y \| c) & t), which is y XNOR c |
+
+The slice is wider than the 13.3 um that tapcell leaves between taps, so every slice carries its own
+tap column: a kit tap in the lower row (R0) and one in the upper row (MX) at the same x. No cell edge
+of the slice lies more than 11.04 um from it, inside the kit's 14 um. The taps are physical
+instances only, so they stay out of the netlist and its equivalence proof.
+
+## The eq and zero trees
+
+zero is the AND of the eight y_n, and eq the AND of the eight e. Both trees have the NAND3-NOR2
+shape of the lecture's INV-NAND3-NOR2-INV example (ECE4740 Digital VLSI Design, Lecture 12: CMOS
+logic sizing). Two nand3_2 cover bits 0 to 5, a nor2_2 joins them, a third three-input NAND takes
+that result with bits 6 and 7, and an inv_4 drives the flag's register. In the eq tree that third
+NAND is an a21oai_2 with A1 held low by a sky130_fd_sc_hd__conb_1, which leaves !(B1 & B2 & C1).
+We use it there so that the block places every row cell of the library, which the routed check
+requires. sel_n comes from one more inv_4 on sel_q.
+
+| Instance | Cell | Function |
+|---|---|---|
+| sel_invert | efslice__inv_4 | sel_n = !sel_q |
+| zero_nand_0, zero_nand_1 | efslice__nand3_2 | NAND of y_n over bits 0-2 and 3-5 |
+| zero_nor | efslice__nor2_2 | zero_six, bits 0-5 all zero |
+| zero_nand_2 | efslice__nand3_2 | !(zero_six & y_n[6] & y_n[7]) |
+| zero_invert | efslice__inv_4 | zero_d, into zero_reg |
+| eq_nand_0, eq_nand_1 | efslice__nand3_2 | NAND of e over bits 0-2 and 3-5 |
+| eq_nor | efslice__nor2_2 | eq_six, bits 0-5 all equal |
+| eq_nand_2 | efslice__a21oai_2 | !(e[6] & e[7] & eq_six), A1 tied low |
+| eq_invert | efslice__inv_4 | eq_d, into eq_reg |
+| tie | sky130_fd_sc_hd__conb_1 | tie_low |
+
+The tree, the registers and the tie are ordinary cells, placed by the routed flow in a later stage.
+
+## Netlist, proof and placement
+
+`efslice/datapath/slices.py` describes the block, and `python -m efslice.datapath.block` writes
+from it the structural netlist (`flow/dp8/netlist.v`) and our OpenROAD placement script
+(`flow/dp8/place.tcl`). `make` keeps both committed copies up to date, and sign-off's rebuilt check
+holds them equal to the ones that `make check` writes into `build/dp8/`.
+
+Before anything is placed, Yosys proves the netlist equal to `rtl/dp8.v`
+(`python -m efslice.datapath.proof`). Our cells come in through their Verilog models and the kit's
+registers and tie through the kit's tt Liberty. The registers of both sides carry the same names, so
+`equiv_make` pairs them and `equiv_induct` needs no initial state. A netlist with A1 and B1 of one
+bit's a22oi_2 swapped exchanges a and b in that bit and fails the proof, which
+`tests/test_datapath_block.py` keeps.
+
+The placement script reads the kit's technology and cell LEFs from the sky130hd platform, our site
+and cell LEFs and the netlist. It runs initialize_floorplan on unithd with efslice_dh as an
+additional site, then stops unless the first kit row is R0 and every double row starts on an even
+kit row. It creates the slices' taps, places every slice instance FIRM by its lower-left corner
+(place_inst -origin puts an MX instance one kit row too high) and writes `build/dp8/placed.def`.
+
+| Floorplan figure | Value |
+|---|---|
+| Die | 74.52 x 76.16 um |
+| Core | 65.32 x 65.28 um (142 sites by 24 kit rows), lower-left corner at (4.60, 5.44) um |
+| Slice block | 17.94 x 43.52 um, lower-left corner at (13.80, 16.32) um, 20 sites and two double rows into the core |
+
+## Pitch checker
+
+`python -m efslice.datapath.pitch build/dp8/placed.def` reads only the placed DEF. It takes slice and
+column from each instance name (slice3_nand is the nand column of slice 3) and compares the slices
+with each other, never with the description. It fails when a cell is off its slice's double row,
+when its x is not a whole number of sites from the core origin, or when the cells of one column
+differ in x. `make check` runs it on every build, and the slice_widened fault (one slice one site
+wider from its second column on) must be caught by its message.
