@@ -1,0 +1,1 @@
+"""Bit-slice description and checks of the pitch-matched datapath."""
