@@ -174,7 +174,9 @@ def test_rows_must_agree_on_the_site_step(tmp_path):
 def test_cell_one_kit_row_up():
     faults, summary = check_def(CASES / "kit_row_up.def")
     assert summary is None
-    assert faults == ["column nand: height above the slice's double row differs between slices, off the slice "
+    assert faults == ["slice3_nand: 2.72 um above its slice's double row, off the slice pitch (its column sits "
+                      "at 0 um)",
+                      "column nand: height above the slice's double row differs between slices, off the slice "
                       "pitch (0 um in slices 0-2 and 4-7, 2.72 um in slice 3)"]
 
 
@@ -193,13 +195,36 @@ def test_cell_one_kit_row_down(tmp_path):
 def test_cell_neither_on_its_double_row_nor_a_kit_row_up(tmp_path, y, height):
     faults = faults_of(tmp_path, placed(CLEAN, "slice3_nand", 15640, y))
     assert faults[0] == (f"slice3_nand: {height} um above its slice's double row, off the slice pitch "
-                         f"(0 or 2.72 um)")
+                         f"(its column sits at 0 um)")
 
 
 def test_upper_tap_on_the_lower_row(tmp_path):
     faults = faults_of(tmp_path, placed(CLEAN, "slice5_tap_upper", 12880, 38080, "FS"))
-    assert faults == ["column tap_upper: height above the slice's double row differs between slices, off the "
+    assert faults == ["slice5_tap_upper: 0 um above its slice's double row, off the slice pitch (its column "
+                      "sits at 2.72 um)",
+                      "column tap_upper: height above the slice's double row differs between slices, off the "
                       "slice pitch (2.72 um in slices 0-4 and 6-7, 0 um in slice 5)"]
+
+
+def test_a_column_one_kit_row_up_in_every_slice(tmp_path):
+    # the slices agree with each other, but a double cell one kit row up is off its double row
+    text = CLEAN
+    for index in range(8):
+        line = re.search(rf"- slice{index}_invert .*\( (\d+) (\d+) \) (\w+) ;", text)
+        text = placed(text, f"slice{index}_invert", line.group(1), int(line.group(2)) + 2720, line.group(3))
+    faults = faults_of(tmp_path, text)
+    assert faults == [f"slice{index}_invert: 2.72 um above its slice's double row, off the slice pitch (its column "
+                      f"sits at 0 um)" for index in range(8)]
+
+
+def test_every_upper_tap_on_the_lower_row(tmp_path):
+    text = CLEAN
+    for index in range(8):
+        line = re.search(rf"- slice{index}_tap_upper .*\( (\d+) (\d+) \) (\w+) ;", text)
+        text = placed(text, f"slice{index}_tap_upper", line.group(1), int(line.group(2)) - 2720, line.group(3))
+    faults = faults_of(tmp_path, text)
+    assert faults == [f"slice{index}_tap_upper: 0 um above its slice's double row, off the slice pitch (its "
+                      f"column sits at 2.72 um)" for index in range(8)]
 
 
 def test_whole_slice_one_kit_row_up(tmp_path):

@@ -10,6 +10,7 @@ from pathlib import Path
 DOUBLE_ROW_UM = Decimal("5.44")
 KIT_ROW_UM = Decimal("2.72")
 SLICE_NAME = re.compile(r"^slice(\d+)_(\w+)$")
+UPPER = "_upper"
 INTEGER = re.compile(r"^-?\d+$")
 UNITS_LINE = re.compile(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s+;$")
 ROW_LINE = re.compile(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)\s+0\s+;$")
@@ -262,10 +263,13 @@ def check_design(design):
             faults.append(f"slice {index}: double row at y {um(y)} is off the slice pitch, where {index} double "
                           f"rows above slice 0 is y {um(rows[0] + index * double_row)}")
     for (index, column), component in sorted(placed.items()):
+        # Only a column named *_upper (the tap of the upper kit row) sits one kit row up. Every other
+        # slice cell is a double cell or a cell of the lower kit row.
         height = component.y - rows[index]
-        if height not in (0, kit_row):
+        expected = kit_row if column.endswith(UPPER) else 0
+        if height != expected:
             faults.append(f"{component.name}: {um(height)} above its slice's double row, off the slice pitch "
-                          f"(0 or {um(kit_row)})")
+                          f"(its column sits at {um(expected)})")
 
     # site grid
     for key, component in sorted(placed.items()):
