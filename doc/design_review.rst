@@ -73,9 +73,15 @@ work are listed at the end.
      - high
      - Each slice carries its own tap column at the same x in every slice, and
        slices are placed before tapcell.
-     - Not built yet (datapath stage): the routed check, and the pitch checker's
-       test with tap columns. Pending rows ``datapath:slices`` and
-       ``datapath:pitch_checker``.
+     - ``tests/test_datapath_block.py``: every slice has its tap column, a kit
+       tap R0 in the lower row and MX in the upper one at the same x, and no
+       cell edge of the slice lies more than 14 um from it (11.04 um as built;
+       14 um passes and one site past fails, on either side).
+       ``tests/test_pitch.py``: the tap columns count as columns, so a slice
+       whose taps moved one site fails, as does an upper tap on the lower row.
+       ``make check`` runs the pitch checker on the placed DEF. Not built yet:
+       the routed check with tapcell after the slices, pending row
+       ``datapath:routed_block``.
    * - R6
      - One INV-NAND3-NOR2-INV path cannot be the whole 8-bit tree, and the tree
        has a branching of 2 or more.
@@ -190,6 +196,18 @@ work are listed at the end.
      - ``tests/test_sizing.py``: A = 4/3 gives B = 4 with the inputs in both
        orders, A = 1 fails naming A-B, A = 1.001 and 0.999 either side of the
        limit.
+   * - T4
+     - The slice_widened fault and the pitch checker, landed with the
+       datapath, have no placed DEF to read, because the floorplan and FIRM
+       placement were planned for the routed-block stage.
+     - medium
+     - The datapath stage carries flow steps 1, 2 and 4 (libraries and
+       netlist, initialize_floorplan with the R0 check, the slices FIRM by
+       their lower-left corner) and writes ``build/dp8/placed.def``.
+     - ``[[fault]] slice_widened`` in ``signoff/efslice.toml``: its command,
+       ``make dp8_place pitch``, writes the placement script from the patched
+       description, places the slices with OpenROAD and fails on the pitch
+       checker's own message in every sign-off run in CI.
 
 .. list-table:: Cases found on the first three cells
    :header-rows: 1
