@@ -13,8 +13,8 @@ by mutation draws over it, and by building the layout scripts at other values
 of beta, and the fifth those found on the complex gates. The sixth holds the
 faults that a routing probe of eight bit slices found, and those of a reading of
 the drawer, the drive bench and the test harness that followed, and the seventh
-those found while building the effort bench. Changes of method made during the
-work are listed at the end.
+those found while building the effort bench, and the eighth those found on the
+datapath. Changes of method made during the work are listed at the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -543,6 +543,46 @@ work are listed at the end.
      - ``efslice/effort.py`` gives both, as ``inputs`` and ``sizes``, and the
        README names the printed figures stage inputs.
      - ``tests/test_effort.py``: the H = 5 example checks both.
+
+.. list-table:: Cases found on the datapath
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The pitch checker as first written let any column sit one kit row above
+       its slice's double row as long as every slice agreed, so an inv_4 one
+       kit row up in all eight slices, straddling two double rows, passed.
+     - medium
+     - Only a column named ``*_upper`` (the upper kit row's tap) sits one kit
+       row up. Every other slice cell must sit on its double row.
+     - ``tests/test_pitch.py``: ``test_a_column_one_kit_row_up_in_every_slice``
+       and ``test_every_upper_tap_on_the_lower_row``.
+   * - G2
+     - The routed check needs every row cell in the block, but dp8 has no
+       natural place for a21oai_2. A throw-away search of every two-gate
+       structure of the six cells (each input pin needed, no constants) that
+       gives the bit's XNOR from a, b, sel, sel_n, c and y_n found none with
+       a21oai_2, and neither did a21oai_2 after one helper gate, for the XNOR
+       or for the selector.
+     - low
+     - eq's third-level NAND is an a21oai_2 with A1 held low by the kit's
+       conb_1, which leaves !(B1 & B2 & C1). zero's is a nand3_2.
+     - ``tests/test_datapath_block.py``: the block uses every row cell of the
+       library, and the netlist is proved equal to ``rtl/dp8.v``.
+   * - G3
+     - ``place_inst -location`` keeps an x that is off the site grid without
+       snapping it (a probe at x = 12.000 um), and check_placement runs only
+       in the routed flow.
+     - low
+     - The description gives every x in whole sites from the core origin, and
+       the pitch checker fails a cell off the site grid.
+     - ``make check`` runs the pitch checker on the placed DEF;
+       ``tests/test_pitch.py`` holds cells 5 nm and 1 dbu off the grid.
 
 Design changes
 --------------
