@@ -15,15 +15,15 @@ CASES = Path(__file__).parent / "cases" / "path"
 C_INV_4 = 8e-15
 C_REGISTER = 1.6e-15
 
-# typed from the slice description, slice 0 into pin A of eq_nand_0 and of eq_nor
+# typed from the slice description, slice 5 into pin C of eq_nand_1 and pin B of eq_nor
 NINE = [
     ("sel_invert", "efslice__inv_4", "A"),
-    ("slice0_select", "efslice__a22oi_2", "B2"),
-    ("slice0_invert", "efslice__inv_4", "A"),
-    ("slice0_nand", "efslice__nand3_2", "A"),
-    ("slice0_xnor", "efslice__o21ai_2", "B1"),
-    ("eq_nand_0", "efslice__nand3_2", "A"),
-    ("eq_nor", "efslice__nor2_2", "A"),
+    ("slice5_select", "efslice__a22oi_2", "B2"),
+    ("slice5_invert", "efslice__inv_4", "A"),
+    ("slice5_nand", "efslice__nand3_2", "A"),
+    ("slice5_xnor", "efslice__o21ai_2", "B1"),
+    ("eq_nand_1", "efslice__nand3_2", "C"),
+    ("eq_nor", "efslice__nor2_2", "B"),
     ("eq_nand_2", "efslice__a21oai_2", "C1"),
     ("eq_invert", "efslice__inv_4", "A"),
     ("eq_reg", "sky130_fd_sc_hd__dfxtp_1", "D"),
@@ -35,44 +35,60 @@ def cdl(short):
 
 
 # walk
-def test_walk_finds_the_nine_stages():
-    found, count = path.walk(path.netlist())
+def test_walk_finds_every_path_into_a_register():
+    found = path.walk(path.netlist())
+    # per bit: into zero_reg through y_n, and into eq_reg through y to nand and xnor or to xnor alone
+    assert len(found) == 24
+    assert {pin.instance for pins in found for pin in pins[-1:]} == {"eq_reg", "zero_reg"}
+    assert max(len(pins) for pins in found) == len(NINE)
+
+
+def test_slowest_path_is_the_table_path():
+    nets = path.netlist()
+    found, _ = path.slowest(nets, path.walk(nets), path.read_efforts(), C_INV_4, C_REGISTER)
     assert [(pin.instance, pin.master, pin.pin) for pin in found] == NINE
-    # bits 0 to 5 each reach the eq tree through nand and xnor
-    assert count == 6
     path.check_path(found)
 
 
-def test_walk_off_the_table_path_fails(monkeypatch):
+def test_slowest_path_off_the_table_path_fails(monkeypatch):
     gates = slices.gates()
 
     def swapped():
         for gate in gates:
-            if gate.name == "eq_nand_0":
+            if gate.name == "eq_nand_1":
                 gate = dataclasses.replace(gate, pins={**gate.pins, "A": gate.pins["C"], "C": gate.pins["A"]})
             yield gate
 
     monkeypatch.setattr(slices, "gates", lambda: tuple(swapped()))
-    found, _ = path.walk(path.netlist())
-    with pytest.raises(PathError, match="slice0_xnor B1 -> eq_nand_0 C -> eq_nor A"):
+    nets = path.netlist()
+    found, _ = path.slowest(nets, path.walk(nets), path.read_efforts(), C_INV_4, C_REGISTER)
+    with pytest.raises(PathError, match="slice3_xnor B1 -> eq_nand_1 C -> eq_nor B"):
         path.check_path(found)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_walk_takes_the_longest_path_in_either_order(order):
+def test_slowest_of_two_paths_in_either_order(order):
+    # two inv_4 stages into a register beat one, whichever the description lists first
     inv = "efslice__inv_4"
     ends = [("short_reg", slices.REGISTER, {"CLK": "clk", "D": "n1", "Q": "x"}),
             ("extra", inv, {"A": "n1", "Y": "n2"}),
             ("long_reg", slices.REGISTER, {"CLK": "clk", "D": "n2", "Q": "z"})]
-    nets = path.netlist([("start", inv, {"A": "q", "Y": "n1"}), *ends[::order]])
-    found, count = path.walk(nets, "start")
-    assert [pin.instance for pin in found] == ["start", "extra", "long_reg"] and count == 1
+    nets = path.netlist([("sel_invert", inv, {"A": "q", "Y": "n1"}), *ends[::order]])
+    paths = path.walk(nets)
+    assert len(paths) == 2
+    found, sizing = path.slowest(nets, paths, path.read_efforts(CASES / "effort.md"), C_INV_4, C_REGISTER)
+    assert [pin.instance for pin in found] == ["sel_invert", "extra", "long_reg"]
+    other = path.size_path(nets, next(p for p in paths if p is not found), path.read_efforts(CASES / "effort.md"),
+                           C_INV_4, C_REGISTER)
+    assert sum(sizing.delays) > sum(other.delays)
 
 
 # g, p and branching from a made-up effort page
 def made_up_sizing(page=CASES / "effort.md"):
+    # the made-up page has rows for slice 0's path into eq_reg, the first nine-stage path of the walk
     nets = path.netlist()
-    found, _ = path.walk(nets)
+    found = next(pins for pins in path.walk(nets) if len(pins) == 10)
+    assert [pin.instance for pin in found[1:3]] == ["slice0_select", "slice0_invert"]
     return path.size_path(nets, found, path.read_efforts(page), C_INV_4, C_REGISTER)
 
 
@@ -217,7 +233,7 @@ def test_inv_4_capacitance_against_the_second_deck(printed, second_deck):
 
 def test_branching_at_y_n_against_measured_capacitance(second_deck):
     nets = path.netlist()
-    found, _ = path.walk(nets)
+    found = next(pins for pins in path.walk(nets) if pins[1].instance == "slice0_select")
     estimated = path.size_path(nets, found, path.read_efforts(), C_INV_4, C_REGISTER).path.stages[1].b
     measured = (second_deck["vinv_cin"] + second_deck["vnand_cin"]) / second_deck["vinv_cin"]
     assert estimated == pytest.approx(measured, rel=0.15), \
@@ -227,3 +243,9 @@ def test_branching_at_y_n_against_measured_capacitance(second_deck):
     off_path = measured - 1
     for wrong in (1 + 2 * off_path, 1 + off_path / 2, 2 * measured):
         assert wrong != pytest.approx(estimated, rel=0.15)
+
+
+def test_design_page_holds_the_printed_section(printed):
+    page = (path.ROOT / "doc" / "datapath.md").read_text(encoding="utf-8")
+    assert printed.replace("## Sizing", "### Sizing", 1) in page, \
+        "doc/datapath.md differs from the output of python -m efslice.datapath.path"

@@ -31,12 +31,12 @@ CAPACITANCE_UNITS = {"pf": 1e-12, "ff": 1e-15}
 # describe a path that the block no longer has.
 EXPECTED = (
     ("sel_invert", "efslice__inv_4", "A"),
-    ("slice0_select", "efslice__a22oi_2", "B2"),
-    ("slice0_invert", "efslice__inv_4", "A"),
-    ("slice0_nand", "efslice__nand3_2", "A"),
-    ("slice0_xnor", "efslice__o21ai_2", "B1"),
-    ("eq_nand_0", "efslice__nand3_2", "A"),
-    ("eq_nor", "efslice__nor2_2", "A"),
+    ("slice5_select", "efslice__a22oi_2", "B2"),
+    ("slice5_invert", "efslice__inv_4", "A"),
+    ("slice5_nand", "efslice__nand3_2", "A"),
+    ("slice5_xnor", "efslice__o21ai_2", "B1"),
+    ("eq_nand_1", "efslice__nand3_2", "C"),
+    ("eq_nor", "efslice__nor2_2", "B"),
     ("eq_nand_2", "efslice__a21oai_2", "C1"),
     ("eq_invert", "efslice__inv_4", "A"),
     ("eq_reg", REGISTER, "D"),
@@ -107,24 +107,19 @@ def netlist(found=None):
 
 # walk
 def walk(nets, start=START):
-    """The first longest path from `start`'s input into a register's D, and how many paths are that long."""
+    """Every path from `start`'s input into a register's D, in the description's order."""
     if start not in nets.inputs:
         raise PathError(f"no instance {start} in the description")
     if len(nets.inputs[start]) != 1:
         raise PathError(f"{start} has {len(nets.inputs[start])} inputs, and the walk starts on a single one")
 
-    longest, count = [], 0
+    found = []
 
     def extend(path):
-        nonlocal longest, count
         last = path[-1]
         if last.master == REGISTER:
-            if last.pin != "D":
-                return
-            if len(path) > len(longest):
-                longest, count = path, 1
-            elif len(path) == len(longest):
-                count += 1
+            if last.pin == "D":
+                found.append(path)
             return
         for load in nets.loads.get(nets.outputs[last.instance], []):
             if any(pin.instance == load.instance for pin in path):
@@ -132,9 +127,9 @@ def walk(nets, start=START):
             extend(path + [load])
 
     extend([nets.inputs[start][0]])
-    if not longest:
+    if not found:
         raise PathError(f"no path from {start} reaches a register")
-    return longest, count
+    return found
 
 
 def check_path(path, expected=EXPECTED):
@@ -394,6 +389,16 @@ def size_path(nets, path, efforts, c_inv_4, c_register):
     return Sizing(found, pins, drives, chosen_delays(found.stages, drives, found.load))
 
 
+def slowest(nets, paths, efforts, c_inv_4, c_register):
+    """The path whose stages take longest with the chosen drives, the first of equals, and its sizing."""
+    worst = None
+    for found in paths:
+        sizing = size_path(nets, found, efforts, c_inv_4, c_register)
+        if worst is None or sum(sizing.delays) > sum(worst[1].delays):
+            worst = (found, sizing)
+    return worst
+
+
 def section(sizing, count, c_inv_4, inv_4_source, c_register, liberty_source):
     path = sizing.path
     stages = len(path.stages)
@@ -402,11 +407,11 @@ def section(sizing, count, c_inv_4, inv_4_source, c_register, liberty_source):
         "",
         f"This section is printed by `{COMMAND}`.",
         "",
-        f"The table follows a longest path of dp8 from register to register, {stages} stages from sel_q "
-        f"through sel_n, slice 0 and the eq tree into eq_reg. The pins and nets are walked from {START} in the "
-        f"slice description (`efslice/datapath/slices.py`), which has {count} paths of that length, and the table "
-        "takes the first in the description's order. g and p are the fitted values of `doc/effort.md`, with p "
-        "in tau.",
+        f"The table follows the slowest path of dp8 from register to register, {stages} stages from sel_q "
+        f"through sel_n, one slice and the eq tree into eq_reg. The pins and nets are walked from {START} in the "
+        f"slice description (`efslice/datapath/slices.py`), which gives {count} paths into a register, and the "
+        "table takes the one whose stages, p + g b h with the chosen drives, add up to the most. g and p are "
+        "the fitted values of `doc/effort.md`, with p in tau.",
         "",
         "Each pin's capacitance is estimated as g x drive x C_unit, where drive is the cell's drive strength in "
         "its name (inv_4 is 4, the _2 cells 2) and C_unit is a quarter of inv_4's A capacitance. The branching b "
@@ -454,8 +459,7 @@ def main(argv=None):
 
     try:
         nets = netlist()
-        path, count = walk(nets)
-        check_path(path)
+        paths = walk(nets)
         efforts = read_efforts(arguments.effort)
         if arguments.liberty:
             liberty, liberty_source = Path(arguments.liberty), f"capacitance of pin D in {arguments.liberty}"
@@ -464,11 +468,12 @@ def main(argv=None):
             liberty_source = f"capacitance of pin D in the kit's tt Liberty, `{Path(LIBERTY).name}`"
         c_register = liberty_capacitance(liberty)
         c_inv_4, inv_4_source = inv_4_capacitance(arguments.folder, arguments.pdk_root, arguments.ngspice)
-        sizing = size_path(nets, path, efforts, c_inv_4, c_register)
+        path, sizing = slowest(nets, paths, efforts, c_inv_4, c_register)
+        check_path(path)
     except (PathError, SpiceError, EffortError, SpecError) as error:
         print(f"path: FAIL: {error}", file=sys.stderr)
         return 1
-    print(section(sizing, count, c_inv_4, inv_4_source, c_register, liberty_source), end="")
+    print(section(sizing, len(paths), c_inv_4, inv_4_source, c_register, liberty_source), end="")
     return 0
 
 

@@ -60,6 +60,51 @@ requires. sel_n comes from one more inv_4 on sel_q.
 
 The tree, the registers and the tie are ordinary cells, placed by the routed flow in a later stage.
 
+## Drives against logical effort
+
+We sized the tree with the logical-effort module (`efslice/effort.py`) on dp8's slowest
+register-to-register path, with the g and p that the effort bench fitted on the extracted cells. The
+path branches three times, so B is well above 2: sel_n drives all eight selectors, y_n drives the
+slice's inverter and the zero tree, and y drives both halves of the XNOR. The first release has one
+drive of each function, so the table compares the drive we have with the ideal size of every
+stage. After the first stage every ideal size lies between 0.2 and 0.5, because one register's D
+pin is a light load (H = 0.2), so the tree cells are four to nine times larger than the path needs.
+Most of the difference in delay sits in sel_invert, which drives eight a22oi_2 B2 pins. The section
+below is printed by the command it names, and `tests/test_datapath_path.py` holds this page equal to
+its output.
+
+### Sizing of the critical path
+
+This section is printed by `python -m efslice.datapath.path`.
+
+The table follows the slowest path of dp8 from register to register, 9 stages from sel_q through sel_n, one slice and the eq tree into eq_reg. The pins and nets are walked from sel_invert in the slice description (`efslice/datapath/slices.py`), which gives 24 paths into a register, and the table takes the one whose stages, p + g b h with the chosen drives, add up to the most. g and p are the fitted values of `doc/effort.md`, with p in tau.
+
+Each pin's capacitance is estimated as g x drive x C_unit, where drive is the cell's drive strength in its name (inv_4 is 4, the _2 cells 2) and C_unit is a quarter of inv_4's A capacitance. The branching b of a stage is the capacitance of every pin on its output net over that of the pin on the path, and H is the register's D capacitance over inv_4's A capacitance.
+
+| Capacitance | Value | Source |
+|---|---|---|
+| inv_4 A | 8.58 fF | charge over swing with the output open, ngspice-45, tt models of sky130A at 25 C and 1.80 V, on cells/inv_4/efslice__inv_4.cdl |
+| C_unit | 2.15 fF | a quarter of inv_4 A |
+| sky130_fd_sc_hd__dfxtp_1 D | 1.678 fF | capacitance of pin D in the kit's tt Liberty, `sky130_fd_sc_hd__tt_025C_1v80.lib` |
+
+Note that inv_4's capacitance is taken on the schematic netlist, which has none of the wiring of the extracted netlists behind `doc/effort.md`.
+
+| Stage | Cell and pin | g | p | b | Ideal size | Chosen size | Chosen / ideal |
+|---|---|---|---|---|---|---|---|
+| sel_invert | inv_4 A | 1.00 | 0.78 | 8.00 | 4.00 | 4 | 1.00 |
+| slice5_select | a22oi_2 B2 | 1.76 | 4.42 | 1.72 | 0.46 | 2 | 4.36 |
+| slice5_invert | inv_4 A | 1.00 | 0.78 | 2.32 | 0.43 | 4 | 9.28 |
+| slice5_nand | nand3_2 A | 1.38 | 1.82 | 1.00 | 0.22 | 2 | 9.19 |
+| slice5_xnor | o21ai_2 B1 | 1.21 | 3.30 | 1.00 | 0.29 | 2 | 6.88 |
+| eq_nand_1 | nand3_2 C | 1.44 | 2.88 | 1.00 | 0.33 | 2 | 6.14 |
+| eq_nor | nor2_2 B | 1.70 | 2.57 | 1.00 | 0.31 | 2 | 6.46 |
+| eq_nand_2 | a21oai_2 C1 | 1.67 | 4.18 | 1.00 | 0.30 | 2 | 6.68 |
+| eq_invert | inv_4 A | 1.00 | 0.78 | 1.00 | 0.48 | 4 | 8.26 |
+
+The path has G = 12, B = 31.9 and H = 0.195, so F = G B H = 74.9 and the stage effort f = F^(1/9) = 1.62. Sizes are in drive strengths, the unit of the cell names, and sel_invert's ideal size equals its chosen one because H is taken at its input.
+
+With the ideal sizes the path delay D = P + N f is 36.0 tau, of which P is 21.5 tau. With the chosen drives, where each stage's delay is p + g b h with h from the chosen sizes, D is 41.8 tau, so the fixed drives cost 5.8 tau.
+
 ## Netlist, proof and placement
 
 `efslice/datapath/slices.py` describes the block, and `python -m efslice.datapath.block` writes
