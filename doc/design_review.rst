@@ -90,10 +90,15 @@ datapath. Changes of method made during the work are listed at the end.
        analysed on its real path with its branching.
      - ``tests/test_effort.py``: the H = 5 example against closed-form figures
        written in the test, a path with b = 2 at the NAND3 (B = 2), unequal g in
-       both orders, and the failures of an empty path, a bad H, g, b or p. Not
-       built yet: the analysis of the datapath's real path and the comparison
-       report's path table. Pending rows ``datapath:rtl`` and
-       ``datapath:comparison``.
+       both orders, and the failures of an empty path, a bad H, g, b or p.
+       ``tests/test_datapath_path.py``: the block's slowest path (nine stages,
+       B = 31.9 from sel_n into eight selectors, y_n into the slice and the
+       zero tree, and y into both XNOR halves) is walked from the slice
+       description and sized with the fitted g and p; b of sel_n is 8, the
+       slower of two paths wins in either order, b at y_n agrees with
+       capacitances measured in ngspice within 15 % (5.9 % apart), and
+       ``doc/datapath.md`` holds the printed table. Not built yet: the
+       comparison report's path table, pending row ``datapath:comparison``.
    * - R7
      - Fault builds that rebuild every view take 50 minutes, and a fault that
        fails LVS can never be characterised because ``signoff extract`` refuses
