@@ -102,6 +102,18 @@ from ngspice on the extracted netlists, and `doc/effort.md` sets them beside the
 lecture's. The lecture's values are worked on our own networks at its p/n ratio
 of 2 and at our measured beta. They are reported and never used as pass marks.
 
+## Datapath
+
+dp8 (`rtl/dp8.v`) selects y from a or b and registers two flags, y == c and
+y == 0. Its pitch-matched version is eight bit slices of our cells, each one
+double row high with a kit tap column, and an eq and a zero tree built on the
+NAND3-NOR2 path. `efslice/datapath/slices.py` describes it, and `make datapath`
+writes the netlist and placement script from that description, proves the
+netlist equal to the RTL with Yosys, places the slices with OpenROAD and runs
+the pitch checker on the placed DEF. `python -m efslice.datapath.path` prints
+the sizing table of the slowest path. `doc/datapath.md` explains the slices, the
+trees, the floorplan and the table. The routed block comes in a later stage.
+
 ## Known misses
 
 Tests that fail today stay in the suite and are listed in
