@@ -11,8 +11,8 @@ Vcap cap_a 0 PULSE(0 {vdd} 100p 50p 50p 450p 40n)
 
 .control
 set num_threads=1
-* The step is held to 0.5 ps. At the drive bench's 55 ps the charge of the falling edge came out
-* 5 % low, and the mean of both edges 2.7 % low.
+* The step is held to 0.5 ps. With a 55 ps maximum step this one-cell deck takes few time points,
+* and the charge of the falling edge came out 5.6 % low.
 tran 0.5p 1.1n 0 0.5p
 meas tran vpwr_level FIND v(vpwr) AT=0.5n
 meas tran charge_rise INTEG i(vcap) FROM=0 TO=0.6n
