@@ -287,20 +287,29 @@ class Session:
     slopes: dict
 
 
-def session_from_output(text, arcs, vdd):
-    """Input capacitance, loads and the slope of every arc and edge from one session's output."""
+def input_capacitance(text, vdd):
+    """(supply, mean, rising, falling) input capacitance of inv_4 from a deck's supply and charge lines."""
     try:
-        head = parse_figures(text, ["supply", "q_rise", "q_fall", "load_1", "load_2"])
+        head = parse_figures(text, ["supply", "q_rise", "q_fall"])
     except SpiceError as error:
         raise DriveError(str(error)) from None
     supply = head["supply"]
     if not math.isclose(supply, vdd, rel_tol=1e-3):
         raise DriveError(f"the deck ran at {supply} V, not at the corner's {vdd} V")
-    cin_rise, cin_fall = -head["q_rise"] / supply, head["q_fall"] / supply
-    if not (cin_rise > 0 and cin_fall > 0):
+    rise, fall = -head["q_rise"] / supply, head["q_fall"] / supply
+    if not (rise > 0 and fall > 0):
         raise DriveError(f"{REFERENCE} input charge has the wrong sign (rise {head['q_rise']}, "
                          f"fall {head['q_fall']} C)")
-    cin = (cin_rise + cin_fall) / 2
+    return supply, (rise + fall) / 2, rise, fall
+
+
+def session_from_output(text, arcs, vdd):
+    """Input capacitance, loads and the slope of every arc and edge from one session's output."""
+    supply, cin, cin_rise, cin_fall = input_capacitance(text, vdd)
+    try:
+        head = parse_figures(text, ["load_1", "load_2"])
+    except SpiceError as error:
+        raise DriveError(str(error)) from None
     loads = (head["load_1"], head["load_2"])
     for load, multiple in zip(loads, LOAD_MULTIPLES):
         if not math.isclose(load, multiple * cin, rel_tol=1e-3):

@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from efslice.drive import SPICEINIT, corner_settings, instance_line, run_folder
+from efslice.drive import SPICEINIT, DriveError, corner_settings, input_capacitance, instance_line, run_folder
 from efslice.effort import EffortError, Stage, path_effort
 from efslice.spec import NAME_PREFIX, SpecError, load_cell
 from efslice.spice import SpiceError, fill_deck, logged_errors, ngspice_version, parse_figures, pdk_root, run_ngspice
@@ -319,16 +319,9 @@ def inv_4_capacitance(folder, root=None, ngspice="ngspice", corner=CORNER):
 
 def capacitance_from_output(text, vdd):
     try:
-        figures = parse_figures(text, ["supply", "q_rise", "q_fall"])
-    except SpiceError as error:
+        return input_capacitance(text, vdd)[1]
+    except DriveError as error:
         raise PathError(str(error)) from None
-    supply = figures["supply"]
-    if not math.isclose(supply, vdd, rel_tol=1e-3):
-        raise PathError(f"the deck ran at {supply} V, not at the corner's {vdd} V")
-    rise, fall = -figures["q_rise"] / supply, figures["q_fall"] / supply
-    if not (rise > 0 and fall > 0):
-        raise PathError(f"inv_4 input charge has the wrong sign (rise {figures['q_rise']}, fall {figures['q_fall']} C)")
-    return (rise + fall) / 2
 
 
 # table
