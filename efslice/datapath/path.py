@@ -9,7 +9,7 @@ from pathlib import Path
 from efslice.drive import SPICEINIT, DriveError, corner_settings, input_capacitance, instance_line, run_folder
 from efslice.effort import EffortError, Stage, path_effort
 from efslice.spec import NAME_PREFIX, SpecError, load_cell
-from efslice.spice import SpiceError, fill_deck, logged_errors, ngspice_version, parse_figures, pdk_root, run_ngspice
+from efslice.spice import SpiceError, fill_deck, logged_errors, ngspice_version, pdk_root, run_ngspice
 
 from . import slices
 from .slices import BITS, COLUMNS, REGISTER, TIE
