@@ -131,6 +131,7 @@ class SizedCell:
         self.widths_um = {key: value * UNIT_WIDTH_UM * spec.drive for key, value in units.items()}
         self.legs = {kind: spec.legs[network] for kind, network in KINDS.items()}
         self.finger_split = {key: self.split(key) for key in units}
+        self.equalise_fingers()
 
     def ceiling(self, kind):
         devices_table = self.template["devices"]
@@ -151,6 +152,27 @@ class SizedCell:
                 f"{self.spec.name}: {KINDS[kind]} device {port} has {width:.2f} um fingers, "
                 f"under the {floor} um floor")
         return count, width
+
+    def equalise_fingers(self):
+        """Raise the narrower fingers of each pair in the spec's equal_fingers to the wider ones.
+
+        Fingers that share a diffusion edge must be equally wide, because a width step there cannot
+        keep poly.7's 0.25 um of source or drain beside both gates. Each device keeps its finger count,
+        and no device ends narrower than the sizer made it. `units` stays the sizer's result."""
+        pairs = [(kind, pair) for kind, network in KINDS.items()
+                 for pair in self.spec.equal_fingers.get(network, [])]
+        for _ in range(len(pairs) + 1):
+            changed = False
+            for kind, pair in pairs:
+                width = max(self.finger_split[(kind, port)][1] for port in pair)
+                for port in pair:
+                    count, own = self.finger_split[(kind, port)]
+                    if own < width:
+                        self.finger_split[(kind, port)] = (count, width)
+                        self.widths_um[(kind, port)] = self.legs[kind] * count * width
+                        changed = True
+            if not changed:
+                return
 
     def fingers(self, kind, port):
         return self.finger_split[(kind, port)]

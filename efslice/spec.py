@@ -12,7 +12,7 @@ POWER_PORTS = ["VGND", "VNB", "VPB", "VPWR"]
 NETWORK_KEYS = ["pull_down", "pull_up"]
 PMOS_STYLES = ["shared", "row"]
 REQUIRED_KEYS = ["name", "function", "inputs", "output", "pull_down", "legs", "drive", "pmos"]
-OPTIONAL_KEYS = ["pull_up", "widths"]
+OPTIONAL_KEYS = ["pull_up", "widths", "equal_fingers"]
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(.))")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
@@ -39,6 +39,7 @@ class CellSpec:
     drive: float
     pmos: str
     widths: dict = field(default_factory=dict)
+    equal_fingers: dict = field(default_factory=dict)
     path: Path = None
     logic: object = None
 
@@ -305,10 +306,30 @@ def load_cell(path):
             if isinstance(units, bool) or not isinstance(units, (int, float)) or units <= 0:
                 fail(f"widths.{key}.{port} is {units!r}, must be a positive number")
 
+    # Pairs of devices whose fingers share a diffusion edge
+    equal = data.get("equal_fingers", {})
+    if not isinstance(equal, dict):
+        fail("equal_fingers must be a table")
+    for key, pairs in equal.items():
+        if key not in NETWORK_KEYS:
+            fail(f"equal_fingers: unknown network {key}")
+        if not isinstance(pairs, list):
+            fail(f"equal_fingers.{key} must be a list of pairs of inputs")
+        for pair in pairs:
+            if (not isinstance(pair, list) or len(pair) != 2
+                    or not all(isinstance(port, str) for port in pair)):
+                fail(f"equal_fingers.{key}: {pair!r} is not a pair of inputs")
+            for port in pair:
+                if port not in inputs:
+                    fail(f"equal_fingers.{key}: unknown input {port}")
+            if pair[0] == pair[1]:
+                fail(f"equal_fingers.{key}: {pair[0]} is paired with itself")
+
     spec = CellSpec(
         name=name, short=short, function=data["function"], inputs=list(inputs), output=output,
         pull_down=networks["pull_down"], pull_up=networks["pull_up"], legs=dict(legs),
         drive=drive, pmos=pmos, widths={key: dict(table) for key, table in widths.items()},
+        equal_fingers={key: [tuple(pair) for pair in pairs] for key, pairs in equal.items()},
         path=path, logic=logic)
 
     mismatch = check_networks(spec)

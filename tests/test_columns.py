@@ -1,10 +1,16 @@
+import dataclasses
+from pathlib import Path
+
 import pytest
 
 from efslice.cli import load_layout
 from efslice.layout.cell import LayoutError
 from efslice.layout.columns import Column, choose_pads, draw, line_edges, low_partners, pads_fit
-from efslice.sizing import sized_cell
+from efslice.sizing import size_cell, sized_cell
+from efslice.spec import load_cell
+from efslice.template import load_template
 
+ROOT = Path(__file__).resolve().parent.parent
 TRACKS = {"A1": ("li1", 12), "A2": ("li1", 14), "B1": ("li1", 12)}
 
 
@@ -248,3 +254,42 @@ def test_a_whole_search_says_how_many_it_tried():
     crowded = {"A1": ("li1", 12), "A2": ("li1", 13), "B1": ("li1", 12)}
     with pytest.raises(LayoutError, match=r"no placement of the gate contacts fits the channel tracks \(all \d+ tried\)"):
         draw(sized_cell("o21ai_2"), columns, joins, crowded)
+
+
+# Width steps on a shared diffusion edge
+
+def unpaired(short, beta=3.38):
+    spec = dataclasses.replace(load_cell(ROOT / "cells" / short / "spec.toml"), equal_fingers={})
+    return size_cell(spec, beta, load_template())
+
+
+def test_o21ai_without_equal_fingers_is_refused():
+    columns, joins, tracks = o21ai_columns()
+    with pytest.raises(LayoutError, match=r"efslice__o21ai_2: pfet B1 \(1.42 um\) in column 3 and pfet A2 "
+                                          r"\(1.89 um\) in column 4 share diffusion edge 4 with different widths"):
+        draw(unpaired("o21ai_2"), columns, joins, tracks)
+
+
+def test_a21oai_without_equal_fingers_is_refused():
+    # the wider finger on the left this time
+    with pytest.raises(LayoutError, match=r"efslice__a21oai_2: pfet A1 \(1.89 um\) in column 2 and pfet C1 "
+                                          r"\(1.42 um\) in column 3 share diffusion edge 3 with different widths"):
+        load_layout("a21oai_2").build(unpaired("a21oai_2"))
+
+
+@pytest.mark.parametrize("width", [1.88, 1.90])
+def test_a_step_of_ten_nm_is_refused(width):
+    columns, joins, tracks = o21ai_columns()
+    sized = sized_cell("o21ai_2")
+    sized.finger_split[("p", "B1")] = (2, width)
+    with pytest.raises(LayoutError, match=rf"pfet B1 \({width:.2f} um\) in column 3 and pfet A2 \(1.89 um\)"):
+        draw(sized, columns, joins, tracks)
+
+
+def test_a_step_on_the_nmos_line_is_refused():
+    columns, joins, tracks = o21ai_columns()
+    sized = sized_cell("o21ai_2")
+    sized.finger_split[("n", "A1")] = (3, 0.55)
+    with pytest.raises(LayoutError, match=r"nfet A2 \(0.56 um\) in column \d+ and nfet A1 \(0.55 um\) in column \d+ "
+                                          r"share diffusion edge"):
+        draw(sized, columns, joins, tracks)

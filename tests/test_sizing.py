@@ -238,7 +238,7 @@ def test_a21oai_2_cell_least_area():
     assert sized.units == approx({("n", "A1"): 1.5, ("n", "B1"): 3, ("n", "B2"): 3, ("n", "C1"): 3,
                                   ("p", "A1"): 6.8, ("p", "B1"): 6.8, ("p", "B2"): 6.8, ("p", "C1"): 3.4})
     assert sized.widths_um[("n", "A1")] == pytest.approx(1.26)
-    assert sized.widths_um[("p", "C1")] == pytest.approx(2.856)
+    assert sized.widths_um[("p", "C1")] == pytest.approx(3.8)  # two fingers at A1's 1.90 um
     assert sized.legs == {"n": 2, "p": 1}
     assert sized.fingers("n", "A1") == (1, 0.63)
     assert sized.fingers("n", "B2") == (2, 0.63)
@@ -256,7 +256,55 @@ def test_o21ai_2_cell():
     sized = size_cell(cell("o21ai_2"), 3.4, TEMPLATE)
     assert sized.units == approx({("n", "A1"): 2, ("n", "A2"): 2, ("n", "B1"): 2,
                                   ("p", "A1"): 6.8, ("p", "A2"): 6.8, ("p", "B1"): 3.4})
+    assert sized.fingers("p", "A2") == (3, 1.9)
+    assert sized.fingers("p", "B1") == (2, 1.9)
+
+
+# Fingers on a shared diffusion edge
+
+def test_o21ai_2_b1_alone_is_narrower():
+    sized = size_cell(dataclasses.replace(cell("o21ai_2"), equal_fingers={}), 3.4, TEMPLATE)
     assert sized.fingers("p", "B1") == (2, 1.43)
+    assert sized.widths_um[("p", "B1")] == pytest.approx(2.856)
+
+
+@pytest.mark.parametrize("pair", [("B1", "A2"), ("A2", "B1")])
+def test_equal_fingers_raise_the_narrower_in_either_order(pair):
+    spec = dataclasses.replace(cell("o21ai_2"), equal_fingers={"pull_up": [pair]})
+    sized = size_cell(spec, 3.4, TEMPLATE)
+    assert sized.fingers("p", "B1") == (2, 1.9)
+    assert sized.fingers("p", "A2") == (3, 1.9)
+    assert sized.widths_um[("p", "B1")] == pytest.approx(3.8)
+    assert sized.widths_um[("p", "A2")] == pytest.approx(5.712)
+    assert sized.units[("p", "B1")] == pytest.approx(3.4)
+
+
+def test_equal_fingers_keep_both_when_already_equal():
+    # At beta 4.5 the sizer's B1 fingers are A2's width already, and at 2.5 B1 is one finger of it.
+    for beta, count in ((4.5, 2), (2.5, 1)):
+        plain = size_cell(dataclasses.replace(cell("o21ai_2"), equal_fingers={}), beta, TEMPLATE)
+        paired = size_cell(cell("o21ai_2"), beta, TEMPLATE)
+        assert paired.fingers("p", "B1") == plain.fingers("p", "B1") == (count, plain.fingers("p", "A2")[1])
+        assert paired.widths_um == plain.widths_um
+
+
+def test_equal_fingers_never_narrow_a_device():
+    plain = size_cell(dataclasses.replace(cell("a21oai_2"), equal_fingers={}), 3.38, TEMPLATE)
+    paired = size_cell(cell("a21oai_2"), 3.38, TEMPLATE)
+    for key, width in plain.widths_um.items():
+        assert paired.widths_um[key] >= width - 1e-9
+    assert paired.fingers("p", "C1") == (2, 1.89)
+    assert plain.fingers("p", "C1") == (2, 1.42)
+
+
+def test_equal_fingers_follow_a_chain():
+    # B1 meets C1, which meets A1, so all three end at A1's width whatever the order of the pairs.
+    for pairs in ([("B1", "C1"), ("C1", "A1")], [("C1", "A1"), ("B1", "C1")]):
+        spec = dataclasses.replace(cell("a21oai_2"), equal_fingers={"pull_down": pairs},
+                                   widths={"pull_down": {"A1": 4}})
+        sized = size_cell(spec, 3.38, TEMPLATE)
+        widths = {port: sized.fingers("n", port)[1] for port in ("A1", "B1", "C1")}
+        assert len(set(widths.values())) == 1, widths
 
 
 def test_row_pmos_uses_row_ceiling():

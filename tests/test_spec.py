@@ -23,6 +23,11 @@ def test_inv_4():
     assert (spec.drive, spec.pmos, spec.widths) == (4, "shared", {})
 
 
+def test_o21ai_2_pairs_b1_with_a2():
+    spec = load_cell(ROOT / "cells" / "o21ai_2" / "spec.toml")
+    assert spec.equal_fingers == {"pull_up": [("B1", "A2")]}
+
+
 def test_nand3_2():
     spec = load_cell(ROOT / "cells" / "nand3_2" / "spec.toml")
     assert spec.inputs == ["A", "B", "C"]
@@ -111,6 +116,12 @@ def test_network_mismatch_names_vector(name, message):
     ("widths_zero", "widths.pull_down.A is 0, must be a positive number"),
     ("widths_negative", "widths.pull_up.B is -1.5, must be a positive number"),
     ("output_power_port", "output: 'VPWR' clashes with another port"),
+    ("equal_fingers_not_table", "equal_fingers must be a table"),
+    ("equal_fingers_unknown_network", "equal_fingers: unknown network pull_middle"),
+    ("equal_fingers_not_list", "equal_fingers.pull_up must be a list of pairs of inputs"),
+    ("equal_fingers_three", "equal_fingers.pull_up: ['A', 'B', 'A'] is not a pair of inputs"),
+    ("equal_fingers_unknown_input", "equal_fingers.pull_up: unknown input C"),
+    ("equal_fingers_itself", "equal_fingers.pull_down: A is paired with itself"),
     ("syntax_error", "not valid TOML"),
 ])
 def test_garbled_spec_rejected(name, fragment):

@@ -80,6 +80,20 @@ def draw(sized, columns, joins, tracks):
     n_edges = line_edges(name, columns, "nmos")
     p_edges = line_edges(name, columns, "pmos")
 
+    # A width step between two gates 0.31 um apart leaves less than poly.7's 0.25 um of source or
+    # drain beside the wider one, so fingers on a shared edge must be equally wide.
+    for kind, attribute in (("n", "nmos"), ("p", "pmos")):
+        device = "nfet" if kind == "n" else "pfet"
+        for index in range(1, len(columns)):
+            left, right = columns[index - 1], columns[index]
+            if not getattr(left, attribute) or not getattr(right, attribute):
+                continue
+            left_width, right_width = widths[(kind, left.gate)], widths[(kind, right.gate)]
+            if left_width != right_width:
+                raise LayoutError(f"{name}: {device} {left.gate} ({left_width / 1000:.2f} um) in column {index} "
+                                  f"and {device} {right.gate} ({right_width / 1000:.2f} um) in column {index + 1} "
+                                  f"share diffusion edge {index + 1} with different widths (poly.7)")
+
     cell = DoubleRowCell(name, len(columns), sized.template)
 
     # rails, wells and implants

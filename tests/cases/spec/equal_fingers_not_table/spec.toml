@@ -1,0 +1,10 @@
+name = "efslice__equal_fingers_not_table"
+function = "!(A | B)"
+inputs = ["A", "B"]
+output = "Y"
+pull_down = "parallel(A, B)"
+legs = 1
+drive = 2
+pmos = "shared"
+
+equal_fingers = ["A", "B"]
