@@ -92,18 +92,18 @@ Note that inv_4's capacitance is taken on the schematic netlist, which has none 
 | Stage | Cell and pin | g | p | b | Ideal size | Chosen size | Chosen / ideal |
 |---|---|---|---|---|---|---|---|
 | sel_invert | inv_4 A | 1.00 | 0.78 | 8.00 | 4.00 | 4 | 1.00 |
-| slice5_select | a22oi_2 B2 | 1.76 | 4.42 | 1.72 | 0.46 | 2 | 4.36 |
-| slice5_invert | inv_4 A | 1.00 | 0.78 | 2.32 | 0.43 | 4 | 9.28 |
-| slice5_nand | nand3_2 A | 1.38 | 1.82 | 1.00 | 0.22 | 2 | 9.19 |
-| slice5_xnor | o21ai_2 B1 | 1.21 | 3.30 | 1.00 | 0.29 | 2 | 6.88 |
-| eq_nand_1 | nand3_2 C | 1.44 | 2.88 | 1.00 | 0.33 | 2 | 6.14 |
-| eq_nor | nor2_2 B | 1.70 | 2.57 | 1.00 | 0.31 | 2 | 6.46 |
-| eq_nand_2 | a21oai_2 C1 | 1.67 | 4.18 | 1.00 | 0.30 | 2 | 6.68 |
-| eq_invert | inv_4 A | 1.00 | 0.78 | 1.00 | 0.48 | 4 | 8.26 |
+| slice5_select | a22oi_2 B2 | 1.76 | 4.42 | 1.72 | 0.46 | 2 | 4.38 |
+| slice5_invert | inv_4 A | 1.00 | 0.78 | 2.32 | 0.43 | 4 | 9.39 |
+| slice5_nand | nand3_2 A | 1.38 | 1.82 | 1.00 | 0.21 | 2 | 9.35 |
+| slice5_xnor | o21ai_2 B1 | 1.20 | 3.02 | 1.00 | 0.29 | 2 | 6.98 |
+| eq_nand_1 | nand3_2 C | 1.44 | 2.88 | 1.00 | 0.32 | 2 | 6.26 |
+| eq_nor | nor2_2 B | 1.70 | 2.57 | 1.00 | 0.30 | 2 | 6.63 |
+| eq_nand_2 | a21oai_2 C1 | 1.60 | 3.75 | 1.00 | 0.30 | 2 | 6.60 |
+| eq_invert | inv_4 A | 1.00 | 0.78 | 1.00 | 0.49 | 4 | 8.22 |
 
-The path has G = 12, B = 31.9 and H = 0.195, so F = G B H = 74.9 and the stage effort f = F^(1/9) = 1.62. Sizes are in drive strengths, the unit of the cell names, and sel_invert's ideal size equals its chosen one because H is taken at its input.
+The path has G = 11.4, B = 31.9 and H = 0.195, so F = G B H = 71.2 and the stage effort f = F^(1/9) = 1.61. Sizes are in drive strengths, the unit of the cell names, and sel_invert's ideal size equals its chosen one because H is taken at its input.
 
-With the ideal sizes the path delay D = P + N f is 36.0 tau, of which P is 21.5 tau. With the chosen drives, where each stage's delay is p + g b h with h from the chosen sizes, D is 41.8 tau, so the fixed drives cost 5.8 tau.
+With the ideal sizes the path delay D = P + N f is 35.3 tau, of which P is 20.8 tau. With the chosen drives, where each stage's delay is p + g b h with h from the chosen sizes, D is 41.0 tau, so the fixed drives cost 5.8 tau.
 
 ## Netlist, proof and placement
 

@@ -17,12 +17,12 @@ The lecture's columns follow ECE4740 Digital VLSI Design, Lecture 12: CMOS logic
 | a22oi_2 | A2 | A1 high, B1 high, B2 low | 2.00 | 2.00 | 1.82 | 4.00 | 4.00 | 2.99 | 0.01 |
 | a22oi_2 | B1 | A1 high, A2 low, B2 high | 2.00 | 2.00 | 1.87 | 4.00 | 4.00 | 4.16 | 0.01 |
 | a22oi_2 | B2 | A1 high, A2 low, B1 high | 2.00 | 2.00 | 1.76 | 4.00 | 4.00 | 4.42 | 0.02 |
-| o21ai_2 | A1 | A2 low, B1 high | 2.00 | 2.00 | 1.82 | 3.33 | 3.23 | 2.01 | 0.00 |
-| o21ai_2 | A2 | A1 low, B1 high | 2.00 | 2.00 | 1.87 | 3.33 | 3.23 | 2.98 | 0.00 |
-| o21ai_2 | B1 | A1 low, A2 high | 1.33 | 1.23 | 1.21 | 3.33 | 3.23 | 3.30 | 0.01 |
-| a21oai_2 | A1 | B1 high, B2 low, C1 high | 1.83 | 1.89 | 1.98 | 3.50 | 3.34 | 2.83 | 0.00 |
-| a21oai_2 | B1 | A1 low, B2 high, C1 high | 2.33 | 2.23 | 2.18 | 3.50 | 3.34 | 3.31 | 0.01 |
-| a21oai_2 | B2 | A1 low, B1 high, C1 high | 2.33 | 2.23 | 1.93 | 3.50 | 3.34 | 3.90 | 0.02 |
-| a21oai_2 | C1 | A1 low, B1 high, B2 high | 1.67 | 1.46 | 1.67 | 3.50 | 3.34 | 4.18 | 0.03 |
+| o21ai_2 | A1 | A2 low, B1 high | 2.00 | 2.00 | 1.82 | 3.33 | 3.23 | 2.09 | 0.00 |
+| o21ai_2 | A2 | A1 low, B1 high | 2.00 | 2.00 | 1.87 | 3.33 | 3.23 | 3.06 | 0.00 |
+| o21ai_2 | B1 | A1 low, A2 high | 1.33 | 1.23 | 1.20 | 3.33 | 3.23 | 3.02 | 0.01 |
+| a21oai_2 | A1 | B1 high, B2 low, C1 high | 1.83 | 1.89 | 1.98 | 3.50 | 3.34 | 2.90 | 0.00 |
+| a21oai_2 | B1 | A1 low, B2 high, C1 high | 2.33 | 2.23 | 2.18 | 3.50 | 3.34 | 3.37 | 0.01 |
+| a21oai_2 | B2 | A1 low, B1 high, C1 high | 2.33 | 2.23 | 1.93 | 3.50 | 3.34 | 3.96 | 0.02 |
+| a21oai_2 | C1 | A1 low, B1 high, B2 high | 1.67 | 1.46 | 1.60 | 3.50 | 3.34 | 3.75 | 0.03 |
 
 The run was ngspice-45 with the tt models of sky130A at 25 C and 1.80 V, on the netlists that `signoff extract signoff/efslice.toml` writes. `make check` rebuilds this page in its effort stage, and sign-off's rebuilt check holds the committed copy equal to the rebuilt one.
