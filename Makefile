@@ -5,11 +5,12 @@ BIN := $(VENV)/bin
 CELLS := inv_4 nand3_2 nor2_2 a22oi_2 o21ai_2 a21oai_2
 SIGNOFF := signoff/efslice.toml
 EXTRACTED := $(CELLS:%=build/extracted/efslice__%.spice)
+CELL_GDS := $(CELLS:%=build/gds/efslice__%.gds)
 DP8 := build/dp8
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all views build gds check test pn_check effort effort_run signoff signoff_run cell clean \
+.PHONY: all views build gds check test pn_check poly7 effort effort_run signoff signoff_run cell clean \
 	datapath dp8_netlist proof dp8_place pitch
 
 # views, the placed datapath, and the effort page from the cells' extracted netlists
@@ -48,6 +49,11 @@ test: $(VENV)/installed
 pn_check: $(VENV)/installed
 	$(BIN)/python -m efslice.pn_ratio --check
 
+# poly.7 on P diffusion of every built cell. Magic's tech file leaves pfethvt out of poly.7 and
+# sign-off's KLayout deck has none, so we measure it ourselves.
+poly7:
+	$(BIN)/python -m efslice.poly7 $(CELL_GDS)
+
 # g and p of every cell, fitted from ngspice on the extracted netlists, into build/effort/
 effort: build
 	$(MAKE) --no-print-directory effort_run
@@ -83,7 +89,7 @@ signoff_run:
 
 # each stage prints its wall time, for the CI budget
 check: $(VENV)/installed
-	@for stage in test pn_check build datapath effort_run signoff_run; do \
+	@for stage in test pn_check build poly7 datapath effort_run signoff_run; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage || exit 1; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
