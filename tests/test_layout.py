@@ -9,6 +9,7 @@ from efslice.layout.templates import contact_stack
 from efslice.lef import write_lef
 from efslice.pin_access import check_lef as check_access
 from efslice.pin_grid import check_lef
+from efslice.poly7 import check_gds
 from efslice.sizing import sized_cell
 
 CELLS = ["inv_4", "nand3_2", "nor2_2", "a22oi_2", "o21ai_2", "a21oai_2"]
@@ -67,6 +68,7 @@ def test_cell_builds_across_the_beta_band(short, beta, tmp_path):
     lef.write_text(write_lef(gds, sized.spec.ports, sized.spec.inputs, [sized.spec.output]))
     check_lef(lef, sized.template)
     check_access(lef, sized.template)
+    assert not check_gds(gds).violations, f"poly.7 on P diffusion at beta {beta}"
 
 
 @pytest.mark.parametrize("short, beta, columns", [
