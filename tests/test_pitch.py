@@ -350,6 +350,13 @@ def test_def_that_is_not_text(tmp_path):
     assert summary is None and len(faults) == 1 and "cannot be read" in faults[0]
 
 
+def test_closing_bracket_wrong():
+    # one token past what the reader takes: the opening bracket right, the closing one not
+    assert check_def(CASES / "closing_bracket.def") == (
+        [f"{CASES / 'closing_bracket.def'}: line 59: cannot read component: "
+         f"- slice3_nand efslice__nand3_2 + FIXED ( 15640 27200 ] N ;"], None)
+
+
 def test_garbled_component():
     assert check_def(CASES / "garbled_component.def") == (
         [f"{CASES / 'garbled_component.def'}: line 59: cannot read component: "
@@ -361,6 +368,9 @@ def test_garbled_component():
     "- slice3_nand efslice__nand3_2 + FIXED ( 15640 27200 ) R0 ;",
     "- slice3_nand efslice__nand3_2 + FIXED ( 15640 27.2 ) N ;",
     "- slice3_nand efslice__nand3_2 + FIXED 15640 27200 N ;",
+    "- slice3_nand efslice__nand3_2 + FIXED ( 15640 27200 ( N ;",
+    "- slice3_nand efslice__nand3_2 + FIXED [ 15640 27200 ) N ;",
+    "- slice3_nand efslice__nand3_2 + FIXED ) 15640 27200 ( N ;",
     "- slice3_nand efslice__nand3_2 + FIXED ( 15640 27200 ) N + PLACED ( 15640 27200 ) N ;",
     "- slice3_nand efslice__nand3_2 + UNPLACED ( 15640 27200 ) N ;",
     "- slice3_nand efslice__nand3_2 + ROTATED ( 15640 27200 ) N ;",
@@ -454,6 +464,7 @@ def test_command_on_the_clean_block():
     ("off_grid_5nm", "off the site grid"),
     ("kit_row_up", "off the slice pitch"),
     ("garbled_component", "cannot read component"),
+    ("closing_bracket", "cannot read component"),
     ("no_slice_cell", "no slice cells"),
     ("missing", "cannot be read"),
 ])
