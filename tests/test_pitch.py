@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -5,12 +6,14 @@ from pathlib import Path
 
 import pytest
 
+from efslice.datapath.macro_size import kit_lef
 from efslice.datapath.pitch import DefError, check_def, main, read_def, slice_list
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "pitch"
 CLEAN = (CASES / "clean.def").read_text()
-SUMMARY = "8 slices of 6 columns on the slice pitch and site grid, core origin (5.52, 5.44) um"
+SUMMARY = ("8 slices of 6 columns on the slice pitch and site grid, 17 single-height kit cells in the orientation of "
+           "their kit rows, core origin (5.52, 5.44) um")
 COLUMNS = ["select", "tap_lower", "tap_upper", "invert", "nand", "xnor"]
 
 
@@ -40,6 +43,13 @@ def faults_of(tmp_path, text):
 
 def component_lines(text):
     return [line for line in text.splitlines() if line.startswith("    - ")]
+
+
+def added(text, line):
+    """The text with one more component, listed before the tie."""
+    count = int(re.search(r"^COMPONENTS (\d+) ;$", text, re.MULTILINE).group(1))
+    text = replaced(text, f"COMPONENTS {count} ;", f"COMPONENTS {count + 1} ;")
+    return replaced(text, "    - tie_cell", f"    {line}\n    - tie_cell")
 
 
 # The clean block
@@ -96,10 +106,10 @@ def test_escaped_name_is_a_slice_cell(tmp_path):
 def test_other_components_are_ignored(tmp_path):
     text = placed(CLEAN, "TAP_TAPCELL_ROW_0_0", 5525, 8160, "FS")
     text = replaced(text, "- tie_cell sky130_fd_sc_hd__conb_1 ;", "- tie_cell sky130_fd_sc_hd__conb_1 + UNPLACED ;")
-    text = replaced(text, "    - tie_cell", "    - slice_sel_inverter sky130_fd_sc_hd__inv_1 + FIXED ( 1 1 ) N ;\n"
+    text = replaced(text, "    - tie_cell", "    - slice_sel_inverter sky130_fd_sc_hd__inv_1 + FIXED ( 1 13600 ) FS ;\n"
                                              "    - tie_cell")
     text = replaced(text, "COMPONENTS 51 ;", "COMPONENTS 52 ;")
-    assert checked(tmp_path, text) == ([], SUMMARY)
+    assert checked(tmp_path, text) == ([], SUMMARY.replace("17 single-height", "18 single-height"))
 
 
 def test_firm_and_placed_count_as_placed(tmp_path):
@@ -203,7 +213,9 @@ def test_upper_tap_on_the_lower_row(tmp_path):
     assert faults == ["slice5_tap_upper: 0 um above its slice's double row, off the slice pitch (its column "
                       "sits at 2.72 um)",
                       "column tap_upper: height above the slice's double row differs between slices, off the "
-                      "slice pitch (2.72 um in slices 0-4 and 6-7, 0 um in slice 5)"]
+                      "slice pitch (2.72 um in slices 0-4 and 6-7, 0 um in slice 5)",
+                      "slice5_tap_upper: sky130_fd_sc_hd__tapvpwrvgnd_1 is FS on kit row 12 (y 38.08 um), which has "
+                      "VGND below, so it must be N or FN"]
 
 
 def test_a_column_one_kit_row_up_in_every_slice(tmp_path):
@@ -223,8 +235,11 @@ def test_every_upper_tap_on_the_lower_row(tmp_path):
         line = re.search(rf"- slice{index}_tap_upper .*\( (\d+) (\d+) \) (\w+) ;", text)
         text = placed(text, f"slice{index}_tap_upper", line.group(1), int(line.group(2)) - 2720, line.group(3))
     faults = faults_of(tmp_path, text)
-    assert faults == [f"slice{index}_tap_upper: 0 um above its slice's double row, off the slice pitch (its "
-                      f"column sits at 2.72 um)" for index in range(8)]
+    assert faults[:8] == [f"slice{index}_tap_upper: 0 um above its slice's double row, off the slice pitch (its "
+                          f"column sits at 2.72 um)" for index in range(8)]
+    assert sorted(faults[8:]) == [f"slice{index}_tap_upper: sky130_fd_sc_hd__tapvpwrvgnd_1 is FS on kit row "
+                                  f"{2 * index + 2} (y {10.88 + 5.44 * index:g} um), which has VGND below, so it "
+                                  f"must be N or FN" for index in range(8)]
 
 
 def test_whole_slice_one_kit_row_up(tmp_path):
@@ -234,7 +249,11 @@ def test_whole_slice_one_kit_row_up(tmp_path):
         text = placed(text, f"slice3_{column}", line.group(1), int(line.group(2)) + 2720, line.group(3))
     assert faults_of(tmp_path, text) == [
         "slice 3: double row at y 29.92 um is off the slice pitch, 24.48 um above the core origin and not a "
-        "whole number of 5.44 um double rows"]
+        "whole number of 5.44 um double rows",
+        "slice3_tap_lower: sky130_fd_sc_hd__tapvpwrvgnd_1 is N on kit row 9 (y 29.92 um), which has VGND above, "
+        "so it must be FS or S",
+        "slice3_tap_upper: sky130_fd_sc_hd__tapvpwrvgnd_1 is FS on kit row 10 (y 32.64 um), which has VGND below, "
+        "so it must be N or FN"]
 
 
 def test_slices_out_of_stack_order():
@@ -334,6 +353,156 @@ def test_slice_lists():
     assert slice_list([0, 2, 4]) == "slices 0, 2 and 4"
 
 
+# Kit rows. Counted from the first row (R0), an even kit row has VGND below and an odd one above.
+
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+
+
+def test_committed_placement_passes():
+    faults, summary = check_def(CASES / "dp8_placed.def")
+    assert faults == []
+    assert summary == ("8 slices of 6 columns on the slice pitch and site grid, 16 single-height kit cells in the "
+                       "orientation of their kit rows, core origin (4.6, 5.44) um")
+
+
+def microns(value):
+    return f"{value / 1000:g}"
+
+
+def test_swapped_taps_fail_in_every_slice():
+    # the lower tap MX and the upper R0 line up in every slice, so only the kit row rule sees them
+    faults, summary = check_def(CASES / "swapped_taps.def")
+    assert summary is None
+    expected = []
+    for index in range(8):
+        lower = 4 + 2 * index
+        expected += [f"slice{index}_tap_lower: {TAP} is FS on kit row {lower} (y {microns(5440 + 2720 * lower)} "
+                     f"um), which has VGND below, so it must be N or FN",
+                     f"slice{index}_tap_upper: {TAP} is N on kit row {lower + 1} "
+                     f"(y {microns(5440 + 2720 * (lower + 1))} um), which has VGND above, so it must be FS or S"]
+    assert faults == expected
+
+
+def test_tap_n_on_an_odd_kit_row_fails():
+    assert check_def(CASES / "tap_n_odd_row.def") == (
+        [f"TAP_TAPCELL_ROW_1_0: {TAP} is N on kit row 1 (y 8.16 um), which has VGND above, so it must be FS or S"],
+        None)
+
+
+@pytest.mark.parametrize("orient", sorted(["N", "S", "E", "W", "FN", "FS", "FE", "FW"]))
+@pytest.mark.parametrize("row", [0, 1, 2, 3, 22, 23])
+def test_every_orientation_on_even_and_odd_kit_rows(tmp_path, orient, row):
+    y = 5440 + 2720 * row
+    text = added(CLEAN, f"- extra_tap {TAP} + FIXED ( 30360 {y} ) {orient} ;")
+    suits = orient in (("N", "FN") if row % 2 == 0 else ("FS", "S"))
+    faults, summary = checked(tmp_path, text)
+    if suits:
+        assert faults == [] and "18 single-height kit cells" in summary
+    else:
+        side, allowed = ("below", "N or FN") if row % 2 == 0 else ("above", "FS or S")
+        assert faults == [f"extra_tap: {TAP} is {orient} on kit row {row} (y {microns(y)} um), which has VGND "
+                          f"{side}, so it must be {allowed}"]
+
+
+@pytest.mark.parametrize("master, orient", [
+    ("sky130_fd_sc_hd__dfxtp_1", "FS"), ("sky130_fd_sc_hd__conb_1", "S"), ("sky130_fd_sc_hd__fill_1", "FS"),
+    ("sky130_ef_sc_hd__fill_8", "FS")])
+def test_registers_tie_and_fill_follow_the_rule_too(tmp_path, master, orient):
+    faults = faults_of(tmp_path, added(CLEAN, f"- extra {master} + PLACED ( 30360 16320 ) {orient} ;"))
+    assert faults == [f"extra: {master} is {orient} on kit row 4 (y 16.32 um), which has VGND below, so it must "
+                      f"be N or FN"]
+
+
+def test_an_unplaced_kit_cell_is_not_judged(tmp_path):
+    assert "a_q\\[0\\]$_DFF_P_ sky130_fd_sc_hd__dfxtp_1 ;" in CLEAN
+    assert checked(tmp_path, added(CLEAN, f"- extra {TAP} + UNPLACED ;")) == ([], SUMMARY)
+
+
+def test_a_double_height_kit_cell_is_not_judged(tmp_path):
+    # the kit's level shifters are two kit rows high, so the single-height rule says nothing of them
+    master = "sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1"
+    assert checked(tmp_path, added(CLEAN, f"- shifter {master} + PLACED ( 30360 8160 ) N ;")) == ([], SUMMARY)
+
+
+def test_our_double_cells_are_not_judged(tmp_path):
+    text = added(CLEAN, "- tree_nor efslice__nor2_2 + PLACED ( 30360 8160 ) FS ;")
+    assert checked(tmp_path, text) == ([], SUMMARY)
+
+
+@pytest.mark.parametrize("y, says", [
+    (8161, "y 8.161 um is not on a kit row, 2.721 um above the core origin and not a whole number of 2.72 um kit "
+           "rows"),
+    (8159, "y 8.159 um is not on a kit row, 2.719 um above the core origin and not a whole number of 2.72 um kit "
+           "rows"),
+    (5439, "y 5.439 um is below the first kit row at 5.44 um"),
+    (2720, "y 2.72 um is below the first kit row at 5.44 um")])
+def test_kit_cell_off_the_kit_rows(tmp_path, y, says):
+    assert faults_of(tmp_path, added(CLEAN, f"- extra_tap {TAP} + FIXED ( 30360 {y} ) FS ;")) == [
+        f"extra_tap: {says}"]
+
+
+def test_kit_cell_on_the_first_kit_row_passes(tmp_path):
+    text = added(CLEAN, f"- extra_tap {TAP} + FIXED ( 30360 5440 ) FN ;")
+    assert checked(tmp_path, text)[0] == []
+
+
+def test_placed_master_in_no_library(tmp_path):
+    faults = faults_of(tmp_path, added(CLEAN, "- extra nokit__inv_1 + PLACED ( 30360 8160 ) FS ;"))
+    assert faults == ["extra: nokit__inv_1 is neither our cell nor in the kit LEF"]
+
+
+@pytest.mark.parametrize("orient", ["FS", "S", "FN"])
+def test_first_row_must_be_r0(tmp_path, orient):
+    text = replaced(CLEAN, "ROW ROW_10 unithd 5520 5440 N ", f"ROW ROW_10 unithd 5520 5440 {orient} ")
+    assert faults_of(tmp_path, text) == [f"ROW_10 at the core origin is {orient}, but the kit rows are counted "
+                                         f"from an N (R0) first row"]
+
+
+def test_only_the_first_row_sets_the_count(tmp_path):
+    # a row above the first is not read for its orientation
+    text = replaced(CLEAN, "ROW ROW_11 unithd 5520 8160 FS ", "ROW ROW_11 unithd 5520 8160 N ")
+    assert checked(tmp_path, text) == ([], SUMMARY)
+
+
+def test_kit_lef_given_on_the_command_line_is_read(tmp_path):
+    lef = tmp_path / "kit.lef"
+    lef.write_text(kit_lef().read_text().replace("MACRO sky130_fd_sc_hd__tapvpwrvgnd_1\n",
+                                                 "MACRO sky130_fd_sc_hd__tapvpwrvgnd_1\n  SIZE 0.46 BY 5.44 ;\n", 1))
+    faults, summary = check_def(CASES / "clean.def", lef)
+    assert summary is None
+    assert faults == [f"{lef}: line {line_of(lef, 'MACRO sky130_fd_sc_hd__tapvpwrvgnd_1')}: MACRO "
+                      f"sky130_fd_sc_hd__tapvpwrvgnd_1 has 2 SIZE lines"]
+
+
+def line_of(path, text):
+    return path.read_text().splitlines().index(text) + 1
+
+
+def test_missing_kit_lef(tmp_path):
+    faults, summary = check_def(CASES / "clean.def", tmp_path / "nokit.lef")
+    assert summary is None
+    assert faults == [f"{tmp_path / 'nokit.lef'}: cannot be read ([Errno 2] No such file or directory: "
+                      f"'{tmp_path / 'nokit.lef'}')"]
+
+
+def test_kit_lef_with_no_macro(tmp_path):
+    lef = tmp_path / "kit.lef"
+    lef.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    assert check_def(CASES / "clean.def", lef) == ([f"{lef}: no MACRO"], None)
+
+
+def test_no_flow_home_and_no_kit_lef(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    assert check_def(CASES / "clean.def") == (["FLOW_HOME is not set, so the kit's cell LEF cannot be found"], None)
+
+
+def test_garbled_def_and_missing_kit_lef_are_both_named(tmp_path):
+    faults, summary = check_def(CASES / "garbled_component.def", tmp_path / "nokit.lef")
+    assert summary is None
+    assert [fault.split(":")[0] for fault in faults] == [str(CASES / "garbled_component.def"),
+                                                        str(tmp_path / "nokit.lef")]
+
+
 # Missing and garbled input
 
 def test_missing_def(tmp_path):
@@ -412,6 +581,9 @@ def test_declared_count_differs(tmp_path, declared, listed):
      "ROW ROW_3 efslice_dh 5520 21760 FS DO 60 BY 1 ;",
      "line 10: cannot read row: ROW ROW_3 efslice_dh 5520 21760 FS DO 60 BY 1 ;"),
     ("ROW ROW_3 efslice_dh 5520 21760 FS DO 60 BY 1 STEP 460 0 ;",
+     "ROW ROW_3 efslice_dh 5520 21760 MX DO 60 BY 1 STEP 460 0 ;",
+     "line 10: cannot read row: ROW ROW_3 efslice_dh 5520 21760 MX DO 60 BY 1 STEP 460 0 ;"),
+    ("ROW ROW_3 efslice_dh 5520 21760 FS DO 60 BY 1 STEP 460 0 ;",
      "ROW ROW_3 efslice_dh 5520 21760 FS DO 1 BY 1 STEP 0 0 ;",
      "line 10: row has no site step: ROW ROW_3 efslice_dh 5520 21760 FS DO 1 BY 1 STEP 0 0 ;"),
 ])
@@ -465,6 +637,8 @@ def test_command_on_the_clean_block():
     ("kit_row_up", "off the slice pitch"),
     ("garbled_component", "cannot read component"),
     ("closing_bracket", "cannot read component"),
+    ("swapped_taps", "slice0_tap_lower: sky130_fd_sc_hd__tapvpwrvgnd_1 is FS on kit row 4"),
+    ("tap_n_odd_row", "TAP_TAPCELL_ROW_1_0: sky130_fd_sc_hd__tapvpwrvgnd_1 is N on kit row 1"),
     ("no_slice_cell", "no slice cells"),
     ("missing", "cannot be read"),
 ])
@@ -480,3 +654,19 @@ def test_main_returns_one_on_a_fault(capsys):
     assert main([str(CASES / "select_off_slice7.def")]) == 1
     assert capsys.readouterr().out == ("pitch: column select: x differs between slices (6.44 um in slices 0-6, "
                                        "5.98 um in slice 7)\n")
+
+
+def test_command_reads_the_kit_lef_it_is_given(tmp_path):
+    done = run(CASES / "clean.def", "--kit-lef", kit_lef())
+    assert done.returncode == 0, done.stdout + done.stderr
+    done = run(CASES / "clean.def", "--kit-lef", tmp_path / "nokit.lef")
+    assert done.returncode == 1
+    assert done.stdout.startswith(f"pitch: {tmp_path / 'nokit.lef'}: cannot be read")
+
+
+def test_command_without_flow_home_fails():
+    environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
+    done = subprocess.run([sys.executable, "-m", "efslice.datapath.pitch", str(CASES / "clean.def")], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+    assert done.returncode == 1
+    assert done.stdout == "pitch: FLOW_HOME is not set, so the kit's cell LEF cannot be found\n"

@@ -1,22 +1,30 @@
-"""Slice pitch, site grid and column alignment of the slice cells in a placed DEF."""
+"""Slice pitch, site grid and column alignment of the slice cells in a placed DEF, and the orientation
+of its single-height kit cells."""
 import argparse
 import re
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
 from decimal import Decimal
+from functools import lru_cache
 from pathlib import Path
+
+from .macro_size import LefError, kit_lef, read_sizes
 
 DOUBLE_ROW_UM = Decimal("5.44")
 KIT_ROW_UM = Decimal("2.72")
 SLICE_NAME = re.compile(r"^slice(\d+)_(\w+)$")
 UPPER = "_upper"
+OWN_PREFIX = "efslice__"
 INTEGER = re.compile(r"^-?\d+$")
 UNITS_LINE = re.compile(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s+;$")
 ROW_LINE = re.compile(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)\s+0\s+;$")
 COMPONENTS_LINE = re.compile(r"^COMPONENTS\s+(\d+)\s+;$")
 END_COMPONENTS = re.compile(r"^END\s+COMPONENTS$")
 ORIENTS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
+# A kit row counted from the first (R0) row has VGND below when even and above when odd.
+VGND_BELOW = ("N", "FN")
+VGND_ABOVE = ("FS", "S")
 PLACED = {"PLACED", "FIXED", "FIRM", "COVER"}
 OTHER_ATTRIBUTES = {"EEQMASTER", "SOURCE", "MASKSHIFT", "HALO", "ROUTEHALO", "WEIGHT", "REGION", "PROPERTY",
                     "GENERATE", "FOREIGN"}
@@ -32,6 +40,7 @@ class Row:
     x: int
     y: int
     step: int
+    orient: str
 
 
 @dataclass(frozen=True)
@@ -139,12 +148,13 @@ def read_def(text):
                 units = int(match.group(1))
         elif keyword == "ROW":
             match = ROW_LINE.match(line)
-            if not match:
+            if not match or match.group(5) not in ORIENTS:
                 faults.append(f"line {number}: cannot read row: {line}")
             elif int(match.group(7)) == 0:
                 faults.append(f"line {number}: row has no site step: {line}")
             else:
-                rows.append(Row(match.group(1), int(match.group(3)), int(match.group(4)), int(match.group(7))))
+                rows.append(Row(match.group(1), int(match.group(3)), int(match.group(4)), int(match.group(7)),
+                                match.group(5)))
         elif keyword == "COMPONENTS":
             match = COMPONENTS_LINE.match(line)
             if not match:
@@ -206,14 +216,29 @@ def whole_units(value_um, units):
     return int(value) if value == value.to_integral_value() else None
 
 
-def check_design(design):
-    """(faults, summary) for the slice cells of a design. The summary is None when there are faults."""
+def check_design(design, kit):
+    """(faults, summary) for the slice cells and the single-height kit cells of a design, with the kit
+    LEF's {macro: Size}. The summary is None when there are faults."""
     units = design.units
     double_row = whole_units(DOUBLE_ROW_UM, units)
     kit_row = whole_units(KIT_ROW_UM, units)
     if double_row is None or kit_row is None:
         return [f"UNITS DISTANCE MICRONS {units} cannot give a {DOUBLE_ROW_UM} um double row and a "
                 f"{KIT_ROW_UM} um kit row in whole database units"], None
+
+    slice_faults, slice_summary = check_slices(design, double_row, kit_row)
+    kit_faults, kit_cells = check_kit_rows(design, kit, kit_row)
+    if slice_faults or kit_faults:
+        return slice_faults + kit_faults, None
+    origin_x = min(row.x for row in design.rows)
+    origin_y = min(row.y for row in design.rows)
+    return [], (f"{slice_summary}, {kit_cells} single-height kit cells in the orientation of their kit rows, "
+                f"core origin ({microns(origin_x, units)}, {microns(origin_y, units)}) um")
+
+
+def check_slices(design, double_row, kit_row):
+    """(faults, summary) for the slice cells of a design."""
+    units = design.units
 
     def um(value):
         return f"{microns(value, units)} um"
@@ -292,33 +317,96 @@ def check_design(design):
         faults += differs(column, "height above the slice's double row differs between slices, off the slice pitch",
                           {index: component.y - rows[index] for index, component in found.items()}, um)
 
-    if faults:
-        return faults, None
-    return [], (f"{len(slices)} slices of {len(columns)} columns on the slice pitch and site grid, "
-                f"core origin ({microns(origin_x, units)}, {microns(origin_y, units)}) um")
+    return faults, f"{len(slices)} slices of {len(columns)} columns on the slice pitch and site grid"
 
 
-def check_def(path):
-    """(faults, summary) for a DEF file, with the file named in every fault of reading."""
+def check_kit_rows(design, kit, kit_row):
+    """(faults, count) for every placed single-height kit cell against the rails of its kit row."""
+    units = design.units
+
+    def um(value):
+        return f"{microns(value, units)} um"
+
+    # The rows alternate from an R0 first row, so a first row of any other orientation leaves the
+    # rails unknown.
+    faults = []
+    origin_y = min(row.y for row in design.rows)
+    for row in design.rows:
+        if row.y == origin_y and row.orient != "N":
+            faults.append(f"{row.name} at the core origin is {row.orient}, but the kit rows are counted from an "
+                          f"N (R0) first row")
+
+    count = 0
+    for component in design.components:
+        if not component.placed or component.master.startswith(OWN_PREFIX):
+            continue
+        size = kit.get(component.master)
+        if size is None:
+            faults.append(f"{component.name}: {component.master} is neither our cell nor in the kit LEF")
+            continue
+        if size.height != KIT_ROW_UM:
+            continue
+        count += 1
+        offset = component.y - origin_y
+        if offset < 0:
+            faults.append(f"{component.name}: y {um(component.y)} is below the first kit row at {um(origin_y)}")
+            continue
+        if offset % kit_row:
+            faults.append(f"{component.name}: y {um(component.y)} is not on a kit row, {um(offset)} above the core "
+                          f"origin and not a whole number of {um(kit_row)} kit rows")
+            continue
+        row = offset // kit_row
+        allowed, side = (VGND_BELOW, "below") if row % 2 == 0 else (VGND_ABOVE, "above")
+        if component.orient not in allowed:
+            faults.append(f"{component.name}: {component.master} is {component.orient} on kit row {row} "
+                          f"(y {um(component.y)}), which has VGND {side}, so it must be {' or '.join(allowed)}")
+    return faults, count
+
+
+@lru_cache(maxsize=4)
+def kit_sizes(path, stamp):
+    """The kit LEF's sizes, read once for each state of the file (its stamp), because a test run checks
+    many DEFs against the same 68,000-line LEF."""
+    return read_sizes(path)
+
+
+def check_def(path, kit=None):
+    """(faults, summary) for a DEF file against the kit LEF (FLOW_HOME's unless `kit` names one), with
+    the file named in every fault of reading."""
+    faults = []
     try:
         text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as problem:
-        return [f"{path}: cannot be read ({problem})"], None
-    try:
         design = read_def(text)
+    except (OSError, UnicodeDecodeError) as problem:
+        faults.append(f"{path}: cannot be read ({problem})")
     except DefError as problem:
-        return [f"{path}: {fault}" for fault in problem.args[0]], None
-    return check_design(design)
+        faults += [f"{path}: {fault}" for fault in problem.args[0]]
+
+    try:
+        kit = Path(kit) if kit else kit_lef()
+        stat = kit.stat()
+        sizes = kit_sizes(kit.resolve(), (stat.st_mtime_ns, stat.st_size))
+    except OSError as problem:
+        faults.append(f"{kit}: cannot be read ({problem})")
+    except LefError as problem:
+        faults += problem.faults
+
+    if faults:
+        return faults, None
+    return check_design(design, sizes)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m efslice.datapath.pitch",
                                      description="Check the slice cells of a placed DEF against the slice pitch, "
-                                                 "the site grid and their columns.")
+                                                 "the site grid and their columns, and the orientation of its "
+                                                 "single-height kit cells against their kit rows.")
     parser.add_argument("def_file", metavar="DEF")
-    path = parser.parse_args(argv).def_file
+    parser.add_argument("--kit-lef", help="the kit's cell LEF (default: the sky130hd platform's in FLOW_HOME)")
+    arguments = parser.parse_args(argv)
+    path = arguments.def_file
 
-    faults, summary = check_def(path)
+    faults, summary = check_def(path, arguments.kit_lef)
     for fault in faults:
         print(f"pitch: {fault}")
     if faults:
