@@ -4,12 +4,35 @@ from pathlib import Path
 import pytest
 
 from efslice.datapath import block, proof, slices
+from efslice.datapath.macro_size import LefError, kit_lef
 from efslice.datapath.slices import COLUMNS, Column
 
 ROOT = Path(__file__).resolve().parents[1]
 MODELS = sorted((ROOT / "cells").glob("*/efslice__*.v"))
 RTL = ROOT / "rtl" / "dp8.v"
 INSTANCE = re.compile(r"^\s*(\S+)\s+(\S+)\s+\((.*)\);$")
+SIZED = slices.sized(cells=ROOT / "cells")
+
+
+def cells_with(tmp_path, name=None, old=None, new=None):
+    """A copy of our cell LEFs, with one edit to the LEF of cell `name`."""
+    cells = tmp_path / "cells"
+    for lef in (ROOT / "cells").glob("*/efslice__*.lef"):
+        copy = cells / lef.parent.name / lef.name
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        text = lef.read_text()
+        if lef.parent.name == name:
+            assert text.count(old) == 1, old
+            text = text.replace(old, new)
+        copy.write_text(text)
+    return cells
+
+
+def width_of(tmp_path, name, sites):
+    """A copy of our cell LEFs with cell `name` `sites` sites wide."""
+    lef = ROOT / "cells" / name / f"efslice__{name}.lef"
+    old = re.search(r"SIZE \S+ BY", lef.read_text()).group(0)
+    return cells_with(tmp_path, name, old, f"SIZE {sites * 0.46:.3f} BY")
 
 
 def instances(text):
@@ -37,44 +60,221 @@ def test_every_slice_holds_the_same_columns_and_no_tap_in_the_netlist():
 
 
 def test_slices_stack_on_double_rows_with_columns_in_line():
-    first = {placement.name.split("_", 1)[1]: placement for placement in slices.placements(0)}
+    first = {placement.name.split("_", 1)[1]: placement for placement in slices.placements(0, SIZED)}
     assert (first["select"].x - slices.CORE[0]) % slices.SITE_NM == 0
     assert (first["select"].y - slices.CORE[1]) % slices.DOUBLE_ROW_NM == 0
     for bit in range(1, slices.BITS):
-        for placement in slices.placements(bit):
+        for placement in slices.placements(bit, SIZED):
             column = first[placement.name.split("_", 1)[1]]
             assert (placement.x, placement.y - column.y) == (column.x, bit * slices.DOUBLE_ROW_NM)
-    taps = [p for p in slices.placements(3) if p.master == slices.TAP]
+    taps = [p for p in slices.placements(3, SIZED) if p.master == slices.TAP]
     assert [(p.orientation, p.y - taps[0].y) for p in taps] == [("R0", 0), ("MX", slices.KIT_ROW_NM)]
 
 
 def test_tap_reach_of_the_slice():
-    assert slices.tap_reach() == 24 * slices.SITE_NM
+    assert slices.tap_reach(SIZED) == 24 * slices.SITE_NM
 
 
 def test_tap_reach_at_14_um_passes_and_one_site_past_fails_on_either_side():
-    tap = Column("tap", slices.TAP, 1)
+    tap = Column("tap", slices.TAP, sites=1)
     reach = slices.TAP_REACH_NM // slices.SITE_NM
-    wide = Column("wide", "efslice__a22oi_2", reach)
-    one = Column("one", "efslice__inv_4", 1)
+    wide = Column("wide", "efslice__a22oi_2", sites=reach)
+    one = Column("one", "efslice__inv_4", sites=1)
     assert slices.tap_reach((wide, tap)) == reach * slices.SITE_NM
     assert slices.tap_reach((tap, wide)) == reach * slices.SITE_NM
-    for columns in ((wide, one, tap), (tap, one, wide)):
-        with pytest.raises(slices.SliceError, match="14.26 um from the tap column"):
-            slices.tap_reach(columns)
+    with pytest.raises(slices.SliceError, match=r"^column wide \(efslice__a22oi_2\) has its far edge 14.26 um from "
+                                                r"the tap column, past 14 um$"):
+        slices.tap_reach((wide, one, tap))
+    with pytest.raises(slices.SliceError, match=r"^column wide \(efslice__a22oi_2\) has its far edge 14.26 um"):
+        slices.tap_reach((tap, one, wide))
+
+
+def test_tap_reach_names_every_column_past_it_and_only_those():
+    tap = Column("tap", slices.TAP, sites=1)
+    near = Column("near", "efslice__inv_4", sites=30)
+    far = Column("far", "efslice__nand3_2", sites=1)
+    left = Column("left", "efslice__a22oi_2", sites=31)
+    with pytest.raises(slices.SliceError) as caught:
+        slices.tap_reach((left, tap, near, far))
+    assert str(caught.value).splitlines() == [
+        "column left (efslice__a22oi_2) has its far edge 14.26 um from the tap column, past 14 um",
+        "column far (efslice__nand3_2) has its far edge 14.26 um from the tap column, past 14 um"]
 
 
 def test_a_slice_without_one_tap_column_fails():
     with pytest.raises(slices.SliceError, match="exactly one tap column, not 0"):
-        slices.tap_reach(tuple(column for column in COLUMNS if not column.physical))
+        slices.tap_reach(tuple(column for column in SIZED if not column.physical))
     with pytest.raises(slices.SliceError, match="not 2"):
-        slices.tap_reach(COLUMNS + (Column("tap_2", slices.TAP, 1),))
+        slices.tap_reach(SIZED + (Column("tap_2", slices.TAP, sites=1),))
+
+
+def test_an_unsized_column_fails():
+    with pytest.raises(slices.SliceError, match=r"column select has no width \(take the columns from sized\(\)\)"):
+        slices.placements(0, COLUMNS)
+
+
+# column widths from the LEFs
+def test_column_widths_come_from_the_lef_sizes():
+    assert [column.master for column in SIZED] == [column.master for column in COLUMNS]
+    assert [column.pins for column in SIZED] == [column.pins for column in COLUMNS]
+    assert {column.name: column.sites for column in SIZED} == {"select": 14, "tap": 1, "invert": 5, "nand": 8,
+                                                                "xnor": 11}
+    assert slices.column_sites(SIZED) == {"select": 0, "tap": 14, "invert": 15, "nand": 20, "xnor": 28}
+    assert slices.slice_width(SIZED) == 39
+
+
+def test_a_wider_inv_4_moves_the_columns_after_it(tmp_path):
+    columns = slices.sized(cells=width_of(tmp_path, "inv_4", 6))
+    assert slices.column_sites(columns) == {"select": 0, "tap": 14, "invert": 15, "nand": 21, "xnor": 29}
+    before = {p.name: p.x for p in slices.placements(4, SIZED)}
+    after = {p.name: p.x for p in slices.placements(4, columns)}
+    assert {name: after[name] - before[name] for name in before} == {
+        "slice4_select": 0, "slice4_tap_lower": 0, "slice4_tap_upper": 0, "slice4_invert": 0,
+        "slice4_nand": slices.SITE_NM, "slice4_xnor": slices.SITE_NM}
+
+
+@pytest.mark.parametrize("size", ["2.310", "2.299", "2.530", "0.460001"])
+def test_a_width_off_the_site_grid_fails(tmp_path, size):
+    cells = cells_with(tmp_path, "inv_4", "SIZE 2.300 BY", f"SIZE {size} BY")
+    with pytest.raises(slices.SliceError) as caught:
+        slices.sized(cells=cells)
+    assert str(caught.value) == (f"{cells / 'inv_4' / 'efslice__inv_4.lef'}: efslice__inv_4 is {size} um wide, "
+                                 f"not a whole number of 0.46 um sites")
+
+
+def test_a_cell_with_no_width_fails(tmp_path):
+    cells = cells_with(tmp_path, "inv_4", "SIZE 2.300 BY", "SIZE 0.000 BY")
+    with pytest.raises(slices.SliceError, match=r"efslice__inv_4.lef: efslice__inv_4 has no width$"):
+        slices.sized(cells=cells)
+
+
+@pytest.mark.parametrize("height", ["2.720", "5.450", "10.880"])
+def test_a_cell_that_is_not_one_double_row_high_fails(tmp_path, height):
+    cells = cells_with(tmp_path, "nand3_2", "BY 5.440 ;", f"BY {height} ;")
+    with pytest.raises(slices.SliceError, match=rf"efslice__nand3_2.lef: efslice__nand3_2 is {height} um high, "
+                                                r"not 5.44 um$"):
+        slices.sized(cells=cells)
+
+
+def test_missing_cell_lef_fails_naming_it(tmp_path):
+    cells = cells_with(tmp_path)
+    (cells / "o21ai_2" / "efslice__o21ai_2.lef").unlink()
+    with pytest.raises(LefError, match=rf"^{re.escape(str(cells / 'o21ai_2' / 'efslice__o21ai_2.lef'))}: cannot be "
+                                       r"read"):
+        slices.sized(cells=cells)
+
+
+def test_garbled_cell_lef_fails_naming_it(tmp_path):
+    cells = cells_with(tmp_path, "a22oi_2", "SIZE 6.440 BY 5.440 ;", "SIZE 6.440 BY 5.440")
+    path = cells / "a22oi_2" / "efslice__a22oi_2.lef"
+    with pytest.raises(LefError, match=rf"^{re.escape(str(path))}: line \d+: cannot read size: SIZE 6.440 BY 5.440$"):
+        slices.sized(cells=cells)
+
+
+def test_cell_lef_without_its_macro_fails(tmp_path):
+    cells = cells_with(tmp_path, "inv_4", "MACRO efslice__inv_4\n", "MACRO efslice__inv_8\n")
+    cells_lef = cells / "inv_4" / "efslice__inv_4.lef"
+    cells_lef.write_text(cells_lef.read_text().replace("END efslice__inv_4\n", "END efslice__inv_8\n"))
+    with pytest.raises(slices.SliceError, match=r"efslice__inv_4.lef: no MACRO efslice__inv_4 for column invert$"):
+        slices.sized(cells=cells)
+
+
+def kit_with_tap(tmp_path, width):
+    text = kit_lef().read_text()
+    start = text.index("MACRO sky130_fd_sc_hd__tapvpwrvgnd_1\n")
+    old = "  SIZE  0.460000 BY  2.720000 ;"
+    assert text.index(old, start) < text.index("END sky130_fd_sc_hd__tapvpwrvgnd_1", start)
+    path = tmp_path / "kit.lef"
+    path.write_text(text[:start] + text[start:].replace(old, f"  SIZE {width} BY 2.72 ;", 1))
+    return path
+
+
+def test_tap_width_comes_from_the_kit_lef(tmp_path):
+    columns = slices.sized(cells=ROOT / "cells", kit=kit_with_tap(tmp_path, "0.92"))
+    assert slices.column_sites(columns) == {"select": 0, "tap": 14, "invert": 16, "nand": 21, "xnor": 29}
+    with pytest.raises(slices.SliceError, match=r"kit.lef: sky130_fd_sc_hd__tapvpwrvgnd_1 is 0.5 um wide, not a "
+                                                r"whole number of 0.46 um sites$"):
+        slices.sized(cells=ROOT / "cells", kit=kit_with_tap(tmp_path, "0.5"))
+
+
+def test_missing_kit_lef_or_flow_home_fails(tmp_path, monkeypatch):
+    with pytest.raises(LefError, match=rf"^{re.escape(str(tmp_path / 'nokit.lef'))}: cannot be read"):
+        slices.sized(cells=ROOT / "cells", kit=tmp_path / "nokit.lef")
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(LefError, match="FLOW_HOME is not set"):
+        slices.sized(cells=ROOT / "cells")
+
+
+# the generator's checks of a sized slice
+def generate(tmp_path, cells):
+    out = tmp_path / "out"
+    code = block.main(["--out", str(out), "--cells", str(cells)])
+    return code, sorted(path.name for path in out.glob("*"))
+
+
+@pytest.mark.parametrize("name, sites, column", [("nand3_2", 15, "xnor (efslice__o21ai_2)"),
+                                                  ("o21ai_2", 18, "xnor (efslice__o21ai_2)"),
+                                                  ("a22oi_2", 31, "select (efslice__a22oi_2)")])
+def test_a_cell_pushed_past_14_um_from_the_tap_fails_the_generator(tmp_path, capsys, name, sites, column):
+    code, written = generate(tmp_path / "past", width_of(tmp_path / "past", name, sites))
+    assert (code, written) == (1, [])
+    assert capsys.readouterr().err == (f"dp8: column {column} has its far edge 14.26 um from the tap column, past "
+                                       f"14 um\n")
+
+    # one site narrower reaches 13.8 um and passes
+    code, written = generate(tmp_path / "at", width_of(tmp_path / "at", name, sites - 1))
+    assert (code, written) == (0, ["netlist.v", "place.tcl"])
+
+
+@pytest.mark.parametrize("first_site, first_double_row, fault", [
+    (103, 2, None),
+    (104, 2, "the slices, 39 sites wide, end at x 70.38 um, right of the core's edge at 69.92 um"),
+    (0, 2, None),
+    (-1, 2, "the slices start at x 4.14 um, left of the core's edge at 4.6 um"),
+    (20, 4, None),
+    (20, 5, "slice 7 ends at y 76.16 um, above the core's edge at 70.72 um"),
+    (20, 0, None),
+    (20, -1, "slice 0 starts at y 0 um, below the core's edge at 5.44 um")])
+def test_a_slice_out_of_the_core_fails(monkeypatch, first_site, first_double_row, fault):
+    monkeypatch.setattr(slices, "FIRST_SITE", first_site)
+    monkeypatch.setattr(slices, "FIRST_DOUBLE_ROW", first_double_row)
+    if fault is None:
+        slices.check(SIZED)
+    else:
+        with pytest.raises(slices.SliceError) as caught:
+            slices.check(SIZED)
+        assert str(caught.value) == fault
+
+
+def test_generator_lists_every_fault(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(slices, "FIRST_SITE", 100)
+    code, written = generate(tmp_path, width_of(tmp_path, "nand3_2", 15))
+    assert (code, written) == (1, [])
+    assert capsys.readouterr().err.splitlines() == [
+        "dp8: column xnor (efslice__o21ai_2) has its far edge 14.26 um from the tap column, past 14 um",
+        "dp8: the slices, 46 sites wide, end at x 71.76 um, right of the core's edge at 69.92 um"]
+
+
+def test_generator_with_a_missing_lef_fails_naming_it(tmp_path, capsys):
+    cells = cells_with(tmp_path)
+    (cells / "inv_4" / "efslice__inv_4.lef").unlink()
+    code, written = generate(tmp_path, cells)
+    assert (code, written) == (1, [])
+    assert capsys.readouterr().err.startswith(f"dp8: {cells / 'inv_4' / 'efslice__inv_4.lef'}: cannot be read")
+
+
+def test_place_script_reads_the_lefs_the_widths_came_from(tmp_path):
+    cells = width_of(tmp_path, "inv_4", 6)
+    text = block.place_script(slices.sized(cells=cells), cells)
+    assert f"read_lef {cells}/inv_4/efslice__inv_4.lef" in text
+    assert "read_lef cells/" not in text
+    assert "read_lef cells/inv_4/efslice__inv_4.lef" in block.place_script(SIZED)
 
 
 def test_place_script_places_every_slice_instance_by_lower_left_corner():
-    text = block.place_script()
+    text = block.place_script(SIZED)
     placed = re.findall(r"place_inst -name (\S+) -location \{(\S+) (\S+)\} -orientation (\S+) -status FIRM", text)
-    expected = [p for bit in range(slices.BITS) for p in slices.placements(bit)]
+    expected = [p for bit in range(slices.BITS) for p in slices.placements(bit, SIZED)]
     assert [(name, float(x), float(y), orientation) for name, x, y, orientation in placed] == \
         [(p.name, p.x / 1000, p.y / 1000, p.orientation) for p in expected]
     assert "-origin" not in text.split("# bit slices")[1]

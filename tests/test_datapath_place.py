@@ -1,20 +1,24 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from efslice.datapath import block, pitch
+from efslice.datapath import block, pitch, slices
+from efslice.datapath.macro_size import kit_lef, read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 FLOOR = "initialize_floorplan -site unithd -additional_sites efslice_dh"
+COMMITTED = ROOT / "tests" / "cases" / "pitch" / "dp8_placed.def"
 
 
-def run_script(tmp_path, edit=lambda text: text):
+def run_script(tmp_path, edit=lambda text: text, cells=Path("cells")):
     """Run the placement script from a copy in tmp_path, with the DEF written there too."""
     assert shutil.which("openroad"), "openroad is not on PATH"
-    text = block.place_script().replace(block.PLACED_DEF, str(tmp_path / "placed.def"))
+    columns = slices.sized(cells=ROOT / cells)
+    text = block.place_script(columns, cells).replace(block.PLACED_DEF, str(tmp_path / "placed.def"))
     text = text.replace("file mkdir build/dp8", f"file mkdir {tmp_path}")
     (tmp_path / "netlist.v").write_text(block.netlist())
     (tmp_path / "place.tcl").write_text(edit(text))
@@ -29,6 +33,59 @@ def test_placed_slices_pass_the_pitch_checker(tmp_path):
     faults, summary = pitch.check_def(tmp_path / "placed.def")
     assert faults == []
     assert summary.startswith("8 slices of 6 columns")
+
+
+def placed_components(path):
+    return [line for line in path.read_text().splitlines() if line.startswith("    - ") and "+ FIXED" in line]
+
+
+def test_committed_placement_case_is_what_the_script_places(tmp_path):
+    # tests/cases/pitch/dp8_placed.def stands for the committed placement in the pitch checker's cases
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert placed_components(tmp_path / "placed.def") == placed_components(COMMITTED)
+    assert len(placed_components(COMMITTED)) == 6 * slices.BITS
+
+
+def overlaps(path, lefs):
+    """Pairs of slice cells in one kit row of a DEF whose LEF outlines overlap."""
+    sizes = {}
+    for lef in lefs:
+        sizes.update(read_sizes(lef))
+    boxes = []
+    for line in placed_components(path):
+        name, master, x, y = re.match(r"    - (\S+) (\S+) \+ FIXED \( (\d+) (\d+) \)", line).groups()
+        size = sizes[master]
+        boxes.append((name, int(x), int(y), int(x) + int(size.width * 1000), int(y) + int(size.height * 1000)))
+    return [(a[0], b[0]) for index, a in enumerate(boxes) for b in boxes[index + 1:]
+            if a[1] < b[3] and b[1] < a[3] and a[2] < b[4] and b[2] < a[4]]
+
+
+def test_a_wider_inv_4_moves_the_later_columns_and_passes(tmp_path):
+    cells = tmp_path / "cells"
+    for lef in (ROOT / "cells").glob("*/efslice__*.lef"):
+        (cells / lef.parent.name).mkdir(parents=True)
+        (cells / lef.parent.name / lef.name).write_text(lef.read_text().replace("SIZE 2.300 BY", "SIZE 2.760 BY"))
+    assert "SIZE 2.760 BY" in (cells / "inv_4" / "efslice__inv_4.lef").read_text()
+
+    result = run_script(tmp_path, cells=cells)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    faults, summary = pitch.check_def(tmp_path / "placed.def")
+    assert faults == []
+    assert summary.startswith("8 slices of 6 columns")
+
+    def xs(path):
+        return {re.match(r"    - (\S+)", line).group(1): int(re.search(r"\( (\d+) ", line).group(1))
+                for line in placed_components(path)}
+
+    moved = {name: x - xs(COMMITTED)[name] for name, x in xs(tmp_path / "placed.def").items()}
+    assert {name.split("_", 1)[1]: shift for name, shift in moved.items()} == {
+        "select": 0, "tap_lower": 0, "tap_upper": 0, "invert": 0, "nand": 460, "xnor": 460}
+
+    # the committed placement with this LEF is the overlap that the typed widths let through
+    lefs = [*cells.glob("*/*.lef"), kit_lef()]
+    assert overlaps(tmp_path / "placed.def", lefs) == []
+    assert overlaps(COMMITTED, lefs) == [(f"slice{index}_invert", f"slice{index}_nand") for index in range(8)]
 
 
 def test_first_kit_row_flipped_stops_the_script(tmp_path):

@@ -1,5 +1,9 @@
 """The dp8 block as bit slices: columns, tree, registers and where the slices sit."""
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from decimal import Decimal
+from pathlib import Path
+
+from .macro_size import kit_lef, read_sizes
 
 BITS = 8
 SITE_NM = 460
@@ -9,6 +13,7 @@ TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
 TIE = "sky130_fd_sc_hd__conb_1"
 TAP_REACH_NM = 14000
+OWN_PREFIX = "efslice__"
 
 # floorplan, in nm; the core is a whole number of sites wide and of double rows high
 DIE = (0, 0, 74520, 76160)
@@ -23,22 +28,23 @@ FIRST_DOUBLE_ROW = 2
 class Column:
     name: str
     master: str
-    sites: int
     pins: dict = field(default_factory=dict)
+    sites: int | None = None
 
     @property
     def physical(self):
         return self.master == TAP
 
 
-# One bit, left to right. {i} is the bit. The tap column stays within 14 um of every cell of the slice.
+# One bit, left to right. {i} is the bit. Each column is as wide as its master's LEF SIZE, which
+# sized() reads, and the tap column must stay within 14 um of every cell of the slice.
 COLUMNS = (
-    Column("select", "efslice__a22oi_2", 14,
+    Column("select", "efslice__a22oi_2",
            {"A1": "a_q[{i}]", "A2": "sel_q", "B1": "b_q[{i}]", "B2": "sel_n", "Y": "y_n[{i}]"}),
-    Column("tap", TAP, 1),
-    Column("invert", "efslice__inv_4", 5, {"A": "y_n[{i}]", "Y": "y[{i}]"}),
-    Column("nand", "efslice__nand3_2", 8, {"A": "y[{i}]", "B": "c_q[{i}]", "C": "c_q[{i}]", "Y": "t[{i}]"}),
-    Column("xnor", "efslice__o21ai_2", 11, {"A1": "y[{i}]", "A2": "c_q[{i}]", "B1": "t[{i}]", "Y": "e[{i}]"}),
+    Column("tap", TAP),
+    Column("invert", "efslice__inv_4", {"A": "y_n[{i}]", "Y": "y[{i}]"}),
+    Column("nand", "efslice__nand3_2", {"A": "y[{i}]", "B": "c_q[{i}]", "C": "c_q[{i}]", "Y": "t[{i}]"}),
+    Column("xnor", "efslice__o21ai_2", {"A1": "y[{i}]", "A2": "c_q[{i}]", "B1": "t[{i}]", "Y": "e[{i}]"}),
 )
 
 
@@ -84,36 +90,126 @@ def registers():
     return found
 
 
-def column_sites():
-    """Each column's x in sites from the slice's left edge."""
-    x, places = 0, {}
-    for column in COLUMNS:
-        places[column.name] = x
-        x += column.sites
-    return places
-
-
-def slice_width():
-    return sum(column.sites for column in COLUMNS)
-
-
 class SliceError(ValueError):
     pass
 
 
-def tap_reach(columns=COLUMNS):
+# column widths
+def cell_lef(master, cells):
+    return Path(cells) / master.removeprefix(OWN_PREFIX) / f"{master}.lef"
+
+
+def sized(columns=COLUMNS, cells=Path("cells"), kit=None):
+    """The columns with their widths in sites, each from its master's LEF SIZE.
+
+    Our cells come from cells/NAME/efslice__NAME.lef and must be one double row high, the kit's from
+    its cell LEF (FLOW_HOME's, unless `kit` names another) and one kit row high.
+    """
+    read = {}
+    found = []
+    for column in columns:
+        if column.master.startswith(OWN_PREFIX):
+            path, height = cell_lef(column.master, cells), DOUBLE_ROW_NM
+        else:
+            path, height = Path(kit) if kit else kit_lef(), KIT_ROW_NM
+        if path not in read:
+            read[path] = read_sizes(path)
+        size = read[path].get(column.master)
+        if size is None:
+            raise SliceError(f"{path}: no MACRO {column.master} for column {column.name}")
+
+        width_nm, height_nm = size.width * 1000, size.height * 1000
+        if height_nm != height:
+            raise SliceError(f"{path}: {column.master} is {size.height} um high, not {Decimal(height) / 1000} um")
+        if width_nm == 0:
+            raise SliceError(f"{path}: {column.master} has no width")
+        if width_nm % SITE_NM:
+            raise SliceError(f"{path}: {column.master} is {size.width} um wide, not a whole number of "
+                             f"{Decimal(SITE_NM) / 1000} um sites")
+        found.append(replace(column, sites=int(width_nm // SITE_NM)))
+    return tuple(found)
+
+
+def widths(columns):
+    for column in columns:
+        if column.sites is None:
+            raise SliceError(f"column {column.name} has no width (take the columns from sized())")
+    return [column.sites for column in columns]
+
+
+def column_sites(columns):
+    """Each column's x in sites from the slice's left edge."""
+    x, places = 0, {}
+    for column, sites in zip(columns, widths(columns)):
+        places[column.name] = x
+        x += sites
+    return places
+
+
+def slice_width(columns):
+    return sum(widths(columns))
+
+
+# checks of a sized slice
+def tap_reach(columns):
     """The farthest any cell edge of the slice lies from its tap column, in nm."""
     taps = [index for index, column in enumerate(columns) if column.physical]
     if len(taps) != 1:
         raise SliceError(f"a slice needs exactly one tap column, not {len(taps)}")
-    left = sum(column.sites for column in columns[:taps[0]])
-    right = left + columns[taps[0]].sites
-    width = sum(column.sites for column in columns)
-    reach = max(left, width - right) * SITE_NM
-    if reach > TAP_REACH_NM:
-        raise SliceError(f"a cell of the slice lies {reach / 1000:.2f} um from the tap column, "
-                         f"past {TAP_REACH_NM / 1000:g} um")
+    starts = column_sites(columns)
+    tap = columns[taps[0]]
+    left, right = starts[tap.name], starts[tap.name] + tap.sites
+
+    faults, reach = [], 0
+    for column in columns:
+        if column is tap:
+            continue
+        start = starts[column.name]
+        distance = (left - start if start < left else start + column.sites - right) * SITE_NM
+        reach = max(reach, distance)
+        if distance > TAP_REACH_NM:
+            faults.append(f"column {column.name} ({column.master}) has its far edge {distance / 1000:.2f} um from "
+                          f"the tap column, past {TAP_REACH_NM / 1000:g} um")
+    if faults:
+        raise SliceError("\n".join(faults))
     return reach
+
+
+def block_corners(columns):
+    """Lower-left and upper-right corners of the slice block in nm."""
+    left = CORE[0] + FIRST_SITE * SITE_NM
+    bottom = CORE[1] + FIRST_DOUBLE_ROW * DOUBLE_ROW_NM
+    return (left, bottom), (left + slice_width(columns) * SITE_NM, bottom + BITS * DOUBLE_ROW_NM)
+
+
+def check_core(columns):
+    """Fail when any slice leaves the core."""
+    (left, bottom), (right, top) = block_corners(columns)
+    faults = []
+    if left < CORE[0]:
+        faults.append(f"the slices start at x {left / 1000:g} um, left of the core's edge at {CORE[0] / 1000:g} um")
+    if right > CORE[2]:
+        faults.append(f"the slices, {slice_width(columns)} sites wide, end at x {right / 1000:g} um, right of the "
+                      f"core's edge at {CORE[2] / 1000:g} um")
+    if bottom < CORE[1]:
+        faults.append(f"slice 0 starts at y {bottom / 1000:g} um, below the core's edge at {CORE[1] / 1000:g} um")
+    if top > CORE[3]:
+        faults.append(f"slice {BITS - 1} ends at y {top / 1000:g} um, above the core's edge at "
+                      f"{CORE[3] / 1000:g} um")
+    if faults:
+        raise SliceError("\n".join(faults))
+
+
+def check(columns):
+    """Every fault of a sized slice against its tap column and the core, in one SliceError."""
+    faults = []
+    for step in (tap_reach, check_core):
+        try:
+            step(columns)
+        except SliceError as error:
+            faults.append(str(error))
+    if faults:
+        raise SliceError("\n".join(faults))
 
 
 @dataclass(frozen=True)
@@ -125,13 +221,14 @@ class Placement:
     orientation: str
 
 
-def placements(slice_index):
+def placements(slice_index, columns):
     """Lower-left corner in nm of every instance of one slice, the tap column as a kit tap in each row."""
-    left = CORE[0] + FIRST_SITE * SITE_NM
-    bottom = CORE[1] + (FIRST_DOUBLE_ROW + slice_index) * DOUBLE_ROW_NM
+    (left, bottom), _ = block_corners(columns)
+    bottom += slice_index * DOUBLE_ROW_NM
+    starts = column_sites(columns)
     found = []
-    for column in COLUMNS:
-        x = left + column_sites()[column.name] * SITE_NM
+    for column in columns:
+        x = left + starts[column.name] * SITE_NM
         if column.physical:
             found.append(Placement(f"slice{slice_index}_{column.name}_lower", column.master, x, bottom, "R0"))
             found.append(Placement(f"slice{slice_index}_{column.name}_upper", column.master, x,
