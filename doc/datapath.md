@@ -19,8 +19,9 @@ self-checking testbench.
 
 Each bit is one slice, exactly one double row (5.44 um) high, and slice i sits in the double row
 above slice i - 1. The cells of a slice stand in fixed columns, so a column has the same x in every
-slice and the vertical nets (sel_q, sel_n) run straight down the block. A slice is 39 sites
-(17.94 um) wide.
+slice and the vertical nets (sel_q, sel_n) run straight down the block. A column is as wide as
+its cell's LEF SIZE, so a wider cell moves every column to its right. With the current cells a slice
+is 39 sites (17.94 um) wide.
 
 | Column | Cell | Sites | x in the slice (sites) | Function |
 |---|---|---|---|---|
@@ -34,6 +35,14 @@ The slice is wider than the 13.3 um that tapcell leaves between taps, so every s
 tap column: a kit tap in the lower row (R0) and one in the upper row (MX) at the same x. No cell edge
 of the slice lies more than 11.04 um from it, inside the kit's 14 um. The taps are physical
 instances only, so they stay out of the netlist and its equivalence proof.
+
+The Sites column above is what the cells' LEFs give today. The description names only each
+column's cell and pins, and the generator reads the widths from `cells/NAME/efslice__NAME.lef` and,
+for the tap, from the kit's cell LEF in the sky130hd platform
+(`$FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`, which the placement script reads
+too). It stops, naming the file, when a LEF is missing or cannot be read, or when a SIZE is not a
+whole number of 0.46 um sites or not one double row (one kit row for the tap) high. It also stops, naming the column and its cell, when
+any cell edge lies more than 14 um from the tap column, and when a slice would leave the core.
 
 ## The eq and zero trees
 
@@ -133,9 +142,27 @@ kit row. It creates the slices' taps, places every slice instance FIRM by its lo
 
 ## Pitch checker
 
-`python -m efslice.datapath.pitch build/dp8/placed.def` reads only the placed DEF. It takes slice and
+`python -m efslice.datapath.pitch build/dp8/placed.def` reads the placed DEF and, for the height of
+each kit cell, the kit's cell LEF (FLOW_HOME's, or the file given with `--kit-lef`). It takes slice and
 column from each instance name (slice3_nand is the nand column of slice 3) and compares the slices
 with each other, never with the description. It fails when a cell is off its slice's double row,
 when its x is not a whole number of sites from the core origin, or when the cells of one column
 differ in x. `make check` runs it on every build, and the slice_widened fault (one slice one site
 wider from its second column on) must be caught by its message.
+
+The checker also holds every placed single-height kit cell (the slice taps now, and the registers,
+fill and tie once the routed flow places them) to the rails of its kit row. The kit rows alternate
+from the first row, which must be R0 (N in the DEF), and are counted from the core origin.
+
+| Kit row | Rails | Orientations that fit |
+|---|---|---|
+| even (0, 2, ...) | VGND below, VPWR above | N, FN |
+| odd (1, 3, ...) | VGND above, VPWR below | FS, S |
+
+A kit cell flipped the other way puts its VPWR strip on a ground rail. check_placement does not
+notice this, and neither does the column check when every slice has the same mistake (lower tap MX,
+upper tap R0 in all eight slices), so the checker names each such instance. It also fails on a placed
+kit cell that is not on a kit row, on a master that is neither ours (efslice__) nor in the kit LEF,
+and on a first row that is not N. Our double cells and the kit's few double-height cells are not held
+to this rule. The double cells sit on even kit rows, which check_placement and the slice pitch check
+already require.
