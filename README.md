@@ -19,7 +19,7 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, copies the views into `cells/NAME/`, writes dp8's netlist and placement script into `flow/dp8/` with the placed DEF in `build/dp8/`, and writes the effort page `doc/effort.md` from the extracted cells |
-| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views rebuilt into `build/`, dp8 proved, placed and pitch-checked, the effort bench on the cells' extraction, then `signoff run signoff/efslice.toml` |
+| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views rebuilt into `build/`, our poly.7 check on every cell's GDS, dp8 proved, placed and pitch-checked, the effort bench on the cells' extraction, then `signoff run signoff/efslice.toml` |
 
 `make cell CELL=nand3_2` rebuilds one cell while working on it, and `make gds`
 redraws every cell's GDS alone. `make datapath` writes dp8's netlist and
@@ -82,6 +82,16 @@ device fixed and sizes the free devices of each path into what is left of R.
 It stops, naming the path, when the fixed devices leave no budget or a path
 still lies above R (nand3_2 with A = 1 fails, A = 2 gives B = C = 4).
 
+Fingers that share a diffusion edge must be equally wide (see poly.7 below), so a
+spec can pair two devices in `[equal_fingers]`. The sizer then raises the narrower
+fingers of the pair to the width of the wider ones, and each device keeps its finger
+count. o21ai_2 pairs the pfets of B1 and A2, and a21oai_2 those of C1 and A1, so at the
+measured beta B1 and C1 are drawn as two 1.89 um fingers where the sizer asks for two of
+1.42 um. A fixed width override would not do, because the finger counts change with beta.
+At 2.5 and 4.5 the sizer's own widths are already equal, while a fixed B1 of 1.3334
+reference widths would give 2 x 1.40 um beside 2.10 um at 2.5 and 3 x 1.68 um beside
+1.89 um at 4.5.
+
 The drive bench (`benches/drive/`) checks the sized cells on the extracted
 netlists. It measures every arc's effective resistance in its slowest side state
 against inv_4 scaled to the cell's drive, and sign-off runs it at tt and ss
@@ -110,7 +120,11 @@ double row high with a kit tap column, and an eq and a zero tree built on the
 NAND3-NOR2 path. `efslice/datapath/slices.py` describes it, and `make datapath`
 writes the netlist and placement script from that description, proves the
 netlist equal to the RTL with Yosys, places the slices with OpenROAD and runs
-the pitch checker on the placed DEF. `python -m efslice.datapath.path` prints
+the pitch checker on the placed DEF. Each column is as wide as its cell's LEF
+SIZE, and the generator stops when a cell lies more than 14 um from the slice's
+tap column or a slice leaves the core. The pitch checker also holds every
+single-height kit cell to the orientation of its kit row (N or FN where VGND is
+below, FS or S where it is above). `python -m efslice.datapath.path` prints
 the sizing table of the slowest path. `doc/datapath.md` explains the slices, the
 trees, the floorplan and the table. The routed block comes in a later stage.
 
@@ -175,6 +189,49 @@ long and holds a 0.17 um contact centred on a track crossing, and a shorter
 shape counts as a pad. Sign-off does not judge this, so `efslice build` checks
 the LEF of every cell it writes (`python -m efslice.pin_grid LEF...` runs the
 same check alone).
+
+## poly.7 on P diffusion
+
+Two fingers that share a diffusion edge sit 0.31 um apart (gate edge to gate edge), which
+cannot hold the 0.25 um source/drain length that poly.7 wants beside each gate where the
+diffusion steps in width. So the column drawer (`efslice/layout/columns.py`) refuses a plan
+with fingers of different widths on one shared edge, naming the cell, both devices and the
+columns.
+
+Sign-off's DRC does not judge poly.7 on our PMOS. Magic's sky130A tech file applies it to
+pfet, scpfet and ppu but not to pfethvt, and sign-off's KLayout deck has no poly.7. The
+pending row `library:drc:poly_7` stays open for that, and our own check stands in for
+P diffusion: `make poly7` (a stage of `make check`) runs `python -m efslice.poly7` on every
+cell's GDS. For every gate in P diffusion, of any threshold type, it asks that P diffusion
+cover the 0.25 um strip beside each source/drain edge along the gate's whole width. NMOS
+stays with sign-off, whose Magic deck applies poly.7 to nfet.
+
+As a second method, the kit's full KLayout deck (`sky130A.lydrc`) was run once on a copy
+with its front-end section switched on (`FEOL = true`), on each built cell:
+
+| Cell | Ours, first drawn | Kit deck, first drawn | Ours, now | Kit deck, now |
+|---|---|---|---|---|
+| inv_4 | 0 | 0 | 0 | 0 |
+| nand3_2 | 0 | 0 | 0 | 0 |
+| nor2_2 | 0 | 0 | 0 | 0 |
+| a22oi_2 | 0 | 0 | 0 | 0 |
+| o21ai_2 | 2 | 2 | 0 | 0 |
+| a21oai_2 | 4 | 4 | 0 | 0 |
+
+Both methods placed the first-drawn violations at the same spots, where a 1.89 um finger met a
+1.42 um one. The kit deck reported no other rule on any cell. The redraw kept both cells at
+their sites (o21ai_2 11, a21oai_2 18). Their least rising drive ratio fell to 0.75 (B1 and C1,
+whose pfets are now a third wider), inside the specification's 0.60 to 1.10:
+
+| Cell | Corner | Fall, first drawn | Fall, now | Rise, first drawn | Rise, now |
+|---|---|---|---|---|---|
+| o21ai_2 | tt | 0.845 to 0.847 | 0.845 to 0.847 | 1.003 to 1.028 | 0.750 to 1.027 |
+| o21ai_2 | ss | 0.921 to 0.923 | 0.920 to 0.923 | 1.013 to 1.080 | 0.750 to 1.079 |
+| a21oai_2 | tt | 0.773 to 0.852 | 0.773 to 0.852 | 1.006 to 1.029 | 0.753 to 1.028 |
+| a21oai_2 | ss | 0.867 to 0.893 | 0.866 to 0.893 | 1.017 to 1.081 | 0.754 to 1.080 |
+
+The ratios are from `python -m efslice.drive --corner tt|ss` on the extracted netlists that
+`signoff extract signoff/efslice.toml` wrote before and after the redraw.
 
 ## Pin access
 
