@@ -7,6 +7,11 @@ from .layout.tech import RULES
 from .pin_grid import PinGridError, lef_command, nanometres, parse_rect, tracks
 
 EXEMPT_USES = {"POWER", "GROUND"}
+HEADER = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR"}
+MACRO_STATEMENTS = {"CLASS", "FOREIGN", "SYMMETRY", "SITE"}
+PIN_STATEMENTS = {"DIRECTION", "SHAPE", "ANTENNAGATEAREA", "ANTENNADIFFAREA"}
+GEOMETRY = {"POLYGON", "PATH", "VIA", "WIDTH", "ITERATE"}
+OPENERS = {"END", "PIN", "OBS", "MACRO"}
 
 
 class PinAccessError(ValueError):
@@ -25,69 +30,131 @@ class Macro:
         return [pin for pin in self.pins if self.uses.get(pin, "SIGNAL") not in EXEMPT_USES]
 
 
+def simple(words):
+    """A one-line statement: a keyword, its values and a closing ';' of its own."""
+    return len(words) >= 3 and words[-1] == ";" and ";" not in words[:-1]
+
+
+def refused(where, words, reason=""):
+    return PinAccessError(f"{where}: cannot read '{' '.join(words)}'{reason}")
+
+
+def lef_nanometres(words, where):
+    try:
+        return tuple(nanometres(word, where) for word in words)
+    except PinGridError as error:
+        raise PinAccessError(str(error)) from None
+
+
 def read_lef(text, source):
-    """The one MACRO of a LEF, with the li1 and met1 rectangles of each pin and of OBS."""
-    macro, size, block, layer = None, None, None, None
+    """The one MACRO of a LEF, with the li1 and met1 rectangles of each pin and of OBS.
+
+    Every line is read or refused. A shape that we skipped (a POLYGON, say) could bury a pin
+    unseen, so it fails the file instead."""
+    macro, size, origin, obs_read = None, None, None, False
     pins, uses, obstructions = {}, {}, {}
-    opened = 0
+    scope, block, layer = "file", None, None
+    opened = {}
     for line_number, line in enumerate(text.splitlines(), 1):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
         keyword, where = words[0], f"{source}:{line_number}"
 
+        # shapes
         if keyword == "RECT":
+            if scope not in ("port", "obs"):
+                raise PinAccessError(f"{where}: RECT outside a PIN's PORT or OBS")
             try:
                 box = parse_rect(words, where)
             except PinGridError as error:
                 raise PinAccessError(str(error)) from None
-            if block is None:
-                raise PinAccessError(f"{where}: RECT outside a PIN or OBS")
             if layer is None:
                 raise PinAccessError(f"{where}: RECT with no LAYER")
-            target = obstructions if block == "OBS" else pins[block]
+            target = obstructions if scope == "obs" else pins[block]
             target.setdefault(layer, []).append(box)
-        elif keyword == "LAYER" and block is not None:
+        elif keyword in GEOMETRY and scope in ("port", "obs"):
+            raise refused(where, words, " (this check reads RECT shapes only)")
+        elif keyword == "LAYER" and scope in ("port", "obs"):
             if len(words) != 3 or words[2] != ";":
-                raise PinAccessError(f"{where}: cannot read '{line.strip()}'")
+                raise refused(where, words)
             layer = words[1]
-        elif block == "OBS":
-            if keyword == "END" and len(words) == 1:
-                block, layer = None, None
-            elif keyword in ("PIN", "MACRO", "OBS"):
-                raise PinAccessError(f"{source}:{opened}: OBS has no END")
-        elif block is not None:
-            if keyword == "USE" and len(words) > 1:
-                uses[block] = words[1]
-            elif keyword in ("PORT", "END") and len(words) == 1:
-                layer = None
-            elif keyword == "END" and words[1] == block:
-                block, layer = None, None
-            elif keyword in ("END", "PIN", "MACRO", "OBS"):
-                raise PinAccessError(f"{source}:{opened}: PIN {block} has no END {block}")
-        elif keyword == "MACRO" and len(words) == 2 and macro is None:
-            macro = words[1]
-        elif keyword == "SIZE" and macro is not None:
-            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
-                raise PinAccessError(f"{where}: cannot read '{line.strip()}'")
-            try:
-                size = (nanometres(words[1], where), nanometres(words[3], where))
-            except PinGridError as error:
-                raise PinAccessError(str(error)) from None
-        elif keyword == "PIN" and macro is not None and len(words) == 2 and words[1] not in pins:
-            block, opened, layer = words[1], line_number, None
-            pins[block] = {}
-        elif keyword == "OBS" and macro is not None and len(words) == 1:
-            block, opened, layer = "OBS", line_number, None
-        elif keyword in ("MACRO", "PIN", "OBS"):
-            raise PinAccessError(f"{where}: cannot read '{line.strip()}' "
-                                 "(one MACRO per file, one PIN per name)")
 
-    if block is not None:
-        name = "OBS" if block == "OBS" else f"PIN {block}"
-        raise PinAccessError(f"{source}:{opened}: {name} has no END")
+        # blocks left open
+        elif scope == "obs" and words != ["END"]:
+            if keyword in OPENERS:
+                raise PinAccessError(f"{source}:{opened['obs']}: OBS has no END")
+            raise refused(where, words)
+        elif scope == "port" and words != ["END"]:
+            if keyword in OPENERS:
+                raise PinAccessError(f"{source}:{opened['port']}: PORT of PIN {block} has no END")
+            raise refused(where, words)
+        elif scope == "pin" and keyword in OPENERS and words != ["END", block]:
+            raise PinAccessError(f"{source}:{opened['pin']}: PIN {block} has no END {block}")
+
+        # ends of blocks
+        elif scope == "obs":
+            scope, layer = "macro", None
+        elif scope == "port":
+            scope, layer = "pin", None
+        elif scope == "pin" and keyword == "END":
+            scope, block = "macro", None
+
+        # the pin's own statements
+        elif scope == "pin":
+            if words == ["PORT"]:
+                scope, opened["port"], layer = "port", line_number, None
+            elif keyword == "USE" and len(words) == 3 and words[2] == ";":
+                uses[block] = words[1]
+            elif not (keyword in PIN_STATEMENTS and simple(words)):
+                raise refused(where, words)
+
+        # the macro's own statements
+        elif scope == "macro":
+            if keyword == "SIZE":
+                if len(words) != 5 or words[2] != "BY" or words[4] != ";" or size is not None:
+                    raise refused(where, words, " (one SIZE, written 'SIZE width BY height ;')")
+                size = lef_nanometres(words[1:4:2], where)
+            elif keyword == "ORIGIN":
+                if len(words) != 4 or words[3] != ";" or origin is not None:
+                    raise refused(where, words)
+                # The shapes are taken as drawn from the cell's corner, so another origin
+                # would move them off the lattice unseen.
+                origin = lef_nanometres(words[1:3], where)
+                if origin != (0, 0):
+                    raise refused(where, words, " (only ORIGIN 0 0 is read)")
+            elif keyword == "PIN" and len(words) == 2 and words[1] not in pins:
+                scope, block, opened["pin"] = "pin", words[1], line_number
+                pins[block] = {}
+            elif words == ["OBS"] and not obs_read:
+                scope, opened["obs"], layer, obs_read = "obs", line_number, None, True
+            elif words == ["END", macro]:
+                scope = "done"
+            elif keyword in ("PIN", "OBS", "MACRO"):
+                raise refused(where, words, " (one MACRO per file, one PIN per name, one OBS)")
+            elif keyword == "END":
+                raise refused(where, words, f" (MACRO {macro} is open)")
+            elif not (keyword in MACRO_STATEMENTS and simple(words)):
+                raise refused(where, words)
+
+        # outside the macro
+        elif scope == "file" and keyword == "MACRO" and len(words) == 2:
+            scope, macro, opened["macro"] = "macro", words[1], line_number
+        elif scope == "file" and keyword in HEADER and simple(words):
+            pass
+        elif scope in ("file", "done") and words == ["END", "LIBRARY"]:
+            scope = "library"
+        else:
+            raise refused(where, words, " outside a MACRO")
+
+    if scope in ("pin", "port"):
+        raise PinAccessError(f"{source}:{opened['pin']}: PIN {block} has no END {block}")
+    if scope == "obs":
+        raise PinAccessError(f"{source}:{opened['obs']}: OBS has no END")
     if macro is None:
         raise PinAccessError(f"{source}: no MACRO")
+    if scope == "macro":
+        raise PinAccessError(f"{source}:{opened['macro']}: MACRO {macro} has no END {macro}")
     if size is None or min(size) <= 0:
         raise PinAccessError(f"{source}: {macro} has no SIZE")
     return Macro(macro, size, pins, uses, obstructions)

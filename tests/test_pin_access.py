@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases" / "pin_access"
 TEMPLATE = load_template(ROOT / "template" / "double_row.toml")
 BASE = CASES / "two_pads.lef"
 BURIED = CASES / "buried_pin.lef"
+BURIED_POLYGON = CASES / "buried_polygon.lef"
 LEFS = sorted(ROOT.glob("cells/*/efslice__*.lef"))
 
 # pin A's only lattice point
@@ -165,7 +166,7 @@ def test_one_buried_pin_fails_the_cell(tmp_path):
     ("RECT 0.605 1.105 0.775 1.275 ;", "RECT 0.775 1.105 0.605 1.275 ;", "no area"),
     ("  END A\n", "", "PIN A has no END"),
     ("      LAYER li1 ;\n        RECT 0.605", "        RECT 0.605", "RECT with no LAYER"),
-    ("MACRO efslice__case\n", "", "cannot read 'PIN A'"),
+    ("MACRO efslice__case\n", "", "case.lef:5: cannot read 'CLASS CORE ;' outside a MACRO"),
     ("  SIZE 2.300 BY 5.440 ;\n", "", "has no SIZE"),
     ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 5.440 ;", "cannot read"),
     ("  PIN B\n", "  PIN A\n", "one PIN per name"),
@@ -176,6 +177,123 @@ def test_garbled_lef_fails(tmp_path, old, new, message):
     path.write_text(replaced(BASE.read_text(), old, new))
     with pytest.raises(PinAccessError, match=message):
         check_lef(path, TEMPLATE)
+
+
+def line_of(text, statement):
+    lines = [number for number, line in enumerate(text.splitlines(), 1) if line.strip() == statement]
+    assert len(lines) == 1, statement
+    return lines[0]
+
+
+def refused(tmp_path, text, statement):
+    """The error of a LEF that must fail, which must name the one line that is `statement`."""
+    path = tmp_path / "case.lef"
+    path.write_text(text)
+    with pytest.raises(PinAccessError) as error:
+        check_lef(path, TEMPLATE)
+    message = str(error.value)
+    assert message.startswith(f"{path}:{line_of(text, statement)}: "), message
+    return message
+
+
+# a shape that this reader does not read fails the file, since it could bury a pin unseen
+
+def test_buried_pin_drawn_as_a_polygon_fails(tmp_path):
+    text = BURIED_POLYGON.read_text()
+    polygon = "POLYGON 0.545 4.135 3.135 4.135 3.135 4.365 0.545 4.365 ;"
+    message = refused(tmp_path, text, polygon)
+    assert message.endswith(f":115: cannot read '{polygon}' (this check reads RECT shapes only)")
+
+    # skipped, the polygon would have let both buried pins pass
+    path = tmp_path / "skipped.lef"
+    path.write_text("".join(line for line in text.splitlines(True) if "POLYGON" not in line))
+    assert check_lef(path, TEMPLATE)[0] == "efslice__buried"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("        RECT 0.605 1.105 0.775 1.275 ;",
+     "        RECT 0.605 1.105 0.775 1.275 ;\n      LAYER met1 ;\n        POLYGON 0.6 1.1 0.78 1.1 0.78 1.28 ;"),
+    ("        RECT 0.605 1.105 0.775 1.275 ;", "        RECT 0.605 1.105 0.775 1.275 ;\n        PATH 0.69 1.19 0.69 1.5 ;"),
+    ("        RECT 0.605 1.105 0.775 1.275 ;", "        RECT 0.605 1.105 0.775 1.275 ;\n        VIA 0.69 1.19 L1M1_PR ;"),
+    ("        RECT 0.605 1.105 0.775 1.275 ;", "        RECT 0.605 1.105 0.775 1.275 ;\n        WIDTH 0.14 ;"),
+    ("      RECT 1.985 4.000 2.155 4.500 ;", "      RECT 1.985 4.000 2.155 4.500 ;\n    LAYER met1 ;\n"
+     "      POLYGON 0.5 1.4 0.9 1.4 0.9 1.6 ;"),
+    ("      RECT 1.985 4.000 2.155 4.500 ;", "      RECT 1.985 4.000 2.155 4.500 ;\n      PATH 0.5 1.5 0.9 1.5 ;"),
+    ("      RECT 1.985 4.000 2.155 4.500 ;", "      RECT 1.985 4.000 2.155 4.500 ;\n      VIA 0.69 1.5 M1M2_PR ;"),
+])
+def test_unread_geometry_fails_naming_the_line(tmp_path, old, new):
+    text = replaced(BASE.read_text(), old, new)
+    statement = new.splitlines()[-1].strip()
+    message = refused(tmp_path, text, statement)
+    assert f"cannot read '{statement}' (this check reads RECT shapes only)" in message
+
+
+# every other line that the reader does not take
+
+@pytest.mark.parametrize("old, new", [
+    ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 BY 5.440"),
+    ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 BY 5.440;"),
+    ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 BY 5.440 :"),
+    ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 BY 5.440 ; ;"),
+    ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 XY 5.440 ;"),
+    ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 BY 5.440 ;\n  SIZE 2.760 BY 5.440 ;"),
+    ("  ORIGIN 0.000 0.000 ;", "  ORIGIN 0.460 0.000 ;"),
+    ("  ORIGIN 0.000 0.000 ;", "  ORIGIN 0.000 0.000"),
+    ("  CLASS CORE ;", "  CLASS CORE"),
+    ("  CLASS CORE ;", "  CLASS CORE ;\n  PROPERTY drawn 1 ;"),
+    ("    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n        RECT 0.605",
+     "    DIRECTION INPUT ;\n    USE SIGNAL\n    PORT\n      LAYER li1 ;\n        RECT 0.605"),
+    ("    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n        RECT 0.605",
+     "    DIRECTION INPUT ;\n    USE POWER;\n    PORT\n      LAYER li1 ;\n        RECT 0.605"),
+    ("    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n        RECT 0.605",
+     "    DIRECTION INPUT ;\n    MUSTJOIN B ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n        RECT 0.605"),
+    ("      LAYER li1 ;\n        RECT 0.605", "      LAYER li1 ;\n        CLASS BUMP ;\n        RECT 0.605"),
+    ("      LAYER met1 ;\n        RECT 0.000 -0.240", "      LAYER met1 SPACING 0.14 ;\n        RECT 0.000 -0.240"),
+    ("  OBS\n    LAYER li1 ;", "  OBS\n    LAYER li1 ;\n    DESIGNRULEWIDTH 0.2 ;"),
+    ("END efslice__case\n", "END efslice__case\n  PIN C\n"),
+    ("END LIBRARY", "END LIBRARY\nMACRO efslice__other"),
+    ('BUSBITCHARS "[]" ;', "BUSBITCHARS"),
+    ('BUSBITCHARS "[]" ;', 'BUSBITCHARS "[]" ;\nUNITS'),
+])
+def test_unread_line_fails_naming_it(tmp_path, old, new):
+    text = replaced(BASE.read_text(), old, new)
+    statement = [line for line in new.splitlines() if line not in old.splitlines()][-1].strip()
+    message = refused(tmp_path, text, statement)
+    assert f"cannot read '{' '.join(statement.split())}'" in message
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("    PORT\n      LAYER li1 ;\n        RECT 0.605", "      LAYER li1 ;\n        RECT 0.605",
+     "13: cannot read 'LAYER li1 ;'"),
+    ("    END\n  END A\n", "  END A\n", "13: PORT of PIN A has no END"),
+    ("  OBS\n", "  OBS\n  OBS\n", "44: OBS has no END"),
+    ("  END\nEND efslice__case\n", "  END\n  OBS\n  END\nEND efslice__case\n",
+     "48: cannot read 'OBS' (one MACRO per file, one PIN per name, one OBS)"),
+    ("  END A\n", "  END A\n    RECT 0.605 1.105 0.775 1.275 ;\n", "18: RECT outside a PIN's PORT or OBS"),
+    ("END efslice__case\n", "END efslice__other\n", "48: cannot read 'END efslice__other' (MACRO efslice__case is open)"),
+])
+def test_misplaced_line_fails(tmp_path, old, new, message):
+    path = tmp_path / "case.lef"
+    path.write_text(replaced(BASE.read_text(), old, new))
+    with pytest.raises(PinAccessError) as error:
+        check_lef(path, TEMPLATE)
+    assert str(error.value) == f"{path}:{message}"
+
+
+def test_macro_with_no_end_fails(tmp_path):
+    path = tmp_path / "case.lef"
+    path.write_text(replaced(BASE.read_text(), "END efslice__case\n\nEND LIBRARY\n", ""))
+    with pytest.raises(PinAccessError, match=f"{path}:5: MACRO efslice__case has no END efslice__case"):
+        check_lef(path, TEMPLATE)
+
+
+def test_statements_that_are_read_pass(tmp_path):
+    text = replaced(BASE.read_text(), "    DIRECTION INPUT ;\n    USE SIGNAL ;\n    PORT\n      LAYER li1 ;\n"
+                    "        RECT 0.605",
+                    "    DIRECTION INPUT ;  # first input\n    ANTENNAGATEAREA 0.126 LAYER li1 ;\n    USE SIGNAL ;\n"
+                    "    PORT\n      LAYER li1 ;\n        RECT 0.605")
+    text = replaced(text, "END LIBRARY\n", "END LIBRARY\n\n")
+    assert counts(tmp_path, text) == {"A": 1, "B": 4}
 
 
 def test_lef_with_no_macro_fails(tmp_path):
