@@ -4,11 +4,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from efslice.files import write_atomic
+from efslice.files import ROOT, write_atomic
 from efslice.spec import SpecError, load_cell
 from efslice.template import TemplateError
 
-CELLS = Path("cells")
+CELLS = ROOT / "cells"
 
 
 def cell_spec(short):

@@ -4,6 +4,10 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+# The repository that holds the package. absolute() and not resolve(), so that a copy of the
+# project made with links still reads its own files.
+ROOT = Path(__file__).absolute().parent.parent
+
 
 def write_atomic(path, text):
     """Write through a temporary file and a rename, so that no half-written view is left."""

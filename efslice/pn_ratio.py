@@ -7,14 +7,13 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from .files import read_toml, write_atomic
+from .files import ROOT, read_toml, write_atomic
 from .spice import (MODELS, SpiceError, delay_slope, fill_deck, model_library, ngspice_version,
                     parse_figures, pdk_root, run_ngspice)
 
-ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "pn_ratio"
 BUILD = ROOT / "build" / "pn_ratio"
-BETA_FILE = "sizing/beta.toml"
+BETA_FILE = ROOT / "sizing" / "beta.toml"
 PLACEHOLDER = "@PDK_ROOT@"
 CORNER = "tt_025C_1v80"
 UNIT_NFET_UM = 0.42
@@ -154,9 +153,9 @@ def check_results(beta, beta_isat, file_beta, label=BETA_FILE):
     return problems
 
 
-def load_beta(path=BETA_FILE):
+def load_beta(path=None):
     """The committed beta, for the sizer."""
-    path = Path(path)
+    path = Path(BETA_FILE if path is None else path)
     data = read_toml(path, PnRatioError)
     if "beta" not in data:
         raise PnRatioError(f"{path}: no key 'beta'")
@@ -294,7 +293,7 @@ def main(argv=None):
     mode.add_argument("--write", action="store_true", help="write sizing/beta.toml when the methods agree")
     mode.add_argument("--check", action="store_true", help="fail unless the methods agree and the file holds")
     parser.add_argument("--chain", action="store_true", help="also measure the inverter chain at fanout of four")
-    parser.add_argument("--beta-file", default=str(ROOT / BETA_FILE))
+    parser.add_argument("--beta-file", default=str(BETA_FILE))
     parser.add_argument("--build-dir", default=str(BUILD))
     parser.add_argument("--pdk-root", default=None)
     parser.add_argument("--ngspice", default="ngspice")

@@ -4,6 +4,7 @@ import itertools
 import math
 from dataclasses import dataclass
 
+from efslice.files import ROOT
 from efslice.pn_ratio import PnRatioError, load_beta
 from efslice.spec import devices, load_cell
 from efslice.template import load_template, lookup
@@ -232,6 +233,6 @@ def measured_beta():
 
 def sized_cell(short, beta=None):
     """Size cells/SHORT/spec.toml with the committed template and, unless given, the measured beta."""
-    spec = load_cell(f"cells/{short}/spec.toml")
+    spec = load_cell(ROOT / "cells" / short / "spec.toml")
     template = load_template()
     return size_cell(spec, measured_beta() if beta is None else beta, template)

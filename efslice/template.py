@@ -3,9 +3,9 @@
 import math
 from pathlib import Path
 
-from .files import read_toml
+from .files import ROOT, read_toml
 
-DEFAULT_PATH = "template/double_row.toml"
+DEFAULT_PATH = ROOT / "template" / "double_row.toml"
 
 RAIL_ORDER = ["VGND", "VPWR", "VGND"]
 

@@ -121,3 +121,12 @@ def test_proof_needs_the_kit_liberty(tmp_path, monkeypatch):
         proof.prove(RTL, netlist, MODELS, tmp_path / "run")
     with pytest.raises(proof.ProofError, match="no such file"):
         proof.prove(RTL, netlist, MODELS, tmp_path / "run", liberty=tmp_path / "nokit.lib")
+
+
+def test_proof_reads_the_repository_rtl_and_models_from_any_folder(monkeypatch, tmp_path):
+    given = []
+    monkeypatch.setattr(proof, "prove", lambda *arguments: given.append(arguments) or "proven")
+    monkeypatch.chdir(tmp_path)
+    assert proof.main(["netlist.v"]) == 0
+    rtl, netlist, models, _ = given[0]
+    assert (rtl, netlist, models) == (RTL, Path("netlist.v"), MODELS)

@@ -1,9 +1,11 @@
 import dataclasses
 import math
+import subprocess
+import sys
 
 import pytest
 
-from efslice import effort, spice
+from efslice import effort, pn_ratio, spice
 from efslice.effort import EffortError, Stage, lecture_effort, path_effort
 from efslice.spec import load_cell
 
@@ -217,6 +219,15 @@ def test_main(monkeypatch, capsys):
 
 
 def test_main_without_measured_beta_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.chdir(tmp_path)
+    missing = tmp_path / "sizing" / "beta.toml"
+    monkeypatch.setattr(pn_ratio, "BETA_FILE", missing)
     assert effort.main() == 1
-    assert "cannot read the measured beta" in capsys.readouterr().err
+    assert capsys.readouterr().err == f"effort: cannot read the measured beta: {missing}: no such file\n"
+
+
+def test_main_from_another_folder(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "efslice.effort"], cwd=tmp_path,
+                          capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    beta = pn_ratio.load_beta(ROOT / "sizing" / "beta.toml")
+    assert figures_of(done.stdout)["measured_beta"] == pytest.approx(beta)

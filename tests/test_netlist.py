@@ -122,3 +122,11 @@ def test_module_entry_point():
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
     assert "netlist" in result.stdout and "verilog" in result.stdout
+
+
+def test_cli_from_another_folder(tmp_path):
+    out = tmp_path / "nand3_2.cdl"
+    done = subprocess.run([sys.executable, "-m", "efslice", "netlist", "nand3_2", "--out", str(out)], cwd=tmp_path,
+                          capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == (ROOT / "cells" / "nand3_2" / "efslice__nand3_2.cdl").read_text()

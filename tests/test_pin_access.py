@@ -1,3 +1,5 @@
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -327,6 +329,14 @@ def test_command_passes_and_fails(capsys):
     assert "efslice__case: access points A 1, B 4; least A" in capsys.readouterr().out
     assert main([str(BASE), str(BURIED)]) == 1
     assert "efslice__buried: pin A has no access point" in capsys.readouterr().err
+
+
+def test_command_from_another_folder(tmp_path):
+    # the default template is the repository's
+    done = subprocess.run([sys.executable, "-m", "efslice.pin_access", str(BASE)], cwd=tmp_path,
+                          capture_output=True, text=True, check=False)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "efslice__case: access points A 1, B 4; least A\n"
 
 
 # committed cells

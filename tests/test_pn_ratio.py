@@ -95,7 +95,7 @@ def test_real_slews_rise_slower_than_fall():
 
 def test_real_slews_against_a_second_deck(tmp_path):
     # the figures recorded by the bench, simulated again by a deck written apart from it
-    recorded = tomllib.loads((pn.ROOT / pn.BETA_FILE).read_text(encoding="utf-8"))
+    recorded = tomllib.loads(pn.BETA_FILE.read_text(encoding="utf-8"))
     deck = tmp_path / "real_slews.sp"
     deck.write_text(case("real_slews.sp").replace("@PDK_ROOT@", pn._pdk_root(None))
                     .replace("@BETA@", str(recorded["beta"])), encoding="utf-8")
@@ -283,6 +283,20 @@ def test_committed_beta_file_reads():
     assert 2.0 < pn.load_beta(pn.ROOT / "sizing" / "beta.toml") < 5.0
 
 
+def test_beta_file_is_the_repository_one_from_any_folder(monkeypatch, tmp_path):
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "beta.toml").write_text("beta = 9.0\n")
+    monkeypatch.chdir(tmp_path)
+    assert pn.load_beta() == pn.load_beta(Path(__file__).resolve().parent.parent / "sizing" / "beta.toml")
+
+
+def test_missing_beta_file_is_named(monkeypatch, tmp_path):
+    missing = tmp_path / "beta.toml"
+    monkeypatch.setattr(pn, "BETA_FILE", missing)
+    with pytest.raises(PnRatioError, match=f"^{missing}: no such file$"):
+        pn.load_beta()
+
+
 # the generated file
 def test_render_and_write_round_trip(tmp_path):
     m = pn.measurement_from_output(case("ngspice_ok.out"))
@@ -393,3 +407,12 @@ def test_fo4_chain_agrees_with_isat(tmp_path):
     isat = (figure(text, "idsat_n") / 0.42) / (figure(text, "idsat_p") / 1.26)
     chain = pn.measure_chain(folder=tmp_path)
     assert pn.methods_agree(chain.beta, isat), f"chain beta {chain.beta:.2f} against Idsat ratio {isat:.2f}"
+
+
+def test_cli_write_goes_to_the_repository_from_any_folder(fake_measure, monkeypatch, tmp_path):
+    written = []
+    monkeypatch.setattr(pn, "write_atomic", lambda path, text: written.append(path))
+    monkeypatch.chdir(tmp_path)
+    fake_measure(3.4123, 3.5678)
+    assert pn.main(["--write"]) == 0
+    assert written == [Path(__file__).resolve().parent.parent / "sizing" / "beta.toml"]

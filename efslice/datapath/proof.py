@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ..files import ROOT
+
 PROVEN = "Equivalence successfully proven!"
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
@@ -80,9 +82,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m efslice.datapath.proof",
                                      description="prove dp8's netlist equal to its RTL")
     parser.add_argument("netlist", type=Path)
-    parser.add_argument("--rtl", type=Path, default=Path("rtl/dp8.v"))
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl" / "dp8.v")
     parser.add_argument("--models", type=Path, nargs="+",
-                        default=sorted(Path("cells").glob("*/efslice__*.v")))
+                        default=sorted((ROOT / "cells").glob("*/efslice__*.v")))
     parser.add_argument("--folder", type=Path, default=Path("build/dp8/proof"))
     arguments = parser.parse_args(argv)
     try:
