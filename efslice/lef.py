@@ -151,8 +151,19 @@ def signal_nets(cell, li_nets, met_nets, signals):
     return traced
 
 
+def read_gds(path):
+    # gdstk's errors do not name the file, so we open it first and name it in ours.
+    try:
+        with open(path, "rb"):
+            pass
+        return gdstk.read_gds(str(path))
+    except OSError as problem:
+        reason = problem.strerror or str(problem).rstrip(".")
+        raise LefError(f"{path}: cannot be read as GDS ({reason})") from None
+
+
 def write_lef(gds_path, ports, inputs, outputs, site="efslice_dh"):
-    library = gdstk.read_gds(str(gds_path))
+    library = read_gds(gds_path)
     tops = library.top_level()
     if len(tops) != 1:
         raise LefError(f"{gds_path}: expected one top cell, found {len(tops)}")

@@ -1,9 +1,14 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import gdstk
 import pytest
 
 from efslice.layout.tech import LAYERS
 from efslice.lef import LefError, write_lef
 
+ROOT = Path(__file__).resolve().parent.parent
 PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
 
 
@@ -74,8 +79,44 @@ def test_port_without_shape_fails(tmp_path):
 
 
 def test_missing_gds_fails(tmp_path):
-    with pytest.raises((OSError, RuntimeError)):
-        write_lef(tmp_path / "absent.gds", PORTS, ["A"], ["Y"])
+    path = tmp_path / "absent.gds"
+    with pytest.raises(LefError, match=f"^{path}: cannot be read as GDS \\(No such file or directory\\)$"):
+        write_lef(path, PORTS, ["A"], ["Y"])
+
+
+def test_folder_for_gds_fails(tmp_path):
+    with pytest.raises(LefError, match=f"^{tmp_path}: cannot be read as GDS"):
+        write_lef(tmp_path, PORTS, ["A"], ["Y"])
+
+
+@pytest.mark.parametrize("content", [b"", b"not a GDS stream\n", b"\x00\x06\x00\x02\x02\x58"])
+def test_garbled_gds_fails(tmp_path, content):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(content)
+    with pytest.raises(LefError, match=f"^{path}: cannot be read as GDS"):
+        write_lef(path, PORTS, ["A"], ["Y"])
+
+
+def efslice(*arguments, cwd):
+    return subprocess.run([sys.executable, "-m", "efslice", *map(str, arguments)], cwd=cwd,
+                          capture_output=True, text=True, check=False)
+
+
+def test_command_with_missing_gds_names_it(tmp_path):
+    missing, out = tmp_path / "missing.gds", tmp_path / "nand3_2.lef"
+    done = efslice("lef", "nand3_2", "--gds", missing, "--out", out, cwd=tmp_path)
+    assert done.returncode == 1
+    assert done.stderr == f"efslice lef: {missing}: cannot be read as GDS (No such file or directory)\n"
+    assert not out.exists()
+
+
+def test_layout_and_lef_from_another_folder(tmp_path):
+    # the cell's spec, script, template and beta come from the repository, whatever the working folder
+    gds, out = tmp_path / "efslice__nand3_2.gds", tmp_path / "efslice__nand3_2.lef"
+    assert efslice("layout", "nand3_2", "--out", gds, cwd=tmp_path).returncode == 0
+    done = efslice("lef", "nand3_2", "--gds", gds, "--out", out, cwd=tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert out.read_text() == (ROOT / "cells" / "nand3_2" / "efslice__nand3_2.lef").read_text()
 
 
 def _built(short, tmp_path, beta=3.4):
