@@ -12,6 +12,7 @@ CONTACT = RULES["contact"]
 STRAP_LENGTH = 2 * CONTACT
 EXEMPT_USES = {"POWER", "GROUND"}
 TRACK_KEYS = ["pins.x_origin_um", "pins.x_pitch_um", "pins.y_origin_um", "pins.y_pitch_um"]
+GEOMETRY = {"POLYGON", "PATH", "VIA", "WIDTH", "ITERATE"}
 
 
 class PinGridError(ValueError):
@@ -60,7 +61,9 @@ def read_macro(text, source):
             if pin is not None and layer == LAYER:
                 boxes[pin].append(box)
         elif pin is not None:
-            if keyword == "USE" and len(words) > 1:
+            if keyword in GEOMETRY:
+                raise PinGridError(f"{where}: cannot read '{' '.join(words)}' (this check reads RECT shapes only)")
+            elif keyword == "USE" and len(words) > 1:
                 uses[pin] = words[1]
             elif keyword == "LAYER" and len(words) > 1:
                 layer = words[1]

@@ -171,6 +171,8 @@ def test_one_buried_pin_fails_the_cell(tmp_path):
     ("MACRO efslice__case\n", "", "case.lef:5: cannot read 'CLASS CORE ;' outside a MACRO"),
     ("  SIZE 2.300 BY 5.440 ;\n", "", "has no SIZE"),
     ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 5.440 ;", "cannot read"),
+    ("  SIZE 2.300 BY 5.440 ;", "  SIZE 0.000 BY 5.440 ;", "has no SIZE"),
+    ("  SIZE 2.300 BY 5.440 ;", "  SIZE 2.300 BY 0.000 ;", "has no SIZE"),
     ("  PIN B\n", "  PIN A\n", "one PIN per name"),
     ("      RECT 1.985 4.000 2.155 4.500 ;\n  END\n", "      RECT 1.985 4.000 2.155 4.500 ;\n", "OBS has no END"),
 ])

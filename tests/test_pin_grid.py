@@ -318,6 +318,15 @@ def test_broken_structure_fails(old, new, message):
         failures(replaced(BASE.read_text(), old, new))
 
 
+@pytest.mark.parametrize("shape", ["POLYGON 0.605 1.105 0.775 1.105 0.775 1.275 0.605 1.275 ;",
+                                   "PATH 0.690 1.105 0.690 1.275 ;", "VIA 0.690 1.190 L1M1_PR ;"])
+def test_shape_that_is_not_read_fails_naming_the_line(shape):
+    text = with_shapes(BASE_RECT, shape)
+    with pytest.raises(PinGridError, match=rf"^case.lef:{line_of(text, shape)}: cannot read '{shape}' "
+                                           rf"\(this check reads RECT shapes only\)$"):
+        failures(text)
+
+
 def test_pin_closed_after_the_next_pin_fails():
     text = replaced(replaced(BASE.read_text(), "  END A\n", ""), "  END VGND\n", "  END VGND\n  END A\n")
     with pytest.raises(PinGridError, match="case.lef:10: PIN A has no END A"):
