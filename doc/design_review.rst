@@ -14,7 +14,9 @@ of beta, and the fifth those found on the complex gates. The sixth holds the
 faults that a routing probe of eight bit slices found, and those of a reading of
 the drawer, the drive bench and the test harness that followed, and the seventh
 those found while building the effort bench, and the eighth those found on the
-datapath. Changes of method made during the work are listed at the end.
+datapath. The ninth holds the fourth-round findings on front-end DRC, slice
+placement and the pin-access reader, with what the repair itself found. Changes
+of method made during the work are listed at the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -588,6 +590,151 @@ datapath. Changes of method made during the work are listed at the end.
        the pitch checker fails a cell off the site grid.
      - ``make check`` runs the pitch checker on the placed DEF;
        ``tests/test_pitch.py`` holds cells 5 nm and 1 dbu off the grid.
+
+.. list-table:: Fourth round: front-end DRC, slice placement and the pin-access reader
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - o21ai_2 (twice) and a21oai_2 (four times) break poly.7 where a 1.89 um
+       pfet finger shares a diffusion edge with a 1.42 um one, so the
+       diffusion steps within the 0.31 um between two gate edges. Sign-off
+       passes both cells, because Magic's sky130A tech file applies poly.7 to
+       pfet, scpfet and ppu but not to pfethvt, and sign-off's KLayout deck
+       has no poly.7.
+     - high
+     - Fingers on a shared edge are equally wide. The spec pairs o21ai_2's B1
+       with A2 and a21oai_2's C1 with A1 in ``[equal_fingers]``, and the sizer
+       raises the narrower fingers to the wider ones (1.42 to 1.89 um), so the
+       CDL follows. Sites are unchanged (11 and 18) and the least rising drive
+       ratio is 0.75 at tt and ss. The drawer refuses a width step on a shared
+       edge, naming the cell, both devices and the columns. Pending row
+       ``library:drc:poly_7`` ('tool:') stays open while sign-off cannot judge
+       poly.7 on pfet_01v8_hvt.
+     - Our check, ``make poly7`` in CI on every cell (``tests/test_poly7.py``:
+       0.25 um passes and 0.245 um fails on each side, a 1.89 um beside
+       1.42 um step fails with and without hvtp, the same step on N diffusion
+       is not judged, a missing, garbled or gate-less GDS fails). The kit's
+       full deck with ``FEOL = true``, run once on every built cell as the
+       second method: 2 and 4 before, 0 on all six after, as ours.
+       ``tests/test_columns.py``: both cells without their pairs are refused,
+       wider finger on either side, a 10 nm step either way, a step on the
+       NMOS line. ``tests/test_layout.py``: every cell at beta 2.5, 3.38 and
+       4.5 passes our check.
+   * - B2
+     - Column widths were typed into the slice description. With inv_4's LEF
+       one site wider, ``make dp8_place pitch`` passed while check_placement
+       found nand3_2 over inv_4 in all eight slices.
+     - medium
+     - Each column is as wide as its cell's LEF SIZE (the tap's from the
+       kit's LEF in the platform). The generator stops on a LEF that is
+       missing or garbled, a SIZE off the site grid, a cell more than 14 um
+       from the slice's tap column, and a slice past the core.
+     - ``tests/test_datapath_place.py::test_a_wider_inv_4_moves_the_later_columns_and_passes``,
+       ``tests/test_datapath_block.py::test_a_cell_pushed_past_14_um_from_the_tap_fails_the_generator``
+       and ``::test_a_slice_out_of_the_core_fails``, ``tests/test_macro_size.py``.
+   * - B3
+     - With the lower tap MX and the upper R0 in every slice, the pitch checker
+       and check_placement both passed, and every tap put its VPWR strip on a
+       ground rail.
+     - medium
+     - The pitch checker holds every single-height kit cell to its kit row,
+       counted from the first row (R0): N or FN where VGND is below, FS or S
+       where it is above.
+     - ``tests/test_pitch.py``: ``test_swapped_taps_fail_in_every_slice``
+       (names each tap), ``test_tap_n_on_an_odd_kit_row_fails``,
+       ``test_committed_placement_passes``, ``test_first_row_must_be_r0``.
+   * - B4
+     - The pin-access reader read only RECT, so a pin buried under an OBS met1
+       POLYGON passed ``check_lef`` where the same area as a RECT was refused.
+     - low
+     - The reader refuses every line that it does not read (POLYGON, PATH,
+       VIA, WIDTH, ITERATE, and any unknown statement in the MACRO or outside
+       it), naming the file, the line and the statement. The pin-grid reader
+       refuses POLYGON, PATH and VIA inside a PIN in the same way.
+     - ``tests/test_pin_access.py::test_buried_pin_drawn_as_a_polygon_fails``
+       (the buried pin as a POLYGON fails at its line, and passes with that
+       line dropped), ``::test_unread_geometry_fails_naming_the_line``;
+       ``tests/test_pin_grid.py::test_shape_that_is_not_read_fails_naming_the_line``.
+   * - B6
+     - check_placement in the placement script stops a good placement
+       (DPL-0006 on the tree and registers, which are not placed yet), and it
+       cannot be limited to the slice instances.
+     - high
+     - The placement script does not run check_placement. The generator checks
+       its own columns (B2), and check_placement runs in the routed flow after
+       detailed placement.
+     - ``make datapath`` in CI (placement script and pitch checker). Not built
+       yet: the routed flow's check_placement, pending row
+       ``datapath:routed_block``.
+   * - B7
+     - The stand-in poly.7 check as first planned judged NMOS too, which
+       sign-off's Magic deck already checks.
+     - medium
+     - Our check judges P diffusion only. The kit's deck counts both kinds as
+       the second method.
+     - ``tests/test_poly7.py::test_width_step_on_n_diffusion_is_not_judged``;
+       the kit deck run of B1.
+   * - H1
+     - A fixed override of B1 (o21ai_2) or C1 (a21oai_2) at 1.3334 reference
+       widths gives equal fingers only near the measured beta. At 2.5 it gives
+       2 x 1.40 um beside 2.10 um, and at 4.5 3 x 1.68 um beside 1.89 um,
+       where the sizer's own widths are equal at both, so the drawer would
+       stop both cells at those values of beta.
+     - medium
+     - ``[equal_fingers]`` pairs devices instead of fixing a width. Each keeps
+       its finger count and takes the wider finger of the pair.
+     - ``tests/test_sizing.py``: the pair given in both orders, equal widths
+       left alone at 2.5 and 4.5, no device narrowed, a chain of pairs in both
+       orders. ``tests/test_spec.py``: six garbled ``equal_fingers`` tables.
+       ``tests/test_layout.py``: the beta band.
+   * - H2
+     - A mutation draw (seed 20261223) found that no test held the COMPONENTS
+       reader of the pitch checker to a closing bracket. The reader itself
+       refuses ``( 15640 27200 ] N``.
+     - low
+     - A case with the closing bracket wrong, and three more garbled
+       placements.
+     - ``tests/test_pitch.py::test_closing_bracket_wrong`` and
+       ``::test_garbled_component_lines``.
+   * - H3
+     - The same draw found the pin-access LEF reader taking a SIZE line with
+       ``BY`` right and the closing ``;`` missing. While that reader was
+       mended, an ORIGIN other than 0 0 was found to be skipped (shapes then
+       land off the access lattice) and ``USE POWER;`` written without its
+       space was read as a signal pin.
+     - low
+     - The reader takes SIZE, ORIGIN, USE and the other MACRO statements only
+       in their exact form, and refuses a second SIZE or a zero one.
+     - ``tests/test_pin_access.py::test_unread_line_fails_naming_it`` (SIZE
+       without ``;``, with ``5.440;``, with a wrong last word, with ``XY``,
+       twice; ORIGIN; USE; statements without their ``;``).
+   * - H4
+     - ``efslice lef CELL --gds MISSING`` stopped with "Error opening input
+       file", without the file's name.
+     - low
+     - The LEF writer opens the GDS first and names the path when it is
+       missing, a folder or not GDS. ``efslice build`` reads it the same way.
+     - ``tests/test_lef.py::test_command_with_missing_gds_names_it`` and
+       ``::test_missing_gds_fails``.
+   * - H5
+     - ``python -m efslice.effort`` run outside the repository root failed on
+       ``sizing/beta.toml``, and the template, the cell specs and the proof's
+       inputs were read from the working folder in the same way.
+     - medium
+     - Default paths of the repository's own files are taken from the folder
+       above the package. Paths given on the command line and the ``build/``
+       folders stay relative to the working folder. A missing beta file is
+       named.
+     - ``tests/test_effort.py::test_main_from_another_folder`` and
+       ``::test_main_without_measured_beta_fails``,
+       ``tests/test_netlist.py::test_cli_from_another_folder``,
+       ``tests/test_lef.py::test_layout_and_lef_from_another_folder``.
 
 Design changes
 --------------

@@ -258,7 +258,9 @@ Two pieces of met1 moved for this, and no cell changed its width:
 points where an mcon lies inside the pin's li1 and its met1 pad (the kit's L1M1
 via, 0.29 x 0.23 um in either orientation) keeps 0.14 um from every other net's
 met1, rails included. A point on the pin's own met1 counts too. A signal pin with
-no such point fails the build, naming the cell and the pin.
+no such point fails the build, naming the cell and the pin. The check reads RECT shapes
+only, so a LEF with any statement that it does not read (a POLYGON, PATH or VIA,
+an ORIGIN other than 0 0, or an unknown line) fails, naming the line.
 
 OpenROAD's own `pin_access` is the second method. `tests/test_pin_access_openroad.py`
 places every cell in a small block in R0, MX, MY and R180, with the platform's
