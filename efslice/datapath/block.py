@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from efslice.files import write_atomic
+from efslice.spec import NAME_PREFIX
 
 from . import slices
 from .macro_size import KIT_LEF, PLATFORM, LefError
@@ -57,7 +58,7 @@ def netlist():
 
 def masters():
     found = {column.master for column in COLUMNS} | {gate.master for gate in slices.gates()}
-    return sorted(master for master in found if master.startswith("efslice__"))
+    return sorted(master for master in found if master.startswith(NAME_PREFIX))
 
 
 def place_script(columns, cells=Path("cells")):

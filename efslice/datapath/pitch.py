@@ -9,13 +9,14 @@ from decimal import Decimal
 from functools import lru_cache
 from pathlib import Path
 
+from efslice.spec import NAME_PREFIX
+
 from .macro_size import LefError, kit_lef, read_sizes
 
 DOUBLE_ROW_UM = Decimal("5.44")
 KIT_ROW_UM = Decimal("2.72")
 SLICE_NAME = re.compile(r"^slice(\d+)_(\w+)$")
 UPPER = "_upper"
-OWN_PREFIX = "efslice__"
 INTEGER = re.compile(r"^-?\d+$")
 UNITS_LINE = re.compile(r"^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s+;$")
 ROW_LINE = re.compile(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+1\s+STEP\s+(\d+)\s+0\s+;$")
@@ -185,6 +186,15 @@ def microns(value, units):
     return f"{Decimal(value) / units:f}"
 
 
+def lengths(units):
+    """A formatter of database units as '1.23 um'."""
+    return lambda value: f"{microns(value, units)} um"
+
+
+def core_origin(design):
+    return min(row.x for row in design.rows), min(row.y for row in design.rows)
+
+
 def slice_list(slices):
     """'slice 7', 'slices 0-6', 'slices 0-2 and 4-7'."""
     runs = []
@@ -230,23 +240,18 @@ def check_design(design, kit):
     kit_faults, kit_cells = check_kit_rows(design, kit, kit_row)
     if slice_faults or kit_faults:
         return slice_faults + kit_faults, None
-    origin_x = min(row.x for row in design.rows)
-    origin_y = min(row.y for row in design.rows)
+    origin_x, origin_y = core_origin(design)
     return [], (f"{slice_summary}, {kit_cells} single-height kit cells in the orientation of their kit rows, "
                 f"core origin ({microns(origin_x, units)}, {microns(origin_y, units)}) um")
 
 
 def check_slices(design, double_row, kit_row):
     """(faults, summary) for the slice cells of a design."""
-    units = design.units
-
-    def um(value):
-        return f"{microns(value, units)} um"
+    um = lengths(design.units)
 
     # core origin and site step
     faults = []
-    origin_x = min(row.x for row in design.rows)
-    origin_y = min(row.y for row in design.rows)
+    origin_x, origin_y = core_origin(design)
     first = design.rows[0]
     for row in design.rows:
         if row.step != first.step:
@@ -322,15 +327,12 @@ def check_slices(design, double_row, kit_row):
 
 def check_kit_rows(design, kit, kit_row):
     """(faults, count) for every placed single-height kit cell against the rails of its kit row."""
-    units = design.units
-
-    def um(value):
-        return f"{microns(value, units)} um"
+    um = lengths(design.units)
 
     # The rows alternate from an R0 first row, so a first row of any other orientation leaves the
     # rails unknown.
     faults = []
-    origin_y = min(row.y for row in design.rows)
+    _, origin_y = core_origin(design)
     for row in design.rows:
         if row.y == origin_y and row.orient != "N":
             faults.append(f"{row.name} at the core origin is {row.orient}, but the kit rows are counted from an "
@@ -338,7 +340,7 @@ def check_kit_rows(design, kit, kit_row):
 
     count = 0
     for component in design.components:
-        if not component.placed or component.master.startswith(OWN_PREFIX):
+        if not component.placed or component.master.startswith(NAME_PREFIX):
             continue
         size = kit.get(component.master)
         if size is None:

@@ -3,6 +3,8 @@ from dataclasses import dataclass, field, replace
 from decimal import Decimal
 from pathlib import Path
 
+from efslice.spec import NAME_PREFIX
+
 from .macro_size import kit_lef, read_sizes
 
 BITS = 8
@@ -13,7 +15,6 @@ TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 REGISTER = "sky130_fd_sc_hd__dfxtp_1"
 TIE = "sky130_fd_sc_hd__conb_1"
 TAP_REACH_NM = 14000
-OWN_PREFIX = "efslice__"
 
 # floorplan, in nm; the core is a whole number of sites wide and of double rows high
 DIE = (0, 0, 74520, 76160)
@@ -96,7 +97,7 @@ class SliceError(ValueError):
 
 # column widths
 def cell_lef(master, cells):
-    return Path(cells) / master.removeprefix(OWN_PREFIX) / f"{master}.lef"
+    return Path(cells) / master.removeprefix(NAME_PREFIX) / f"{master}.lef"
 
 
 def sized(columns=COLUMNS, cells=Path("cells"), kit=None):
@@ -108,7 +109,7 @@ def sized(columns=COLUMNS, cells=Path("cells"), kit=None):
     read = {}
     found = []
     for column in columns:
-        if column.master.startswith(OWN_PREFIX):
+        if column.master.startswith(NAME_PREFIX):
             path, height = cell_lef(column.master, cells), DOUBLE_ROW_NM
         else:
             path, height = Path(kit) if kit else kit_lef(), KIT_ROW_NM
