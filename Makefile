@@ -6,12 +6,13 @@ CELLS := inv_4 nand3_2 nor2_2 a22oi_2 o21ai_2 a21oai_2
 SIGNOFF := signoff/efslice.toml
 EXTRACTED := $(CELLS:%=build/extracted/efslice__%.spice)
 CELL_GDS := $(CELLS:%=build/gds/efslice__%.gds)
-DP8 := build/dp8
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
+include flow/dp8/config.mk
+DP8 := $(RESULTS_DIR)
 
 .PHONY: all views build gds check test pn_check poly7 effort effort_run signoff signoff_run cell clean \
-	datapath dp8_netlist proof dp8_place pitch
+	datapath dp8_netlist proof dp8_floorplan dp8_place pitch dp8_global_place dp8_route dp8_gds
 
 # views, the placed datapath, and the effort page from the cells' extracted netlists
 all: views
@@ -62,10 +63,10 @@ effort_run:
 	signoff extract $(SIGNOFF)
 	$(BIN)/python -m efslice.effort_bench --netlist $(EXTRACTED) --table build/effort/effort.md
 
-# dp8: netlist and placement script from the slice description, proved equal to the RTL before
-# the placed DEF is written, then the pitch of the placed slices
+# dp8: netlist and placement script from the slice description, proved equal to the RTL, then the
+# pitch-matched flow to a routed GDS, stopping at the first check that fails
 datapath: $(VENV)/installed
-	$(MAKE) --no-print-directory dp8_netlist proof dp8_place pitch
+	$(MAKE) --no-print-directory dp8_netlist proof dp8_place pitch dp8_global_place dp8_route dp8_gds
 
 dp8_netlist:
 	$(BIN)/python -m efslice.datapath.block --out $(DP8)
@@ -73,13 +74,34 @@ dp8_netlist:
 proof:
 	$(BIN)/python -m efslice.datapath.proof $(DP8)/netlist.v
 
+dp8_floorplan: dp8_netlist
+	rm -f $(DP8)/1_floorplan.odb $(DP8)/1_floorplan.def
+	openroad -exit -no_init -log $(DP8)/1_floorplan.log flow/dp8/floorplan.tcl > /dev/null
+	$(BIN)/python -m efslice.datapath.rails $(DP8)/1_floorplan.def
+
 # The slice_widened fault runs this and pitch alone, on a copy with its patch.
-dp8_place: dp8_netlist
-	rm -f $(DP8)/placed.def
-	openroad -exit -no_init -log $(DP8)/place.log $(DP8)/place.tcl > /dev/null
+dp8_place: dp8_floorplan
+	rm -f $(DP8)/2_slices.odb $(DP8)/placed.def
+	openroad -exit -no_init -log $(DP8)/2_slices.log $(DP8)/place.tcl > /dev/null
 
 pitch:
 	$(BIN)/python -m efslice.datapath.pitch $(DP8)/placed.def
+
+# The slices must still be in line after detailed placement, and every cell near a tap of its row.
+dp8_global_place:
+	rm -f $(DP8)/3_place.odb $(DP8)/3_place.def
+	openroad -exit -no_init -log $(DP8)/3_place.log flow/dp8/global_place.tcl > /dev/null
+	$(BIN)/python -m efslice.datapath.pitch $(DP8)/3_place.def
+	$(BIN)/python -m efslice.datapath.taps $(DP8)/3_place.def
+
+dp8_route:
+	rm -f $(DP8)/5_route.odb $(DP8)/5_route.def
+	openroad -exit -no_init -log $(DP8)/5_route.log flow/dp8/route.tcl > /dev/null
+
+dp8_gds:
+	$(BIN)/python -m efslice.datapath.stream $(DP8)/5_route.def $(DP8)/5_route.gds \
+		--lef $(PLATFORM_DIR)/lef/sky130_fd_sc_hd.tlef $(PLATFORM_DIR)/lef/sky130_fd_sc_hd_merged.lef $(ADDITIONAL_LEFS) \
+		--gds $(PLATFORM_DIR)/gds/sky130_fd_sc_hd.gds $(ADDITIONAL_GDS) --map flow/dp8/layers.map
 
 signoff: build
 	$(MAKE) --no-print-directory signoff_run

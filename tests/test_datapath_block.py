@@ -61,18 +61,21 @@ def test_every_slice_holds_the_same_columns_and_no_tap_in_the_netlist():
 
 def test_slices_stack_on_double_rows_with_columns_in_line():
     first = {placement.name.split("_", 1)[1]: placement for placement in slices.placements(0, SIZED)}
-    assert (first["select"].x - slices.CORE[0]) % slices.SITE_NM == 0
-    assert (first["select"].y - slices.CORE[1]) % slices.DOUBLE_ROW_NM == 0
+    _, core = slices.floorplan()
+    assert (first["select"].x - core[0]) % slices.SITE_NM == 0
+    assert (first["select"].y - core[1]) % slices.DOUBLE_ROW_NM == 0
     for bit in range(1, slices.BITS):
         for placement in slices.placements(bit, SIZED):
             column = first[placement.name.split("_", 1)[1]]
             assert (placement.x, placement.y - column.y) == (column.x, bit * slices.DOUBLE_ROW_NM)
     taps = [p for p in slices.placements(3, SIZED) if p.master == slices.TAP]
-    assert [(p.orientation, p.y - taps[0].y) for p in taps] == [("R0", 0), ("MX", slices.KIT_ROW_NM)]
+    assert [(p.name, p.orientation, p.y - taps[0].y) for p in taps] == [
+        (f"slice3_{column}_{row}", orientation, height) for column in ("left_tap", "tap", "right_tap")
+        for row, orientation, height in (("lower", "R0", 0), ("upper", "MX", slices.KIT_ROW_NM))]
 
 
 def test_tap_reach_of_the_slice():
-    assert slices.tap_reach(SIZED) == 24 * slices.SITE_NM
+    assert slices.tap_reach(SIZED) == 14 * slices.SITE_NM
 
 
 def test_tap_reach_at_14_um_passes_and_one_site_past_fails_on_either_side():
@@ -83,7 +86,7 @@ def test_tap_reach_at_14_um_passes_and_one_site_past_fails_on_either_side():
     assert slices.tap_reach((wide, tap)) == reach * slices.SITE_NM
     assert slices.tap_reach((tap, wide)) == reach * slices.SITE_NM
     with pytest.raises(slices.SliceError, match=r"^column wide \(efslice__a22oi_2\) has its far edge 14.26 um from "
-                                                r"the tap column, past 14 um$"):
+                                                r"the nearest tap column, past 14 um$"):
         slices.tap_reach((wide, one, tap))
     with pytest.raises(slices.SliceError, match=r"^column wide \(efslice__a22oi_2\) has its far edge 14.26 um"):
         slices.tap_reach((tap, one, wide))
@@ -97,19 +100,25 @@ def test_tap_reach_names_every_column_past_it_and_only_those():
     with pytest.raises(slices.SliceError) as caught:
         slices.tap_reach((left, tap, near, far))
     assert str(caught.value).splitlines() == [
-        "column left (efslice__a22oi_2) has its far edge 14.26 um from the tap column, past 14 um",
-        "column far (efslice__nand3_2) has its far edge 14.26 um from the tap column, past 14 um"]
+        "column left (efslice__a22oi_2) has its far edge 14.26 um from the nearest tap column, past 14 um",
+        "column far (efslice__nand3_2) has its far edge 14.26 um from the nearest tap column, past 14 um"]
 
 
-def test_a_slice_without_one_tap_column_fails():
-    with pytest.raises(slices.SliceError, match="exactly one tap column, not 0"):
+def test_a_slice_without_a_tap_column_fails():
+    with pytest.raises(slices.SliceError, match="^a slice needs a tap column$"):
         slices.tap_reach(tuple(column for column in SIZED if not column.physical))
-    with pytest.raises(slices.SliceError, match="not 2"):
-        slices.tap_reach(SIZED + (Column("tap_2", slices.TAP, sites=1),))
+
+
+def test_tap_reach_takes_the_nearer_of_two_tap_columns_in_either_order():
+    first, second = Column("first", slices.TAP, sites=1), Column("second", slices.TAP, sites=1)
+    wide = Column("wide", "efslice__a22oi_2", sites=20)
+    narrow = Column("narrow", "efslice__inv_4", sites=10)
+    assert slices.tap_reach((first, wide, narrow, second)) == 20 * slices.SITE_NM
+    assert slices.tap_reach((second, narrow, wide, first)) == 20 * slices.SITE_NM
 
 
 def test_an_unsized_column_fails():
-    with pytest.raises(slices.SliceError, match=r"column select has no width \(take the columns from sized\(\)\)"):
+    with pytest.raises(slices.SliceError, match=r"column left_tap has no width \(take the columns from sized\(\)\)"):
         slices.placements(0, COLUMNS)
 
 
@@ -117,20 +126,23 @@ def test_an_unsized_column_fails():
 def test_column_widths_come_from_the_lef_sizes():
     assert [column.master for column in SIZED] == [column.master for column in COLUMNS]
     assert [column.pins for column in SIZED] == [column.pins for column in COLUMNS]
-    assert {column.name: column.sites for column in SIZED} == {"select": 14, "tap": 1, "invert": 5, "nand": 8,
-                                                                "xnor": 11}
-    assert slices.column_sites(SIZED) == {"select": 0, "tap": 14, "invert": 15, "nand": 20, "xnor": 28}
-    assert slices.slice_width(SIZED) == 39
+    assert {column.name: column.sites for column in SIZED} == {"left_tap": 1, "select": 14, "tap": 1, "invert": 5,
+                                                                "nand": 8, "xnor": 11, "right_tap": 1}
+    assert slices.column_sites(SIZED) == {"left_tap": 0, "select": 1, "tap": 15, "invert": 16, "nand": 21,
+                                          "xnor": 29, "right_tap": 40}
+    assert slices.slice_width(SIZED) == 41
 
 
 def test_a_wider_inv_4_moves_the_columns_after_it(tmp_path):
     columns = slices.sized(cells=width_of(tmp_path, "inv_4", 6))
-    assert slices.column_sites(columns) == {"select": 0, "tap": 14, "invert": 15, "nand": 21, "xnor": 29}
+    assert slices.column_sites(columns) == {"left_tap": 0, "select": 1, "tap": 15, "invert": 16, "nand": 22,
+                                            "xnor": 30, "right_tap": 41}
     before = {p.name: p.x for p in slices.placements(4, SIZED)}
     after = {p.name: p.x for p in slices.placements(4, columns)}
     assert {name: after[name] - before[name] for name in before} == {
-        "slice4_select": 0, "slice4_tap_lower": 0, "slice4_tap_upper": 0, "slice4_invert": 0,
-        "slice4_nand": slices.SITE_NM, "slice4_xnor": slices.SITE_NM}
+        "slice4_left_tap_lower": 0, "slice4_left_tap_upper": 0, "slice4_select": 0, "slice4_tap_lower": 0,
+        "slice4_tap_upper": 0, "slice4_invert": 0, "slice4_nand": slices.SITE_NM, "slice4_xnor": slices.SITE_NM,
+        "slice4_right_tap_lower": slices.SITE_NM, "slice4_right_tap_upper": slices.SITE_NM}
 
 
 @pytest.mark.parametrize("size", ["2.310", "2.299", "2.530", "0.460001"])
@@ -191,7 +203,8 @@ def kit_with_tap(tmp_path, width):
 
 def test_tap_width_comes_from_the_kit_lef(tmp_path):
     columns = slices.sized(cells=ROOT / "cells", kit=kit_with_tap(tmp_path, "0.92"))
-    assert slices.column_sites(columns) == {"select": 0, "tap": 14, "invert": 16, "nand": 21, "xnor": 29}
+    assert slices.column_sites(columns) == {"left_tap": 0, "select": 2, "tap": 16, "invert": 18, "nand": 23,
+                                            "xnor": 31, "right_tap": 42}
     with pytest.raises(slices.SliceError, match=r"kit.lef: sky130_fd_sc_hd__tapvpwrvgnd_1 is 0.5 um wide, not a "
                                                 r"whole number of 0.46 um sites$"):
         slices.sized(cells=ROOT / "cells", kit=kit_with_tap(tmp_path, "0.5"))
@@ -212,14 +225,14 @@ def generate(tmp_path, cells):
     return code, sorted(path.name for path in out.glob("*"))
 
 
-@pytest.mark.parametrize("name, sites, column", [("nand3_2", 15, "xnor (efslice__o21ai_2)"),
-                                                  ("o21ai_2", 18, "xnor (efslice__o21ai_2)"),
+@pytest.mark.parametrize("name, sites, column", [("nand3_2", 26, "nand (efslice__nand3_2)"),
+                                                  ("o21ai_2", 31, "xnor (efslice__o21ai_2)"),
                                                   ("a22oi_2", 31, "select (efslice__a22oi_2)")])
 def test_a_cell_pushed_past_14_um_from_the_tap_fails_the_generator(tmp_path, capsys, name, sites, column):
     code, written = generate(tmp_path / "past", width_of(tmp_path / "past", name, sites))
     assert (code, written) == (1, [])
-    assert capsys.readouterr().err == (f"dp8: column {column} has its far edge 14.26 um from the tap column, past "
-                                       f"14 um\n")
+    assert capsys.readouterr().err == (f"dp8: column {column} has its far edge 14.26 um from the nearest tap "
+                                       f"column, past 14 um\n")
 
     # one site narrower reaches 13.8 um and passes
     code, written = generate(tmp_path / "at", width_of(tmp_path / "at", name, sites - 1))
@@ -227,10 +240,11 @@ def test_a_cell_pushed_past_14_um_from_the_tap_fails_the_generator(tmp_path, cap
 
 
 @pytest.mark.parametrize("first_site, first_double_row, fault", [
-    (103, 2, None),
-    (104, 2, "the slices, 39 sites wide, end at x 70.38 um, right of the core's edge at 69.92 um"),
-    (0, 2, None),
-    (-1, 2, "the slices start at x 4.14 um, left of the core's edge at 4.6 um"),
+    (100, 2, None),
+    (101, 2, "the slices, 41 sites wide, end at x 69.92 um, less than a tap's 0.46 um left of the core's edge at "
+             "69.92 um"),
+    (1, 2, None),
+    (0, 2, "the slices start at x 4.6 um, less than a tap's 0.46 um right of the core's edge at 4.6 um"),
     (20, 4, None),
     (20, 5, "slice 7 ends at y 76.16 um, above the core's edge at 70.72 um"),
     (20, 0, None),
@@ -248,11 +262,12 @@ def test_a_slice_out_of_the_core_fails(monkeypatch, first_site, first_double_row
 
 def test_generator_lists_every_fault(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(slices, "FIRST_SITE", 100)
-    code, written = generate(tmp_path, width_of(tmp_path, "nand3_2", 15))
+    code, written = generate(tmp_path, width_of(tmp_path, "nand3_2", 26))
     assert (code, written) == (1, [])
     assert capsys.readouterr().err.splitlines() == [
-        "dp8: column xnor (efslice__o21ai_2) has its far edge 14.26 um from the tap column, past 14 um",
-        "dp8: the slices, 46 sites wide, end at x 71.76 um, right of the core's edge at 69.92 um"]
+        "dp8: column nand (efslice__nand3_2) has its far edge 14.26 um from the nearest tap column, past 14 um",
+        "dp8: the slices, 59 sites wide, end at x 77.74 um, less than a tap's 0.46 um left of the core's edge at "
+        "69.92 um"]
 
 
 def test_generator_with_a_missing_lef_fails_naming_it(tmp_path, capsys):
@@ -263,12 +278,11 @@ def test_generator_with_a_missing_lef_fails_naming_it(tmp_path, capsys):
     assert capsys.readouterr().err.startswith(f"dp8: {cells / 'inv_4' / 'efslice__inv_4.lef'}: cannot be read")
 
 
-def test_place_script_reads_the_lefs_the_widths_came_from(tmp_path):
-    cells = width_of(tmp_path, "inv_4", 6)
-    text = block.place_script(slices.sized(cells=cells), cells)
-    assert f"read_lef {cells}/inv_4/efslice__inv_4.lef" in text
-    assert "read_lef cells/" not in text
-    assert "read_lef cells/inv_4/efslice__inv_4.lef" in block.place_script(SIZED)
+def test_place_script_starts_from_the_floorplan_and_writes_the_placed_slices():
+    lines = block.place_script(SIZED).splitlines()
+    assert "read_db $::env(RESULTS_DIR)/1_floorplan.odb" in lines
+    assert lines[-2:] == ["write_db $::env(RESULTS_DIR)/2_slices.odb", "write_def $::env(RESULTS_DIR)/placed.def"]
+    assert not [line for line in lines if line.startswith(("read_lef", "read_verilog", "initialize_floorplan"))]
 
 
 def test_place_script_places_every_slice_instance_by_lower_left_corner():
@@ -278,7 +292,7 @@ def test_place_script_places_every_slice_instance_by_lower_left_corner():
     assert [(name, float(x), float(y), orientation) for name, x, y, orientation in placed] == \
         [(p.name, p.x / 1000, p.y / 1000, p.orientation) for p in expected]
     assert "-origin" not in text.split("# bit slices")[1]
-    assert text.count("odb::dbInst_create") == 2 * slices.BITS
+    assert text.count("odb::dbInst_create") == 6 * slices.BITS
 
 
 # equivalence proof
@@ -330,3 +344,46 @@ def test_proof_reads_the_repository_rtl_and_models_from_any_folder(monkeypatch, 
     assert proof.main(["netlist.v"]) == 0
     rtl, netlist, models, _ = given[0]
     assert (rtl, netlist, models) == (RTL, Path("netlist.v"), MODELS)
+
+
+# floorplan from the flow's config
+CONFIG = ROOT / "flow" / "dp8" / "config.mk"
+
+
+def config_with(tmp_path, old, new):
+    text = CONFIG.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "config.mk"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_floorplan_comes_from_the_flow_config():
+    assert slices.floorplan() == ((0, 0, 74520, 76160), (4600, 5440, 69920, 70720))
+    assert slices.floorplan(CONFIG) == slices.floorplan()
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ("export CORE_AREA = 4.6 5.44 69.92 70.72\n", "", r"config.mk: no CORE_AREA$"),
+    ("export DIE_AREA = 0 0 74.52 76.16\n", "", r"config.mk: no DIE_AREA$"),
+    ("CORE_AREA = 4.6 5.44 69.92 70.72", "CORE_AREA = 4.6 5.44 69.92", r"config.mk:\d+: cannot read CORE_AREA"),
+    ("CORE_AREA = 4.6 5.44 69.92 70.72", "CORE_AREA = 4.6 5.44 69,92 70.72", r"config.mk:\d+: cannot read CORE_AREA"),
+    ("CORE_AREA = 4.6 5.44 69.92 70.72", "CORE_AREA 4.6 5.44 69.92 70.72", r"config.mk:\d+: cannot read CORE_AREA"),
+    ("CORE_AREA = 4.6 5.44 69.92 70.72", "CORE_AREA = 4.6 5.44 69.9205 70.72", r"CORE_AREA is not in whole nm"),
+    ("CORE_AREA = 4.6 5.44 69.92 70.72", "CORE_AREA = 4.6 5.44 74.53 70.72", r"does not lie inside DIE_AREA"),
+    ("CORE_AREA = 4.6 5.44 69.92 70.72", "CORE_AREA = 4.6 5.44 4.6 70.72", r"does not lie inside DIE_AREA"),
+    ("export PLACE_SITE", "DIE_AREA = 0 0 80 80\nexport PLACE_SITE", r"config.mk:\d+: a second DIE_AREA$")])
+def test_a_missing_or_garbled_floorplan_fails(tmp_path, old, new, fault):
+    with pytest.raises(slices.SliceError, match=fault):
+        slices.floorplan(config_with(tmp_path, old, new))
+
+
+def test_a_missing_flow_config_fails(tmp_path):
+    with pytest.raises(slices.SliceError, match=r"absent.mk: cannot be read"):
+        slices.floorplan(tmp_path / "absent.mk")
+
+
+def test_the_slice_block_leaves_one_tap_width_to_the_core_edge():
+    (left, bottom), (right, top) = slices.block_corners(SIZED)
+    _, core = slices.floorplan()
+    assert left - core[0] >= slices.SITE_NM and core[2] - right >= slices.SITE_NM

@@ -10,21 +10,40 @@ from efslice.datapath import block, pitch, slices
 from efslice.datapath.macro_size import kit_lef, read_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
-FLOOR = "initialize_floorplan -site unithd -additional_sites efslice_dh"
+FLOOR = "initialize_floorplan -site $::env(PLACE_SITE)"
+FLOORPLAN = ROOT / "flow" / "dp8" / "floorplan.tcl"
 COMMITTED = ROOT / "tests" / "cases" / "pitch" / "dp8_placed.def"
 
 
-def run_script(tmp_path, edit=lambda text: text, cells=Path("cells")):
-    """Run the placement script from a copy in tmp_path, with the DEF written there too."""
+def flow_environment(results, cells=Path("cells")):
+    """The environment that make gives the flow, from its config, with the results in `results`."""
+    found = subprocess.run(["make", "-s", "--no-print-directory", "-f", "flow/dp8/config.mk",
+                            "--eval", "environment: ; @env -0", "environment"],
+                           cwd=ROOT, capture_output=True, text=True, check=True,
+                           env=dict(os.environ, FLOW_HOME=os.environ.get("FLOW_HOME", "/opt/orfs/flow")))
+    environment = dict(line.split("=", 1) for line in found.stdout.split("\0") if "=" in line)
+    lefs = sorted(str(path) for path in (ROOT / cells).glob("*/efslice__*.lef"))
+    environment.update(RESULTS_DIR=str(results), VERILOG_FILES=str(results / "netlist.v"),
+                       ADDITIONAL_LEFS=" ".join(["lef/efslice_site.lef", *lefs]))
+    return environment
+
+
+def openroad(script, environment):
     assert shutil.which("openroad"), "openroad is not on PATH"
-    columns = slices.sized(cells=ROOT / cells)
-    text = block.place_script(columns, cells).replace(block.PLACED_DEF, str(tmp_path / "placed.def"))
-    text = text.replace("file mkdir build/dp8", f"file mkdir {tmp_path}")
+    return subprocess.run(["openroad", "-exit", "-no_init", str(script)], cwd=ROOT, capture_output=True, text=True,
+                          env=environment)
+
+
+def run_script(tmp_path, edit=lambda text: text, cells=Path("cells")):
+    """The floorplan, with `edit` made to its script, then the placement script, in tmp_path."""
+    environment = flow_environment(tmp_path, cells)
     (tmp_path / "netlist.v").write_text(block.netlist())
-    (tmp_path / "place.tcl").write_text(edit(text))
-    environment = dict(os.environ, FLOW_HOME=os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-    return subprocess.run(["openroad", "-exit", "-no_init", str(tmp_path / "place.tcl")], cwd=ROOT,
-                          capture_output=True, text=True, env=environment)
+    (tmp_path / "floorplan.tcl").write_text(edit(FLOORPLAN.read_text()))
+    result = openroad(tmp_path / "floorplan.tcl", environment)
+    if result.returncode:
+        return result
+    (tmp_path / "place.tcl").write_text(block.place_script(slices.sized(cells=ROOT / cells)))
+    return openroad(tmp_path / "place.tcl", environment)
 
 
 def test_placed_slices_pass_the_pitch_checker(tmp_path):
@@ -32,7 +51,7 @@ def test_placed_slices_pass_the_pitch_checker(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     faults, summary = pitch.check_def(tmp_path / "placed.def")
     assert faults == []
-    assert summary.startswith("8 slices of 6 columns")
+    assert summary.startswith("8 slices of 10 columns")
 
 
 def placed_components(path):
@@ -44,7 +63,7 @@ def test_committed_placement_case_is_what_the_script_places(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert placed_components(tmp_path / "placed.def") == placed_components(COMMITTED)
-    assert len(placed_components(COMMITTED)) == 6 * slices.BITS
+    assert len(placed_components(COMMITTED)) == 10 * slices.BITS
 
 
 def overlaps(path, lefs):
@@ -72,7 +91,7 @@ def test_a_wider_inv_4_moves_the_later_columns_and_passes(tmp_path):
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     faults, summary = pitch.check_def(tmp_path / "placed.def")
     assert faults == []
-    assert summary.startswith("8 slices of 6 columns")
+    assert summary.startswith("8 slices of 10 columns")
 
     def xs(path):
         return {re.match(r"    - (\S+)", line).group(1): int(re.search(r"\( (\d+) ", line).group(1))
@@ -80,7 +99,8 @@ def test_a_wider_inv_4_moves_the_later_columns_and_passes(tmp_path):
 
     moved = {name: x - xs(COMMITTED)[name] for name, x in xs(tmp_path / "placed.def").items()}
     assert {name.split("_", 1)[1]: shift for name, shift in moved.items()} == {
-        "select": 0, "tap_lower": 0, "tap_upper": 0, "invert": 0, "nand": 460, "xnor": 460}
+        "left_tap_lower": 0, "left_tap_upper": 0, "select": 0, "tap_lower": 0, "tap_upper": 0, "invert": 0,
+        "nand": 460, "xnor": 460, "right_tap_lower": 460, "right_tap_upper": 460}
 
     # the committed placement with this LEF is the overlap that the typed widths let through
     lefs = [*cells.glob("*/*.lef"), kit_lef()]
@@ -92,7 +112,7 @@ def test_first_kit_row_flipped_stops_the_script(tmp_path):
     result = run_script(tmp_path, lambda text: text.replace(FLOOR, f"{FLOOR} -flip_sites unithd"))
     assert result.returncode != 0
     assert "dp8: the first kit row is MX, not R0" in result.stdout + result.stderr
-    assert not (tmp_path / "placed.def").exists()
+    assert not (tmp_path / "1_floorplan.odb").exists()
 
 
 def test_double_row_on_an_odd_kit_row_stops_the_script(tmp_path):
@@ -107,9 +127,11 @@ def test_double_row_on_an_odd_kit_row_stops_the_script(tmp_path):
 
 
 def test_missing_netlist_stops_the_script(tmp_path):
-    result = run_script(tmp_path, lambda text: text.replace("$here/netlist.v", "$here/absent.v"))
+    (tmp_path / "netlist.v").unlink(missing_ok=True)
+    environment = dict(flow_environment(tmp_path), VERILOG_FILES=str(tmp_path / "absent.v"))
+    result = openroad(FLOORPLAN, environment)
     assert result.returncode != 0
-    assert not (tmp_path / "placed.def").exists()
+    assert not (tmp_path / "1_floorplan.odb").exists()
 
 
 @pytest.mark.parametrize("name", ["netlist.v", "place.tcl"])

@@ -361,7 +361,7 @@ TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 def test_committed_placement_passes():
     faults, summary = check_def(CASES / "dp8_placed.def")
     assert faults == []
-    assert summary == ("8 slices of 6 columns on the slice pitch and site grid, 16 single-height kit cells in the "
+    assert summary == ("8 slices of 10 columns on the slice pitch and site grid, 48 single-height kit cells in the "
                        "orientation of their kit rows, core origin (4.6, 5.44) um")
 
 

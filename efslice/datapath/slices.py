@@ -1,8 +1,10 @@
 """The dp8 block as bit slices: columns, tree, registers and where the slices sit."""
+import re
 from dataclasses import dataclass, field, replace
 from decimal import Decimal
 from pathlib import Path
 
+from efslice.files import ROOT
 from efslice.spec import NAME_PREFIX
 
 from .macro_size import kit_lef, read_sizes
@@ -16,9 +18,10 @@ REGISTER = "sky130_fd_sc_hd__dfxtp_1"
 TIE = "sky130_fd_sc_hd__conb_1"
 TAP_REACH_NM = 14000
 
-# floorplan, in nm; the core is a whole number of sites wide and of double rows high
-DIE = (0, 0, 74520, 76160)
-CORE = (4600, 5440, 69920, 70720)
+FLOW_CONFIG = ROOT / "flow" / "dp8" / "config.mk"
+AREA_LINE = re.compile(r"^(?:export\s+)?(DIE_AREA|CORE_AREA)\b(.*)$")
+AREA_VALUE = re.compile(r"^\s*\??=\s*(.*?)\s*$")
+NUMBER = re.compile(r"^\d+(\.\d+)?$")
 
 # slice 0's lower-left corner, in sites and double rows from the core origin
 FIRST_SITE = 20
@@ -38,14 +41,17 @@ class Column:
 
 
 # One bit, left to right. {i} is the bit. Each column is as wide as its master's LEF SIZE, which
-# sized() reads, and the tap column must stay within 14 um of every cell of the slice.
+# sized() reads, and every cell must lie within 14 um of a tap column. tapcell cannot see that the
+# slices' taps serve the cells beside the block, so both outer columns are taps as well.
 COLUMNS = (
+    Column("left_tap", TAP),
     Column("select", "efslice__a22oi_2",
            {"A1": "a_q[{i}]", "A2": "sel_q", "B1": "b_q[{i}]", "B2": "sel_n", "Y": "y_n[{i}]"}),
     Column("tap", TAP),
     Column("invert", "efslice__inv_4", {"A": "y_n[{i}]", "Y": "y[{i}]"}),
     Column("nand", "efslice__nand3_2", {"A": "y[{i}]", "B": "c_q[{i}]", "C": "c_q[{i}]", "Y": "t[{i}]"}),
     Column("xnor", "efslice__o21ai_2", {"A1": "y[{i}]", "A2": "c_q[{i}]", "B1": "t[{i}]", "Y": "e[{i}]"}),
+    Column("right_tap", TAP),
 )
 
 
@@ -93,6 +99,41 @@ def registers():
 
 class SliceError(ValueError):
     pass
+
+
+# floorplan
+def floorplan(path=None):
+    """The flow config's die and core in nm, each as (left, bottom, right, top)."""
+    path = Path(path) if path else FLOW_CONFIG
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as problem:
+        raise SliceError(f"{path}: cannot be read ({problem})") from None
+
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = AREA_LINE.match(line.strip())
+        if not match:
+            continue
+        name, rest = match.groups()
+        value = AREA_VALUE.match(rest)
+        parts = value.group(1).split() if value else []
+        if len(parts) != 4 or not all(NUMBER.match(part) for part in parts):
+            raise SliceError(f"{path}:{number}: cannot read {name} as four lengths in um: {line.strip()}")
+        if name in found:
+            raise SliceError(f"{path}:{number}: a second {name}")
+        nm = [Decimal(part) * 1000 for part in parts]
+        if any(value != value.to_integral_value() for value in nm):
+            raise SliceError(f"{path}:{number}: {name} is not in whole nm: {line.strip()}")
+        found[name] = tuple(int(value) for value in nm)
+
+    for name in ("DIE_AREA", "CORE_AREA"):
+        if name not in found:
+            raise SliceError(f"{path}: no {name}")
+    die, core = found["DIE_AREA"], found["CORE_AREA"]
+    if not (die[0] <= core[0] < core[2] <= die[2] and die[1] <= core[1] < core[3] <= die[3]):
+        raise SliceError(f"{path}: CORE_AREA {core} nm does not lie inside DIE_AREA {die} nm")
+    return die, core
 
 
 # column widths
@@ -153,24 +194,22 @@ def slice_width(columns):
 
 # checks of a sized slice
 def tap_reach(columns):
-    """The farthest any cell edge of the slice lies from its tap column, in nm."""
-    taps = [index for index, column in enumerate(columns) if column.physical]
-    if len(taps) != 1:
-        raise SliceError(f"a slice needs exactly one tap column, not {len(taps)}")
+    """The farthest any cell edge of the slice lies from its nearest tap column, in nm."""
     starts = column_sites(columns)
-    tap = columns[taps[0]]
-    left, right = starts[tap.name], starts[tap.name] + tap.sites
+    taps = [(starts[column.name], starts[column.name] + column.sites) for column in columns if column.physical]
+    if not taps:
+        raise SliceError("a slice needs a tap column")
 
     faults, reach = [], 0
     for column in columns:
-        if column is tap:
+        if column.physical:
             continue
-        start = starts[column.name]
-        distance = (left - start if start < left else start + column.sites - right) * SITE_NM
+        start, end = starts[column.name], starts[column.name] + column.sites
+        distance = SITE_NM * min(left - start if start < left else max(end - right, 0) for left, right in taps)
         reach = max(reach, distance)
         if distance > TAP_REACH_NM:
             faults.append(f"column {column.name} ({column.master}) has its far edge {distance / 1000:.2f} um from "
-                          f"the tap column, past {TAP_REACH_NM / 1000:g} um")
+                          f"the nearest tap column, past {TAP_REACH_NM / 1000:g} um")
     if faults:
         raise SliceError("\n".join(faults))
     return reach
@@ -178,25 +217,31 @@ def tap_reach(columns):
 
 def block_corners(columns):
     """Lower-left and upper-right corners of the slice block in nm."""
-    left = CORE[0] + FIRST_SITE * SITE_NM
-    bottom = CORE[1] + FIRST_DOUBLE_ROW * DOUBLE_ROW_NM
+    _, core = floorplan()
+    left = core[0] + FIRST_SITE * SITE_NM
+    bottom = core[1] + FIRST_DOUBLE_ROW * DOUBLE_ROW_NM
     return (left, bottom), (left + slice_width(columns) * SITE_NM, bottom + BITS * DOUBLE_ROW_NM)
 
 
 def check_core(columns):
-    """Fail when any slice leaves the core."""
+    """Fail when any slice leaves the core, or comes closer to its left or right edge than a tap's width,
+    where tapcell puts its end caps."""
+    _, core = floorplan()
     (left, bottom), (right, top) = block_corners(columns)
+    taps = [column.sites for column in columns if column.physical]
+    clear = max(taps, default=1) * SITE_NM
     faults = []
-    if left < CORE[0]:
-        faults.append(f"the slices start at x {left / 1000:g} um, left of the core's edge at {CORE[0] / 1000:g} um")
-    if right > CORE[2]:
-        faults.append(f"the slices, {slice_width(columns)} sites wide, end at x {right / 1000:g} um, right of the "
-                      f"core's edge at {CORE[2] / 1000:g} um")
-    if bottom < CORE[1]:
-        faults.append(f"slice 0 starts at y {bottom / 1000:g} um, below the core's edge at {CORE[1] / 1000:g} um")
-    if top > CORE[3]:
+    if left < core[0] + clear:
+        faults.append(f"the slices start at x {left / 1000:g} um, less than a tap's {clear / 1000:g} um right of "
+                      f"the core's edge at {core[0] / 1000:g} um")
+    if right > core[2] - clear:
+        faults.append(f"the slices, {slice_width(columns)} sites wide, end at x {right / 1000:g} um, less than a "
+                      f"tap's {clear / 1000:g} um left of the core's edge at {core[2] / 1000:g} um")
+    if bottom < core[1]:
+        faults.append(f"slice 0 starts at y {bottom / 1000:g} um, below the core's edge at {core[1] / 1000:g} um")
+    if top > core[3]:
         faults.append(f"slice {BITS - 1} ends at y {top / 1000:g} um, above the core's edge at "
-                      f"{CORE[3] / 1000:g} um")
+                      f"{core[3] / 1000:g} um")
     if faults:
         raise SliceError("\n".join(faults))
 

@@ -1,22 +1,22 @@
-# Written by OpenROAD from flow/dp8/place.tcl (make dp8_place), with this line added
+# Written by OpenROAD from flow/dp8/floorplan.tcl and the generated place.tcl (make dp8_place), with this line added
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN dp8 ;
 UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 74520 76160 ) ;
-ROW ROW_0 efslice_dh 4600 5440 N DO 142 BY 1 STEP 460 0 ;
-ROW ROW_1 efslice_dh 4600 10880 FS DO 142 BY 1 STEP 460 0 ;
-ROW ROW_2 efslice_dh 4600 16320 N DO 142 BY 1 STEP 460 0 ;
-ROW ROW_3 efslice_dh 4600 21760 FS DO 142 BY 1 STEP 460 0 ;
-ROW ROW_4 efslice_dh 4600 27200 N DO 142 BY 1 STEP 460 0 ;
-ROW ROW_5 efslice_dh 4600 32640 FS DO 142 BY 1 STEP 460 0 ;
-ROW ROW_6 efslice_dh 4600 38080 N DO 142 BY 1 STEP 460 0 ;
-ROW ROW_7 efslice_dh 4600 43520 FS DO 142 BY 1 STEP 460 0 ;
-ROW ROW_8 efslice_dh 4600 48960 N DO 142 BY 1 STEP 460 0 ;
-ROW ROW_9 efslice_dh 4600 54400 FS DO 142 BY 1 STEP 460 0 ;
-ROW ROW_10 efslice_dh 4600 59840 N DO 142 BY 1 STEP 460 0 ;
 ROW ROW_11 efslice_dh 4600 65280 FS DO 142 BY 1 STEP 460 0 ;
+ROW ROW_10 efslice_dh 4600 59840 N DO 142 BY 1 STEP 460 0 ;
+ROW ROW_9 efslice_dh 4600 54400 FS DO 142 BY 1 STEP 460 0 ;
+ROW ROW_8 efslice_dh 4600 48960 N DO 142 BY 1 STEP 460 0 ;
+ROW ROW_7 efslice_dh 4600 43520 FS DO 142 BY 1 STEP 460 0 ;
+ROW ROW_6 efslice_dh 4600 38080 N DO 142 BY 1 STEP 460 0 ;
+ROW ROW_5 efslice_dh 4600 32640 FS DO 142 BY 1 STEP 460 0 ;
+ROW ROW_4 efslice_dh 4600 27200 N DO 142 BY 1 STEP 460 0 ;
+ROW ROW_3 efslice_dh 4600 21760 FS DO 142 BY 1 STEP 460 0 ;
+ROW ROW_2 efslice_dh 4600 16320 N DO 142 BY 1 STEP 460 0 ;
+ROW ROW_1 efslice_dh 4600 10880 FS DO 142 BY 1 STEP 460 0 ;
+ROW ROW_0 efslice_dh 4600 5440 N DO 142 BY 1 STEP 460 0 ;
 ROW ROW_12 unithd 4600 5440 N DO 142 BY 1 STEP 460 0 ;
 ROW ROW_13 unithd 4600 8160 FS DO 142 BY 1 STEP 460 0 ;
 ROW ROW_14 unithd 4600 10880 N DO 142 BY 1 STEP 460 0 ;
@@ -41,7 +41,25 @@ ROW ROW_32 unithd 4600 59840 N DO 142 BY 1 STEP 460 0 ;
 ROW ROW_33 unithd 4600 62560 FS DO 142 BY 1 STEP 460 0 ;
 ROW ROW_34 unithd 4600 65280 N DO 142 BY 1 STEP 460 0 ;
 ROW ROW_35 unithd 4600 68000 FS DO 142 BY 1 STEP 460 0 ;
-COMPONENTS 87 ;
+TRACKS X 230 DO 162 STEP 460 LAYER li1 ;
+TRACKS Y 170 DO 224 STEP 340 LAYER li1 ;
+TRACKS X 170 DO 219 STEP 340 LAYER met1 ;
+TRACKS Y 170 DO 224 STEP 340 LAYER met1 ;
+TRACKS X 230 DO 162 STEP 460 LAYER met2 ;
+TRACKS Y 230 DO 165 STEP 460 LAYER met2 ;
+TRACKS X 340 DO 109 STEP 680 LAYER met3 ;
+TRACKS Y 340 DO 112 STEP 680 LAYER met3 ;
+TRACKS X 460 DO 81 STEP 920 LAYER met4 ;
+TRACKS Y 460 DO 83 STEP 920 LAYER met4 ;
+TRACKS X 1700 DO 22 STEP 3400 LAYER met5 ;
+TRACKS Y 1700 DO 22 STEP 3400 LAYER met5 ;
+VIAS 4 ;
+    - via2_3_1600_480_1_5_320_320 + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2  + CUTSPACING 170 170  + ENCLOSURE 85 165 55 85  + ROWCOL 1 5  ;
+    - via3_4_1600_480_1_4_400_400 + VIARULE M2M3_PR + CUTSIZE 200 200  + LAYERS met2 via2 met3  + CUTSPACING 200 200  + ENCLOSURE 40 85 65 65  + ROWCOL 1 4  ;
+    - via4_5_1600_480_1_4_400_400 + VIARULE M3M4_PR + CUTSIZE 200 200  + LAYERS met3 via3 met4  + CUTSPACING 200 200  + ENCLOSURE 90 60 100 65  + ROWCOL 1 4  ;
+    - via5_6_1600_1600_1_1_1600_1600 + VIARULE M4M5_PR + CUTSIZE 800 800  + LAYERS met4 via4 met5  + CUTSPACING 800 800  + ENCLOSURE 400 190 310 400  ;
+END VIAS
+COMPONENTS 119 ;
     - a_reg_0 sky130_fd_sc_hd__dfxtp_1 ;
     - a_reg_1 sky130_fd_sc_hd__dfxtp_1 ;
     - a_reg_2 sky130_fd_sc_hd__dfxtp_1 ;
@@ -74,54 +92,86 @@ COMPONENTS 87 ;
     - eq_reg sky130_fd_sc_hd__dfxtp_1 ;
     - sel_invert efslice__inv_4 ;
     - sel_reg sky130_fd_sc_hd__dfxtp_1 ;
-    - slice0_invert efslice__inv_4 + FIXED ( 20700 16320 ) N ;
-    - slice0_nand efslice__nand3_2 + FIXED ( 23000 16320 ) N ;
-    - slice0_select efslice__a22oi_2 + FIXED ( 13800 16320 ) N ;
-    - slice0_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 16320 ) N ;
-    - slice0_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 19040 ) FS ;
-    - slice0_xnor efslice__o21ai_2 + FIXED ( 26680 16320 ) N ;
-    - slice1_invert efslice__inv_4 + FIXED ( 20700 21760 ) N ;
-    - slice1_nand efslice__nand3_2 + FIXED ( 23000 21760 ) N ;
-    - slice1_select efslice__a22oi_2 + FIXED ( 13800 21760 ) N ;
-    - slice1_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 21760 ) N ;
-    - slice1_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 24480 ) FS ;
-    - slice1_xnor efslice__o21ai_2 + FIXED ( 26680 21760 ) N ;
-    - slice2_invert efslice__inv_4 + FIXED ( 20700 27200 ) N ;
-    - slice2_nand efslice__nand3_2 + FIXED ( 23000 27200 ) N ;
-    - slice2_select efslice__a22oi_2 + FIXED ( 13800 27200 ) N ;
-    - slice2_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 27200 ) N ;
-    - slice2_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 29920 ) FS ;
-    - slice2_xnor efslice__o21ai_2 + FIXED ( 26680 27200 ) N ;
-    - slice3_invert efslice__inv_4 + FIXED ( 20700 32640 ) N ;
-    - slice3_nand efslice__nand3_2 + FIXED ( 23000 32640 ) N ;
-    - slice3_select efslice__a22oi_2 + FIXED ( 13800 32640 ) N ;
-    - slice3_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 32640 ) N ;
-    - slice3_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 35360 ) FS ;
-    - slice3_xnor efslice__o21ai_2 + FIXED ( 26680 32640 ) N ;
-    - slice4_invert efslice__inv_4 + FIXED ( 20700 38080 ) N ;
-    - slice4_nand efslice__nand3_2 + FIXED ( 23000 38080 ) N ;
-    - slice4_select efslice__a22oi_2 + FIXED ( 13800 38080 ) N ;
-    - slice4_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 38080 ) N ;
-    - slice4_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 40800 ) FS ;
-    - slice4_xnor efslice__o21ai_2 + FIXED ( 26680 38080 ) N ;
-    - slice5_invert efslice__inv_4 + FIXED ( 20700 43520 ) N ;
-    - slice5_nand efslice__nand3_2 + FIXED ( 23000 43520 ) N ;
-    - slice5_select efslice__a22oi_2 + FIXED ( 13800 43520 ) N ;
-    - slice5_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 43520 ) N ;
-    - slice5_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 46240 ) FS ;
-    - slice5_xnor efslice__o21ai_2 + FIXED ( 26680 43520 ) N ;
-    - slice6_invert efslice__inv_4 + FIXED ( 20700 48960 ) N ;
-    - slice6_nand efslice__nand3_2 + FIXED ( 23000 48960 ) N ;
-    - slice6_select efslice__a22oi_2 + FIXED ( 13800 48960 ) N ;
-    - slice6_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 48960 ) N ;
-    - slice6_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 51680 ) FS ;
-    - slice6_xnor efslice__o21ai_2 + FIXED ( 26680 48960 ) N ;
-    - slice7_invert efslice__inv_4 + FIXED ( 20700 54400 ) N ;
-    - slice7_nand efslice__nand3_2 + FIXED ( 23000 54400 ) N ;
-    - slice7_select efslice__a22oi_2 + FIXED ( 13800 54400 ) N ;
-    - slice7_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 54400 ) N ;
-    - slice7_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20240 57120 ) FS ;
-    - slice7_xnor efslice__o21ai_2 + FIXED ( 26680 54400 ) N ;
+    - slice0_invert efslice__inv_4 + FIXED ( 21160 16320 ) N ;
+    - slice0_left_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 16320 ) N ;
+    - slice0_left_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 19040 ) FS ;
+    - slice0_nand efslice__nand3_2 + FIXED ( 23460 16320 ) N ;
+    - slice0_right_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 16320 ) N ;
+    - slice0_right_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 19040 ) FS ;
+    - slice0_select efslice__a22oi_2 + FIXED ( 14260 16320 ) N ;
+    - slice0_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 16320 ) N ;
+    - slice0_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 19040 ) FS ;
+    - slice0_xnor efslice__o21ai_2 + FIXED ( 27140 16320 ) N ;
+    - slice1_invert efslice__inv_4 + FIXED ( 21160 21760 ) N ;
+    - slice1_left_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 21760 ) N ;
+    - slice1_left_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 24480 ) FS ;
+    - slice1_nand efslice__nand3_2 + FIXED ( 23460 21760 ) N ;
+    - slice1_right_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 21760 ) N ;
+    - slice1_right_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 24480 ) FS ;
+    - slice1_select efslice__a22oi_2 + FIXED ( 14260 21760 ) N ;
+    - slice1_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 21760 ) N ;
+    - slice1_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 24480 ) FS ;
+    - slice1_xnor efslice__o21ai_2 + FIXED ( 27140 21760 ) N ;
+    - slice2_invert efslice__inv_4 + FIXED ( 21160 27200 ) N ;
+    - slice2_left_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 27200 ) N ;
+    - slice2_left_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 29920 ) FS ;
+    - slice2_nand efslice__nand3_2 + FIXED ( 23460 27200 ) N ;
+    - slice2_right_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 27200 ) N ;
+    - slice2_right_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 29920 ) FS ;
+    - slice2_select efslice__a22oi_2 + FIXED ( 14260 27200 ) N ;
+    - slice2_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 27200 ) N ;
+    - slice2_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 29920 ) FS ;
+    - slice2_xnor efslice__o21ai_2 + FIXED ( 27140 27200 ) N ;
+    - slice3_invert efslice__inv_4 + FIXED ( 21160 32640 ) N ;
+    - slice3_left_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 32640 ) N ;
+    - slice3_left_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 35360 ) FS ;
+    - slice3_nand efslice__nand3_2 + FIXED ( 23460 32640 ) N ;
+    - slice3_right_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 32640 ) N ;
+    - slice3_right_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 35360 ) FS ;
+    - slice3_select efslice__a22oi_2 + FIXED ( 14260 32640 ) N ;
+    - slice3_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 32640 ) N ;
+    - slice3_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 35360 ) FS ;
+    - slice3_xnor efslice__o21ai_2 + FIXED ( 27140 32640 ) N ;
+    - slice4_invert efslice__inv_4 + FIXED ( 21160 38080 ) N ;
+    - slice4_left_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 38080 ) N ;
+    - slice4_left_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 40800 ) FS ;
+    - slice4_nand efslice__nand3_2 + FIXED ( 23460 38080 ) N ;
+    - slice4_right_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 38080 ) N ;
+    - slice4_right_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 40800 ) FS ;
+    - slice4_select efslice__a22oi_2 + FIXED ( 14260 38080 ) N ;
+    - slice4_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 38080 ) N ;
+    - slice4_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 40800 ) FS ;
+    - slice4_xnor efslice__o21ai_2 + FIXED ( 27140 38080 ) N ;
+    - slice5_invert efslice__inv_4 + FIXED ( 21160 43520 ) N ;
+    - slice5_left_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 43520 ) N ;
+    - slice5_left_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 46240 ) FS ;
+    - slice5_nand efslice__nand3_2 + FIXED ( 23460 43520 ) N ;
+    - slice5_right_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 43520 ) N ;
+    - slice5_right_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 46240 ) FS ;
+    - slice5_select efslice__a22oi_2 + FIXED ( 14260 43520 ) N ;
+    - slice5_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 43520 ) N ;
+    - slice5_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 46240 ) FS ;
+    - slice5_xnor efslice__o21ai_2 + FIXED ( 27140 43520 ) N ;
+    - slice6_invert efslice__inv_4 + FIXED ( 21160 48960 ) N ;
+    - slice6_left_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 48960 ) N ;
+    - slice6_left_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 51680 ) FS ;
+    - slice6_nand efslice__nand3_2 + FIXED ( 23460 48960 ) N ;
+    - slice6_right_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 48960 ) N ;
+    - slice6_right_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 51680 ) FS ;
+    - slice6_select efslice__a22oi_2 + FIXED ( 14260 48960 ) N ;
+    - slice6_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 48960 ) N ;
+    - slice6_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 51680 ) FS ;
+    - slice6_xnor efslice__o21ai_2 + FIXED ( 27140 48960 ) N ;
+    - slice7_invert efslice__inv_4 + FIXED ( 21160 54400 ) N ;
+    - slice7_left_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 54400 ) N ;
+    - slice7_left_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 13800 57120 ) FS ;
+    - slice7_nand efslice__nand3_2 + FIXED ( 23460 54400 ) N ;
+    - slice7_right_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 54400 ) N ;
+    - slice7_right_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 32200 57120 ) FS ;
+    - slice7_select efslice__a22oi_2 + FIXED ( 14260 54400 ) N ;
+    - slice7_tap_lower sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 54400 ) N ;
+    - slice7_tap_upper sky130_fd_sc_hd__tapvpwrvgnd_1 + FIXED ( 20700 57120 ) FS ;
+    - slice7_xnor efslice__o21ai_2 + FIXED ( 27140 54400 ) N ;
     - tie sky130_fd_sc_hd__conb_1 ;
     - zero_invert efslice__inv_4 ;
     - zero_nand_0 efslice__nand3_2 ;
@@ -130,7 +180,17 @@ COMPONENTS 87 ;
     - zero_nor efslice__nor2_2 ;
     - zero_reg sky130_fd_sc_hd__dfxtp_1 ;
 END COMPONENTS
-PINS 28 ;
+PINS 30 ;
+    - VDD + NET VDD + SPECIAL + DIRECTION INOUT + USE POWER
+      + PORT
+        + LAYER met5 ( -32660 -800 ) ( 32660 800 )
+        + LAYER met5 ( -32660 -28000 ) ( 32660 -26400 )
+        + FIXED ( 37260 59840 ) N ;
+    - VSS + NET VSS + SPECIAL + DIRECTION INOUT + USE GROUND
+      + PORT
+        + LAYER met5 ( -32660 -800 ) ( 32660 800 )
+        + LAYER met5 ( -32660 -28000 ) ( 32660 -26400 )
+        + FIXED ( 37260 46240 ) N ;
     - a[0] + NET a[0] + DIRECTION INPUT + USE SIGNAL ;
     - a[1] + NET a[1] + DIRECTION INPUT + USE SIGNAL ;
     - a[2] + NET a[2] + DIRECTION INPUT + USE SIGNAL ;
@@ -160,6 +220,319 @@ PINS 28 ;
     - sel + NET sel + DIRECTION INPUT + USE SIGNAL ;
     - zero + NET zero + DIRECTION OUTPUT + USE SIGNAL ;
 END PINS
+SPECIALNETS 2 ;
+    - VDD ( PIN VDD ) ( * VPB ) ( zero_reg VPWR ) ( zero_nor VPWR ) ( zero_nand_2 VPWR ) ( zero_nand_1 VPWR ) ( zero_nand_0 VPWR )
+      ( zero_invert VPWR ) ( tie VPWR ) ( slice7_xnor VPWR ) ( slice7_select VPWR ) ( slice7_nand VPWR ) ( slice7_invert VPWR ) ( slice6_xnor VPWR ) ( slice6_select VPWR )
+      ( slice6_nand VPWR ) ( slice6_invert VPWR ) ( slice5_xnor VPWR ) ( slice5_select VPWR ) ( slice5_nand VPWR ) ( slice5_invert VPWR ) ( slice4_xnor VPWR ) ( slice4_select VPWR )
+      ( slice4_nand VPWR ) ( slice4_invert VPWR ) ( slice3_xnor VPWR ) ( slice3_select VPWR ) ( slice3_nand VPWR ) ( slice3_invert VPWR ) ( slice2_xnor VPWR ) ( slice2_select VPWR )
+      ( slice2_nand VPWR ) ( slice2_invert VPWR ) ( slice1_xnor VPWR ) ( slice1_select VPWR ) ( slice1_nand VPWR ) ( slice1_invert VPWR ) ( slice0_xnor VPWR ) ( slice0_select VPWR )
+      ( slice0_nand VPWR ) ( slice0_invert VPWR ) ( sel_reg VPWR ) ( sel_invert VPWR ) ( eq_reg VPWR ) ( eq_nor VPWR ) ( eq_nand_2 VPWR ) ( eq_nand_1 VPWR )
+      ( eq_nand_0 VPWR ) ( eq_invert VPWR ) ( c_reg_7 VPWR ) ( c_reg_6 VPWR ) ( c_reg_5 VPWR ) ( c_reg_4 VPWR ) ( c_reg_3 VPWR ) ( c_reg_2 VPWR )
+      ( c_reg_1 VPWR ) ( c_reg_0 VPWR ) ( b_reg_7 VPWR ) ( b_reg_6 VPWR ) ( b_reg_5 VPWR ) ( b_reg_4 VPWR ) ( b_reg_3 VPWR ) ( b_reg_2 VPWR )
+      ( b_reg_1 VPWR ) ( b_reg_0 VPWR ) ( a_reg_7 VPWR ) ( a_reg_6 VPWR ) ( a_reg_5 VPWR ) ( a_reg_4 VPWR ) ( a_reg_3 VPWR ) ( a_reg_2 VPWR )
+      ( a_reg_1 VPWR ) ( a_reg_0 VPWR ) + USE POWER
+      + ROUTED met5 1600 + SHAPE STRIPE ( 4600 59840 ) ( 69920 59840 )
+      NEW met5 1600 + SHAPE STRIPE ( 4600 32640 ) ( 69920 32640 )
+      NEW met4 1600 + SHAPE STRIPE ( 58880 7920 ) ( 58880 68240 )
+      NEW met4 1600 + SHAPE STRIPE ( 31740 7920 ) ( 31740 68240 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 68000 ) ( 69920 68000 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 62560 ) ( 69920 62560 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 57120 ) ( 69920 57120 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 51680 ) ( 69920 51680 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 46240 ) ( 69920 46240 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 40800 ) ( 69920 40800 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 35360 ) ( 69920 35360 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 29920 ) ( 69920 29920 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 24480 ) ( 69920 24480 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 19040 ) ( 69920 19040 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 13600 ) ( 69920 13600 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 8160 ) ( 69920 8160 )
+      NEW met4 0 + SHAPE STRIPE ( 58880 59840 ) via5_6_1600_1600_1_1_1600_1600
+      NEW met4 0 + SHAPE STRIPE ( 58880 32640 ) via5_6_1600_1600_1_1_1600_1600
+      NEW met4 0 + SHAPE STRIPE ( 31740 59840 ) via5_6_1600_1600_1_1_1600_1600
+      NEW met4 0 + SHAPE STRIPE ( 31740 32640 ) via5_6_1600_1600_1_1_1600_1600
+      NEW met3 330 + SHAPE DRCFILL ( 58090 68000 ) ( 59670 68000 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 68000 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 68000 ) ( 59650 68000 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 68000 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 68000 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 62560 ) ( 59670 62560 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 62560 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 62560 ) ( 59650 62560 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 62560 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 62560 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 57120 ) ( 59670 57120 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 57120 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 57120 ) ( 59650 57120 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 57120 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 57120 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 51680 ) ( 59670 51680 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 51680 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 51680 ) ( 59650 51680 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 51680 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 51680 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 46240 ) ( 59670 46240 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 46240 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 46240 ) ( 59650 46240 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 46240 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 46240 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 40800 ) ( 59670 40800 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 40800 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 40800 ) ( 59650 40800 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 40800 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 40800 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 35360 ) ( 59670 35360 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 35360 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 35360 ) ( 59650 35360 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 35360 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 35360 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 29920 ) ( 59670 29920 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 29920 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 29920 ) ( 59650 29920 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 29920 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 29920 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 24480 ) ( 59670 24480 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 24480 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 24480 ) ( 59650 24480 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 24480 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 24480 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 19040 ) ( 59670 19040 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 19040 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 19040 ) ( 59650 19040 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 19040 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 19040 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 13600 ) ( 59670 13600 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 13600 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 13600 ) ( 59650 13600 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 13600 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 13600 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 58090 8160 ) ( 59670 8160 )
+      NEW met3 0 + SHAPE STRIPE ( 58880 8160 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 58110 8160 ) ( 59650 8160 )
+      NEW met2 0 + SHAPE STRIPE ( 58880 8160 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 58880 8160 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 68000 ) ( 32530 68000 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 68000 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 68000 ) ( 32510 68000 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 68000 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 68000 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 62560 ) ( 32530 62560 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 62560 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 62560 ) ( 32510 62560 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 62560 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 62560 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 57120 ) ( 32530 57120 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 57120 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 57120 ) ( 32510 57120 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 57120 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 57120 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 51680 ) ( 32530 51680 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 51680 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 51680 ) ( 32510 51680 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 51680 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 51680 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 46240 ) ( 32530 46240 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 46240 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 46240 ) ( 32510 46240 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 46240 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 46240 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 40800 ) ( 32530 40800 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 40800 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 40800 ) ( 32510 40800 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 40800 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 40800 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 35360 ) ( 32530 35360 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 35360 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 35360 ) ( 32510 35360 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 35360 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 35360 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 29920 ) ( 32530 29920 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 29920 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 29920 ) ( 32510 29920 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 29920 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 29920 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 24480 ) ( 32530 24480 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 24480 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 24480 ) ( 32510 24480 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 24480 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 24480 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 19040 ) ( 32530 19040 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 19040 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 19040 ) ( 32510 19040 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 19040 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 19040 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 13600 ) ( 32530 13600 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 13600 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 13600 ) ( 32510 13600 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 13600 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 13600 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 30950 8160 ) ( 32530 8160 )
+      NEW met3 0 + SHAPE STRIPE ( 31740 8160 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 30970 8160 ) ( 32510 8160 )
+      NEW met2 0 + SHAPE STRIPE ( 31740 8160 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 31740 8160 ) via2_3_1600_480_1_5_320_320 ;
+    - VSS ( PIN VSS ) ( * VNB ) ( zero_reg VGND ) ( zero_nor VGND ) ( zero_nand_2 VGND ) ( zero_nand_1 VGND ) ( zero_nand_0 VGND )
+      ( zero_invert VGND ) ( tie VGND ) ( slice7_xnor VGND ) ( slice7_select VGND ) ( slice7_nand VGND ) ( slice7_invert VGND ) ( slice6_xnor VGND ) ( slice6_select VGND )
+      ( slice6_nand VGND ) ( slice6_invert VGND ) ( slice5_xnor VGND ) ( slice5_select VGND ) ( slice5_nand VGND ) ( slice5_invert VGND ) ( slice4_xnor VGND ) ( slice4_select VGND )
+      ( slice4_nand VGND ) ( slice4_invert VGND ) ( slice3_xnor VGND ) ( slice3_select VGND ) ( slice3_nand VGND ) ( slice3_invert VGND ) ( slice2_xnor VGND ) ( slice2_select VGND )
+      ( slice2_nand VGND ) ( slice2_invert VGND ) ( slice1_xnor VGND ) ( slice1_select VGND ) ( slice1_nand VGND ) ( slice1_invert VGND ) ( slice0_xnor VGND ) ( slice0_select VGND )
+      ( slice0_nand VGND ) ( slice0_invert VGND ) ( sel_reg VGND ) ( sel_invert VGND ) ( eq_reg VGND ) ( eq_nor VGND ) ( eq_nand_2 VGND ) ( eq_nand_1 VGND )
+      ( eq_nand_0 VGND ) ( eq_invert VGND ) ( c_reg_7 VGND ) ( c_reg_6 VGND ) ( c_reg_5 VGND ) ( c_reg_4 VGND ) ( c_reg_3 VGND ) ( c_reg_2 VGND )
+      ( c_reg_1 VGND ) ( c_reg_0 VGND ) ( b_reg_7 VGND ) ( b_reg_6 VGND ) ( b_reg_5 VGND ) ( b_reg_4 VGND ) ( b_reg_3 VGND ) ( b_reg_2 VGND )
+      ( b_reg_1 VGND ) ( b_reg_0 VGND ) ( a_reg_7 VGND ) ( a_reg_6 VGND ) ( a_reg_5 VGND ) ( a_reg_4 VGND ) ( a_reg_3 VGND ) ( a_reg_2 VGND )
+      ( a_reg_1 VGND ) ( a_reg_0 VGND ) + USE GROUND
+      + ROUTED met5 1600 + SHAPE STRIPE ( 4600 46240 ) ( 69920 46240 )
+      NEW met5 1600 + SHAPE STRIPE ( 4600 19040 ) ( 69920 19040 )
+      NEW met4 1600 + SHAPE STRIPE ( 45310 5200 ) ( 45310 70960 )
+      NEW met4 1600 + SHAPE STRIPE ( 18170 5200 ) ( 18170 70960 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 70720 ) ( 69920 70720 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 65280 ) ( 69920 65280 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 59840 ) ( 69920 59840 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 54400 ) ( 69920 54400 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 48960 ) ( 69920 48960 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 43520 ) ( 69920 43520 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 38080 ) ( 69920 38080 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 32640 ) ( 69920 32640 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 27200 ) ( 69920 27200 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 21760 ) ( 69920 21760 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 16320 ) ( 69920 16320 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 10880 ) ( 69920 10880 )
+      NEW met1 480 + SHAPE FOLLOWPIN ( 4600 5440 ) ( 69920 5440 )
+      NEW met4 0 + SHAPE STRIPE ( 45310 46240 ) via5_6_1600_1600_1_1_1600_1600
+      NEW met4 0 + SHAPE STRIPE ( 45310 19040 ) via5_6_1600_1600_1_1_1600_1600
+      NEW met4 0 + SHAPE STRIPE ( 18170 46240 ) via5_6_1600_1600_1_1_1600_1600
+      NEW met4 0 + SHAPE STRIPE ( 18170 19040 ) via5_6_1600_1600_1_1_1600_1600
+      NEW met3 330 + SHAPE DRCFILL ( 44520 70720 ) ( 46100 70720 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 70720 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 70720 ) ( 46080 70720 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 70720 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 70720 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 65280 ) ( 46100 65280 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 65280 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 65280 ) ( 46080 65280 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 65280 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 65280 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 59840 ) ( 46100 59840 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 59840 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 59840 ) ( 46080 59840 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 59840 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 59840 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 54400 ) ( 46100 54400 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 54400 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 54400 ) ( 46080 54400 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 54400 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 54400 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 48960 ) ( 46100 48960 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 48960 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 48960 ) ( 46080 48960 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 48960 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 48960 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 43520 ) ( 46100 43520 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 43520 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 43520 ) ( 46080 43520 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 43520 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 43520 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 38080 ) ( 46100 38080 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 38080 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 38080 ) ( 46080 38080 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 38080 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 38080 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 32640 ) ( 46100 32640 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 32640 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 32640 ) ( 46080 32640 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 32640 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 32640 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 27200 ) ( 46100 27200 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 27200 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 27200 ) ( 46080 27200 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 27200 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 27200 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 21760 ) ( 46100 21760 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 21760 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 21760 ) ( 46080 21760 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 21760 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 21760 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 16320 ) ( 46100 16320 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 16320 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 16320 ) ( 46080 16320 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 16320 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 16320 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 10880 ) ( 46100 10880 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 10880 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 10880 ) ( 46080 10880 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 10880 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 10880 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 44520 5440 ) ( 46100 5440 )
+      NEW met3 0 + SHAPE STRIPE ( 45310 5440 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 44540 5440 ) ( 46080 5440 )
+      NEW met2 0 + SHAPE STRIPE ( 45310 5440 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 45310 5440 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 70720 ) ( 18960 70720 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 70720 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 70720 ) ( 18940 70720 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 70720 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 70720 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 65280 ) ( 18960 65280 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 65280 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 65280 ) ( 18940 65280 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 65280 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 65280 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 59840 ) ( 18960 59840 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 59840 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 59840 ) ( 18940 59840 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 59840 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 59840 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 54400 ) ( 18960 54400 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 54400 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 54400 ) ( 18940 54400 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 54400 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 54400 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 48960 ) ( 18960 48960 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 48960 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 48960 ) ( 18940 48960 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 48960 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 48960 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 43520 ) ( 18960 43520 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 43520 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 43520 ) ( 18940 43520 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 43520 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 43520 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 38080 ) ( 18960 38080 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 38080 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 38080 ) ( 18940 38080 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 38080 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 38080 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 32640 ) ( 18960 32640 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 32640 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 32640 ) ( 18940 32640 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 32640 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 32640 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 27200 ) ( 18960 27200 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 27200 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 27200 ) ( 18940 27200 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 27200 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 27200 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 21760 ) ( 18960 21760 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 21760 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 21760 ) ( 18940 21760 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 21760 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 21760 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 16320 ) ( 18960 16320 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 16320 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 16320 ) ( 18940 16320 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 16320 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 16320 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 10880 ) ( 18960 10880 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 10880 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 10880 ) ( 18940 10880 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 10880 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 10880 ) via2_3_1600_480_1_5_320_320
+      NEW met3 330 + SHAPE DRCFILL ( 17380 5440 ) ( 18960 5440 )
+      NEW met3 0 + SHAPE STRIPE ( 18170 5440 ) via4_5_1600_480_1_4_400_400
+      NEW met2 370 + SHAPE DRCFILL ( 17400 5440 ) ( 18940 5440 )
+      NEW met2 0 + SHAPE STRIPE ( 18170 5440 ) via3_4_1600_480_1_4_400_400
+      NEW met1 0 + SHAPE STRIPE ( 18170 5440 ) via2_3_1600_480_1_5_320_320 ;
+END SPECIALNETS
 NETS 97 ;
     - a[0] ( PIN a[0] ) ( a_reg_0 D ) + USE SIGNAL ;
     - a[1] ( PIN a[1] ) ( a_reg_1 D ) + USE SIGNAL ;

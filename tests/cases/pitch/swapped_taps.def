@@ -1,4 +1,4 @@
-# dp8_placed.def with the taps of every slice swapped in orientation, the lower FS and the upper N
+# The six-column dp8_placed.def from before the slices had edge tap columns, with the taps of every slice swapped in orientation, the lower FS and the upper N
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -1,4 +1,4 @@
-# dp8_placed.def with one more kit tap, N on kit row 1, whose VGND is above
+# The six-column dp8_placed.def from before the slices had edge tap columns, with one more kit tap, N on kit row 1, whose VGND is above
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -21,20 +21,24 @@ Each bit is one slice, exactly one double row (5.44 um) high, and slice i sits i
 above slice i - 1. The cells of a slice stand in fixed columns, so a column has the same x in every
 slice and the vertical nets (sel_q, sel_n) run straight down the block. A column is as wide as
 its cell's LEF SIZE, so a wider cell moves every column to its right. With the current cells a slice
-is 39 sites (17.94 um) wide.
+is 41 sites (18.86 um) wide.
 
 | Column | Cell | Sites | x in the slice (sites) | Function |
 |---|---|---|---|---|
-| select | efslice__a22oi_2 | 14 | 0 | y_n = !(a & sel \| b & sel_n) |
-| tap | sky130_fd_sc_hd__tapvpwrvgnd_1, twice | 1 | 14 | well and substrate taps of both kit rows |
-| invert | efslice__inv_4 | 5 | 15 | y = !y_n |
-| nand | efslice__nand3_2 | 8 | 20 | t = !(y & c), with B and C both on c |
-| xnor | efslice__o21ai_2 | 11 | 28 | e = !((y \| c) & t), which is y XNOR c |
+| left_tap | sky130_fd_sc_hd__tapvpwrvgnd_1, twice | 1 | 0 | taps for the cells left of the block |
+| select | efslice__a22oi_2 | 14 | 1 | y_n = !(a & sel \| b & sel_n) |
+| tap | sky130_fd_sc_hd__tapvpwrvgnd_1, twice | 1 | 15 | well and substrate taps of both kit rows |
+| invert | efslice__inv_4 | 5 | 16 | y = !y_n |
+| nand | efslice__nand3_2 | 8 | 21 | t = !(y & c), with B and C both on c |
+| xnor | efslice__o21ai_2 | 11 | 29 | e = !((y \| c) & t), which is y XNOR c |
+| right_tap | sky130_fd_sc_hd__tapvpwrvgnd_1, twice | 1 | 40 | taps for the cells right of the block |
 
 The slice is wider than the 13.3 um that tapcell leaves between taps, so every slice carries its own
-tap column: a kit tap in the lower row (R0) and one in the upper row (MX) at the same x. No cell edge
-of the slice lies more than 11.04 um from it, inside the kit's 14 um. The taps are physical
-instances only, so they stay out of the netlist and its equivalence proof.
+tap column: a kit tap in the lower row (R0) and one in the upper row (MX) at the same x. tapcell
+places its own taps only around the block and does not know that the slices' taps serve the cells
+beside it, so both outer columns are tap columns as well. No cell edge of the slice lies more than
+6.44 um from its nearest tap column, inside the kit's 14 um. The taps are physical instances only,
+so they stay out of the netlist and its equivalence proof.
 
 The Sites column above is what the cells' LEFs give today. The description names only each
 column's cell and pins, and the generator reads the widths from `cells/NAME/efslice__NAME.lef` and,
@@ -42,7 +46,8 @@ for the tap, from the kit's cell LEF in the sky130hd platform
 (`$FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`, which the placement script reads
 too). It stops, naming the file, when a LEF is missing or cannot be read, or when a SIZE is not a
 whole number of 0.46 um sites or not one double row (one kit row for the tap) high. It also stops, naming the column and its cell, when
-any cell edge lies more than 14 um from the tap column, and when a slice would leave the core.
+any cell edge lies more than 14 um from its nearest tap column, and when a slice would leave the core
+or come closer than one tap width to its left or right edge, where tapcell puts its end caps.
 
 ## The eq and zero trees
 
@@ -67,7 +72,7 @@ requires. sel_n comes from one more inv_4 on sel_q.
 | eq_invert | efslice__inv_4 | eq_d, into eq_reg |
 | tie | sky130_fd_sc_hd__conb_1 | tie_low |
 
-The tree, the registers and the tie are ordinary cells, placed by the routed flow in a later stage.
+The tree, the registers and the tie are ordinary cells, which global placement puts around the slices.
 
 ## Drives against logical effort
 
@@ -128,17 +133,56 @@ registers and tie through the kit's tt Liberty. The registers of both sides carr
 bit's a22oi_2 swapped exchanges a and b in that bit and fails the proof, which
 `tests/test_datapath_block.py` keeps.
 
-The placement script reads the kit's technology and cell LEFs from the sky130hd platform, our site
-and cell LEFs and the netlist. It runs initialize_floorplan on unithd with efslice_dh as an
-additional site, then stops unless the first kit row is R0 and every double row starts on an even
-kit row. It creates the slices' taps, places every slice instance FIRM by its lower-left corner
-(place_inst -origin puts an MX instance one kit row too high) and writes `build/dp8/placed.def`.
+## The flow
+
+`make datapath` runs the pitch-matched flow on OpenROAD in the steps below. The settings are in
+`flow/dp8/config.mk`, in the style of an OpenROAD-flow-scripts design config, and each step is a
+short script of ours that reads the previous step's database from `build/dp8/`. The flow sources the
+sky130hd platform's `make_tracks.tcl`, `pdn.tcl`, `setRC.tcl` and `fastroute.tcl` where they lie.
+A check of ours follows three of the steps, and make stops at the first one that fails.
+
+| Step | Script | Writes | Then |
+|---|---|---|---|
+| floorplan | `flow/dp8/floorplan.tcl` | `1_floorplan.odb`, `1_floorplan.def` | rail check |
+| slices | `flow/dp8/place.tcl`, generated | `2_slices.odb`, `placed.def` | pitch checker |
+| placement | `flow/dp8/global_place.tcl` | `3_place.odb`, `3_place.def` | pitch checker, tap check |
+| routing | `flow/dp8/route.tcl` | `5_route.odb`, `5_route.def` | |
+| stream | `python -m efslice.datapath.stream` | `5_route.gds` | sign-off's routed check |
+
+The floorplan runs initialize_floorplan on unithd with efslice_dh as an additional site, then stops
+unless the first kit row is R0 and every double row starts on an even kit row. OpenROAD adds the
+efslice_dh rows whenever the netlist uses that site, and pdngen takes each of them for one row with
+ground below and power above. With the double rows present it would put VDD on the met1 rails at
+core bottom + 5.44 (2k + 1) um, which our cells use as ground, and nothing in OpenROAD reports that
+short. So the script saves and deletes the double rows, runs pdngen with the platform's grid and
+creates the rows again. The rail check (`python -m efslice.datapath.rails`) then reads the DEF and
+fails unless every met1 rail at core bottom + 5.44 k um is on the ground net and every one in
+between on the power net, taking both nets from the DEF's USE GROUND and USE POWER (VSS and VDD, as
+the platform's global_connect names them).
+
+The generated placement script creates the slices' taps and places every slice instance FIRM by its
+lower-left corner (place_inst -origin puts an MX instance one kit row too high).
+
+The placement step runs tapcell over the rest of the core with the kit tap as its end cap too. The
+platform's tapcell staggers its taps between rows, so without end caps the first and last 27 um of
+every other row have no tap in that row. Global placement then places the tree, the registers and
+the tie at the density that the config states (PLACE_DENSITY 0.5), the pins go on met2 and met3, and
+detailed placement and check_placement follow. The pitch checker runs again on the result, which
+now holds every kit cell, and the tap check (`python -m efslice.datapath.taps`) fails when any part
+of any cell lies more than 14 um from a tap in its own kit row, counting both rows of a double cell.
+
+The routing step fills every gap with the kit's fill_1, fill_2, fill_4 and fill_8. Without them one-
+and two-site gaps leave n-well notches and wells with no tap. Global and detailed routing follow on
+met1 to met5. The stream step reads the routed DEF with KLayout, with the technology LEF, the kit's
+and our cell LEFs and our own layer map (`flow/dp8/layers.map`), and takes every placed cell from
+its own GDS (the kit's from the platform, ours from `build/gds/`). It stops when a placed master is
+in no GDS, because KLayout would otherwise put the LEF outline in its place.
 
 | Floorplan figure | Value |
 |---|---|
 | Die | 74.52 x 76.16 um |
 | Core | 65.32 x 65.28 um (142 sites by 24 kit rows), lower-left corner at (4.60, 5.44) um |
-| Slice block | 17.94 x 43.52 um, lower-left corner at (13.80, 16.32) um, 20 sites and two double rows into the core |
+| Slice block | 18.86 x 43.52 um, lower-left corner at (13.80, 16.32) um, 20 sites and two double rows into the core |
 
 ## Pitch checker
 
