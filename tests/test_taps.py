@@ -390,19 +390,17 @@ def test_tapcell_without_end_caps_fails():
     faults, summary = check_def(path, cells=CELLS)
     assert summary is None
     assert faults == [f"{path}: {fault}, past 14 um" for fault in [
-        "a_reg_0 (sky130_fd_sc_hd__dfxtp_1) on kit row 3: its left edge at x 5.98 um is 26.22 um from the nearest "
-        "tap (TAP_TAPCELL_ROW_15_8 at x 32.20 um)",
-        "a_reg_7 (sky130_fd_sc_hd__dfxtp_1) on kit row 21: its left edge at x 6.90 um is 25.30 um from the nearest "
-        "tap (TAP_TAPCELL_ROW_33_36 at x 32.20 um)",
-        "b_reg_1 (sky130_fd_sc_hd__dfxtp_1) on kit row 1: its left edge at x 6.90 um is 25.30 um from the nearest "
+        "b_reg_0 (sky130_fd_sc_hd__dfxtp_1) on kit row 1: its left edge at x 8.74 um is 23.46 um from the nearest "
         "tap (TAP_TAPCELL_ROW_13_4 at x 32.20 um)",
-        "sel_invert (efslice__inv_4) on kit row 3: its left edge at x 13.34 um is 18.86 um from the nearest tap "
+        "b_reg_7 (sky130_fd_sc_hd__dfxtp_1) on kit row 21: its left edge at x 9.20 um is 23.00 um from the nearest "
+        "tap (TAP_TAPCELL_ROW_33_28 at x 32.20 um)",
+        "sel_invert (efslice__inv_4) on kit row 3: its left edge at x 11.50 um is 20.70 um from the nearest tap "
         "(TAP_TAPCELL_ROW_15_8 at x 32.20 um)"]]
 
 
 def test_tapcell_with_end_caps_passes():
     assert check_def(CASES / "tapcell_endcap.def", cells=CELLS) == (
-        [], "71 cells checked against 108 taps, worst 13.57 um at c_reg_2 on kit row 2")
+        [], "71 cells checked against 132 taps, worst 13.57 um at c_reg_2 on kit row 2")
 
 
 @pytest.mark.parametrize("name", ["tapcell_no_endcap.def", "tapcell_endcap.def"])
