@@ -94,9 +94,11 @@ dp8_global_place:
 	$(BIN)/python -m efslice.datapath.pitch $(DP8)/3_place.def
 	$(BIN)/python -m efslice.datapath.taps $(DP8)/3_place.def
 
+# The tap check runs again with the fill in place.
 dp8_route:
 	rm -f $(DP8)/5_route.odb $(DP8)/5_route.def
 	openroad -exit -no_init -log $(DP8)/5_route.log flow/dp8/route.tcl > /dev/null
+	$(BIN)/python -m efslice.datapath.taps $(DP8)/5_route.def
 
 dp8_gds:
 	$(BIN)/python -m efslice.datapath.stream $(DP8)/5_route.def $(DP8)/5_route.gds \

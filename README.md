@@ -1,8 +1,8 @@
 # efslice
 
 efslice is a small library of double-height complex-gate cells for SKY130 and
-an 8-bit pitch-matched datapath built from them (placed so far, routed in a
-later stage). A cell is two
+an 8-bit pitch-matched datapath built from them, placed and routed by
+OpenROAD. A cell is two
 sky130_fd_sc_hd rows stacked with the upper one flipped, so both outer rails
 carry VGND and one n-well is shared across the middle VPWR rail. Cells sit on
 their own site, `efslice_dh` (0.46 x 5.44 um), and abut the kit's cells and taps.
@@ -18,18 +18,19 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, copies the views into `cells/NAME/`, writes dp8's netlist and placement script into `flow/dp8/` with the placed DEF in `build/dp8/`, and writes the effort page `doc/effort.md` from the extracted cells |
-| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views rebuilt into `build/`, our poly.7 check on every cell's GDS, dp8 proved, placed and pitch-checked, the effort bench on the cells' extraction, then `signoff run signoff/efslice.toml` |
+| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, copies the views into `cells/NAME/`, writes dp8's netlist and placement script into `flow/dp8/`, runs dp8's flow to a routed GDS in `build/dp8/`, and writes the effort page `doc/effort.md` from the extracted cells |
+| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views rebuilt into `build/`, our poly.7 check on every cell's GDS, dp8 proved, placed, routed and streamed with its own checks, the effort bench on the cells' extraction, then `signoff run signoff/efslice.toml` |
 
 `make cell CELL=nand3_2` rebuilds one cell while working on it, and `make gds`
 redraws every cell's GDS alone. `make datapath` writes dp8's netlist and
 placement script into `build/dp8/`, proves the netlist equal to `rtl/dp8.v`,
-places the slices with OpenROAD and runs the pitch checker on the placed DEF
-(see `doc/datapath.md`). `make effort` runs the effort bench into
+and runs the pitch-matched flow with OpenROAD into `build/dp8/5_route.odb` and
+KLayout into `build/dp8/5_route.gds` (see `doc/datapath.md`). `make effort` runs the effort bench into
 `build/effort/`. A layout fault's build runs `make gds`, or
 `.venv/bin/python -m efslice layout CELL` for a fault in one cell (a21oai_swap).
 The slice_widened fault runs `make dp8_place pitch` on its copy, which rewrites
-the placement script, places the slices again and runs the pitch checker.
+the placement script, makes the floorplan, places the slices again and runs the
+pitch checker.
 `.ci/run` installs what CI needs and runs `make check`.
 
 efslice supports Python 3.11 only. `make` and `.ci/run` stop with a message
@@ -116,17 +117,28 @@ of 2 and at our measured beta. They are reported and never used as pass marks.
 
 dp8 (`rtl/dp8.v`) selects y from a or b and registers two flags, y == c and
 y == 0. Its pitch-matched version is eight bit slices of our cells, each one
-double row high with a kit tap column, and an eq and a zero tree built on the
-NAND3-NOR2 path. `efslice/datapath/slices.py` describes it, and `make datapath`
-writes the netlist and placement script from that description, proves the
-netlist equal to the RTL with Yosys, places the slices with OpenROAD and runs
-the pitch checker on the placed DEF. Each column is as wide as its cell's LEF
-SIZE, and the generator stops when a cell lies more than 14 um from the slice's
-tap column or a slice leaves the core. The pitch checker also holds every
-single-height kit cell to the orientation of its kit row (N or FN where VGND is
-below, FS or S where it is above). `python -m efslice.datapath.path` prints
-the sizing table of the slowest path. `doc/datapath.md` explains the slices, the
-trees, the floorplan and the table. The routed block comes in a later stage.
+double row high with three kit tap columns, and an eq and a zero tree built on
+the NAND3-NOR2 path. `efslice/datapath/slices.py` describes it, and
+`make datapath` writes the netlist and placement script from that description,
+proves the netlist equal to the RTL with Yosys, and runs our OpenROAD flow
+(`flow/dp8/`, one config and a short script per step) from the floorplan to a
+routed block, which KLayout streams to GDS with every cell taken from its own
+GDS. Four checks of ours stop the flow:
+
+| Check | Runs on | Fails when |
+|---|---|---|
+| `python -m efslice.datapath.rails` | the floorplan with its power grid | a met1 rail at core bottom + 5.44 k um is not the ground net, or one between them not the power net |
+| `python -m efslice.datapath.pitch` | the placed slices, and again after detailed placement | a slice cell is off its double row or the site grid, a column's cells differ in x, or a kit cell's orientation does not suit its kit row |
+| `python -m efslice.datapath.taps` | the detailed placement, and again with the fill | any part of any cell lies more than 14 um from a tap in its own kit row |
+| `python -m efslice.datapath.stream` | the routed DEF | a placed master is in no GDS |
+
+The rail check exists because pdngen, run with our double rows present, puts
+VDD on every other outer rail, which our cells use as ground. The flow deletes
+the double rows while pdngen runs and creates them again after. Sign-off's
+routed check then runs DRC and LVS on the routed GDS and holds it to every row
+cell as now drawn. `python -m efslice.datapath.path` prints the sizing table of
+the slowest path. `doc/datapath.md` explains the slices, the trees, the flow,
+the table and the block's figures.
 
 ## Known misses
 
