@@ -7,7 +7,7 @@ case, the fix we took, and the test or run that now covers it. Rows whose cover
 belongs to a stage that is not built yet name that stage, and the part stands in
 ``signoff/pending`` until it lands. The second table holds the cases of a later
 reading of the plan, entered where the case held, and the third the rows of the
-second-round review that have been built. The fourth holds faults found on the
+second-round review. The fourth holds faults found on the
 first three cells, by simulating them beside the kit's, by reading their code,
 by mutation draws over it, and by building the layout scripts at other values
 of beta, and the fifth those found on the complex gates. The sixth holds the
@@ -15,8 +15,9 @@ faults that a routing probe of eight bit slices found, and those of a reading of
 the drawer, the drive bench and the test harness that followed, and the seventh
 those found while building the effort bench, and the eighth those found on the
 datapath. The ninth holds the fourth-round findings on front-end DRC, slice
-placement and the pin-access reader, with what the repair itself found. Changes
-of method made during the work are listed at the end.
+placement and the pin-access reader, with what the repair itself found, and the
+tenth the cases found on the routed block. Changes of method made during the
+work are listed at the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -32,12 +33,17 @@ of method made during the work are listed at the end.
        VGND rail (core bottom + 5.44 (2k+1) um), a VPWR to VGND short in every
        block.
      - high
-     - The floorplan script deletes the double rows before pdngen and creates
-       them again after, then checks that every met1 rail at core bottom +
-       5.44 k um is VGND.
-     - Not built yet (datapath stage): the routed check's LVS, and a test of the
-       rail check on a grid built with the double rows present.
-       Pending row ``datapath:routed_block``.
+     - ``flow/dp8/floorplan.tcl`` deletes the double rows before pdngen and
+       creates them again after. The rail check
+       (``python -m efslice.datapath.rails``) then fails unless every met1 rail
+       at core bottom + 5.44 k um is the ground net and every one between them
+       the power net, and make stops.
+     - ``tests/test_rails.py::test_grid_built_with_double_rows_present_fails``
+       on the OpenROAD grid that ``tests/cases/rails/grid.tcl`` builds with the
+       rows present (VDD found at y 10.88 to 65.28 um), with its counterpart
+       built with the rows removed passing. ``make dp8_floorplan`` runs the
+       check on the real floorplan in CI, and the routed check's LVS in
+       ``signoff run`` passes on the routed block.
    * - R2
      - The outer_rail_vpwr fault planted in the template is rejected by the
        template loader, so the fault build crashes, which is no catch.
@@ -165,7 +171,14 @@ of method made during the work are listed at the end.
      - A tap column along each slice-block edge that faces other cells, and a
        check after detailed placement that fails when any part of any cell is
        more than 14 um from a tap in its row.
-     - Not built yet: pending row ``datapath:routed_block`` holds the rule.
+     - The slice columns ``left_tap`` and ``right_tap`` in
+       ``efslice/datapath/slices.py``. The tap check
+       (``python -m efslice.datapath.taps``) on ``build/dp8/3_place.def`` and
+       again on the routed DEF with its fill, where make stops on a fault, and
+       ``tests/test_taps.py``: a cell edge at 14.00 um passes and at 14.01 um
+       fails, the nearest tap on either side in both orders, the middle of a
+       gap just under and over 14 um, the upper row of a double cell with no
+       tap, a row with no tap, and a missing or garbled input.
 
 .. list-table:: Second-round review of the plan
    :header-rows: 1
@@ -176,6 +189,20 @@ of method made during the work are listed at the end.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - T1
+     - The own-row 14 um tap check fails on every real block, because the
+       platform's tapcell staggers its taps and leaves the first and last
+       27 um or so of every odd row without a tap in that row.
+     - high
+     - tapcell runs with the kit tap as its end cap too, and the slice block
+       stays at least one tap width clear of the core's left and right edges,
+       which the slice generator checks.
+     - ``tests/test_taps.py::test_tapcell_without_end_caps_fails`` (worst
+       23.46 um at b_reg_0 on kit row 1) and
+       ``::test_tapcell_with_end_caps_passes`` (worst 13.57 um), on cases that
+       ``tests/cases/taps/tapcell_run.tcl`` writes from the flow's own slice
+       placement. ``tests/test_datapath_block.py::test_a_slice_out_of_the_core_fails``
+       for the clearance.
    * - T2
      - A pin-grid test that needs every pin shape on a track fails all three
        built cells, because drain straps that are part of Y sit on site edges
@@ -215,6 +242,49 @@ of method made during the work are listed at the end.
        ``make dp8_place pitch``, writes the placement script from the patched
        description, places the slices with OpenROAD and fails on the pitch
        checker's own message in every sign-off run in CI.
+   * - P1
+     - The routed block fails sign-off without fill cells: one- and two-site
+       gaps leave n-well notches (nwell.2a) and wells with no tap, so LVS finds
+       floating PMOS bodies.
+     - high
+     - ``flow/dp8/route.tcl`` runs filler_placement with the kit's fill_1,
+       fill_2, fill_4 and fill_8 before routing.
+     - The routed check in ``signoff run``: DRC (Magic and KLayout) and LVS
+       pass on ``build/dp8/5_route.gds``.
+   * - P2
+     - A rail check that looks for VGND stops a correct grid, because the
+       platform's ``pdn.tcl`` names the ground net VSS.
+     - medium
+     - The rail check takes the ground and power nets from the DEF's
+       ``USE GROUND`` and ``USE POWER``, which is how OpenROAD writes the nets
+       that global_connect marks, and needs exactly one of each.
+     - ``tests/test_rails.py``: ``test_good_grid_passes`` (VSS),
+       ``test_ground_net_is_found_by_its_use`` (the same grid with the net
+       renamed GND), ``test_no_ground_net_fails`` and
+       ``test_two_ground_nets_fail``.
+   * - P3
+     - initialize_floorplan adds efslice_dh rows whenever the netlist uses that
+       site, with or without ``-additional_sites``, so a flow that skips the
+       deletion shorts the grid while OpenROAD and both DRC decks stay silent.
+     - high
+     - ``flow/dp8/floorplan.tcl`` always deletes and re-creates the double
+       rows around pdngen, and the rail check runs on every floorplan.
+     - The same test as R1, and ``make dp8_floorplan`` on every build.
+   * - P4
+     - place_inst ``-origin`` on an MX instance lands it one kit row too high.
+     - low
+     - The generated placement script places every slice instance by its
+       lower-left corner (``-location``).
+     - The pitch checker on ``build/dp8/placed.def`` in every build, and
+       ``tests/test_datapath_block.py::test_place_script_places_every_slice_instance_by_lower_left_corner``.
+   * - P5
+     - Global placement at density 0.6 diverged (GPL-0305) on the 36-cell
+       probe block.
+     - low
+     - ``flow/dp8/config.mk`` states PLACE_DENSITY 0.5. On dp8 every density
+       from 0.3 to 0.9 converged (one run of the placement step each).
+     - The placement step of ``make datapath`` in CI, which stops on a
+       divergence.
 
 .. list-table:: Cases found on the first three cells
    :header-rows: 1
@@ -735,6 +805,36 @@ of method made during the work are listed at the end.
        ``::test_main_without_measured_beta_fails``,
        ``tests/test_netlist.py::test_cli_from_another_folder``,
        ``tests/test_lef.py::test_layout_and_lef_from_another_folder``.
+
+.. list-table:: Cases found on the routed block
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - K1
+     - A via of the power net placed on a ground rail passes the rail check,
+       because the check reads vias in the special wiring by name and position
+       but not their met1 enclosures in the DEF's VIAS section.
+     - low
+     - None yet. pdngen puts no such via on dp8's grid, and LVS in the routed
+       check would see the short. Reading the generated vias' enclosures, and
+       failing on a via that VIAS does not define, would close it.
+     - ``tests/test_rails.py::test_via_of_wrong_net_on_a_rail_fails``, listed
+       in ``tests/known_misses.toml``.
+   * - K2
+     - KLayout's DEF reader puts a macro's LEF outline in place of any cell
+       that none of its GDS files holds, so a missing cell GDS would give a
+       routed GDS with abstract cells and no error until sign-off.
+     - medium
+     - ``python -m efslice.datapath.stream`` fails, naming the masters, when
+       any placed master is in no GDS, and when fewer instances than
+       components come from their GDS.
+     - ``tests/test_stream.py::test_a_master_that_no_gds_holds_fails_naming_it``
+       and ``::test_every_cell_comes_from_its_gds``.
 
 Design changes
 --------------

@@ -184,6 +184,39 @@ in no GDS, because KLayout would otherwise put the LEF outline in its place.
 | Core | 65.32 x 65.28 um (142 sites by 24 kit rows), lower-left corner at (4.60, 5.44) um |
 | Slice block | 18.86 x 43.52 um, lower-left corner at (13.80, 16.32) um, 20 sites and two double rows into the core |
 
+## The routed block
+
+The figures below are from one `make datapath` run on commit 2d619e6 (OpenROAD 26Q2, KLayout
+0.30.12, two routing threads, 8 cores). The area by kind is summed by `flow/dp8/route.tcl` from the
+masters' sizes, and OpenROAD's own report_design_area agrees with its total without fill
+(1693 um2, 40 % of the core).
+
+| Kind | Cells | Area |
+|---|---|---|
+| ours (efslice__) | 43 | 983.44 um2 |
+| kit registers (dfxtp_1) | 27 | 540.52 um2 |
+| taps (tapvpwrvgnd_1), 48 in the slices and 84 from tapcell | 132 | 165.16 um2 |
+| tie (conb_1) | 1 | 3.75 um2 |
+| fill (fill_1 to fill_8) | 367 | 2571.22 um2 |
+| core | | 4264.09 um2 |
+
+Before fill the cells use 40 % of the core's rows. Detailed routing ends with a wire length of
+1436 um (met1 638 um, met2 754 um, met3 42 um, nothing on met4 and met5), and its violations after
+each pass were 24, 5, 9 and 0. The worst distance from any cell to a tap of its own kit row is
+13.57 um, after detailed placement and again with the fill.
+
+| Step of `make datapath` | Wall time |
+|---|---|
+| netlist, placement script and proof | 0.8 s |
+| floorplan, rail check and slices | 1.1 s |
+| placement, pitch and tap checks | 0.9 s |
+| fill, routing and tap check | 7.9 s |
+| GDS | 0.8 s |
+
+Sign-off's routed check takes the routed ODB and GDS, runs Magic's and KLayout's DRC and LVS on the
+block, and checks that every row cell in it is the cell as now drawn. On that run's GDS it passed in
+11 s, with 1323 devices matched.
+
 ## Pitch checker
 
 `python -m efslice.datapath.pitch build/dp8/placed.def` reads the placed DEF and, for the height of
