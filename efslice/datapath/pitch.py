@@ -372,6 +372,18 @@ def kit_sizes(path, stamp):
     return read_sizes(path)
 
 
+def read_kit(kit=None):
+    """(sizes, faults) of the kit LEF, FLOW_HOME's unless `kit` names one. sizes is None on a fault."""
+    try:
+        kit = Path(kit) if kit else kit_lef()
+        stat = kit.stat()
+        return kit_sizes(kit.resolve(), (stat.st_mtime_ns, stat.st_size)), []
+    except OSError as problem:
+        return None, [f"{kit}: cannot be read ({problem})"]
+    except LefError as problem:
+        return None, list(problem.faults)
+
+
 def check_def(path, kit=None):
     """(faults, summary) for a DEF file against the kit LEF (FLOW_HOME's unless `kit` names one), with
     the file named in every fault of reading."""
@@ -384,14 +396,8 @@ def check_def(path, kit=None):
     except DefError as problem:
         faults += [f"{path}: {fault}" for fault in problem.args[0]]
 
-    try:
-        kit = Path(kit) if kit else kit_lef()
-        stat = kit.stat()
-        sizes = kit_sizes(kit.resolve(), (stat.st_mtime_ns, stat.st_size))
-    except OSError as problem:
-        faults.append(f"{kit}: cannot be read ({problem})")
-    except LefError as problem:
-        faults += problem.faults
+    sizes, problems = read_kit(kit)
+    faults += problems
 
     if faults:
         return faults, None

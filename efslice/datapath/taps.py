@@ -8,7 +8,7 @@ from pathlib import Path
 from efslice.spec import NAME_PREFIX
 
 from .macro_size import LefError, kit_lef, read_sizes
-from .pitch import DefError, KIT_ROW_UM, kit_sizes, read_def
+from .pitch import DefError, KIT_ROW_UM, read_def, read_kit
 from .slices import TAP, TAP_REACH_NM, cell_lef
 
 ROTATED = {"E", "W", "FE", "FW"}
@@ -38,17 +38,8 @@ class Reach:
 # sizes
 def read_masters(masters, kit, cells):
     """({master: Size}, faults) for the masters, ours from their own LEFs and the rest from the kit's."""
-    sizes, faults = {}, []
-    try:
-        kit = Path(kit) if kit else kit_lef()
-        stat = kit.stat()
-        kit_macros = kit_sizes(kit.resolve(), (stat.st_mtime_ns, stat.st_size))
-    except OSError as problem:
-        faults.append(f"{kit}: cannot be read ({problem})")
-        kit_macros = None
-    except LefError as problem:
-        faults += problem.faults
-        kit_macros = None
+    sizes = {}
+    kit_macros, faults = read_kit(kit)
 
     for master in sorted(masters):
         if master.startswith(NAME_PREFIX):
@@ -61,7 +52,7 @@ def read_masters(masters, kit, cells):
         elif kit_macros is None:
             continue
         else:
-            path, found = kit, kit_macros
+            path, found = kit or kit_lef(), kit_macros
         if master in found:
             sizes[master] = found[master]
         else:

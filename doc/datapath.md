@@ -214,8 +214,9 @@ each pass were 24, 5, 9 and 0. The worst distance from any cell to a tap of its 
 | GDS | 0.8 s |
 
 Sign-off's routed check takes the routed ODB and GDS, runs Magic's and KLayout's DRC and LVS on the
-block, and checks that every row cell in it is the cell as now drawn. On that run's GDS it passed in
-11 s, with 1323 devices matched.
+block, and checks that every row cell in it is the cell as now drawn. In `.ci/run` on a clean clone
+of commit 2d619e6 it passed in 19 s, with no DRC violation in either deck, 1323 devices matched by
+LVS and 570 instances.
 
 ## Pitch checker
 
