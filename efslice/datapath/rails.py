@@ -14,6 +14,10 @@ USES = {"SIGNAL", "POWER", "GROUND", "CLOCK", "TIEOFF", "ANALOG", "SCAN", "RESET
 SHAPES = {"RING", "PADRING", "BLOCKRING", "STRIPE", "FOLLOWPIN", "IOWIRE", "COREWIRE", "BLOCKWIRE",
           "BLOCKAGEWIRE", "FILLWIRE", "FILLWIREOPC", "DRCFILL"}
 ROUTING = {"COVER", "FIXED", "ROUTED"}
+VIA_RULE_VALUES = {"VIARULE": 1, "CUTSIZE": 2, "LAYERS": 3, "CUTSPACING": 2, "ENCLOSURE": 4, "ROWCOL": 2, "ORIGIN": 2,
+                   "OFFSET": 4, "PATTERN": 1}
+VIA_RULE_NEEDS = ("CUTSIZE", "LAYERS", "CUTSPACING", "ENCLOSURE")
+SECTIONS = {"VIAS": "vias", "SPECIALNETS": "special nets"}
 ONE_VALUE = {"SOURCE", "ORIGINAL", "PATTERN", "ESTCAP", "WEIGHT", "VOLTAGE"}
 RESERVED = {"(", ")", "+", ";", "-", "NEW", "MASK", "*"}
 
@@ -53,6 +57,50 @@ def segment(net, start, end, width, line):
     if y1 == y2 and x1 != x2:
         return Shape(net, Decimal(min(x1, x2)), y1 - half, Decimal(max(x1, x2)), y1 + half, Decimal(y1), width, line)
     return Shape(net, x1 - half, Decimal(min(y1, y2)), x1 + half, Decimal(max(y1, y2)), None, width, line)
+
+
+# Orientations as OpenDB reads them from a DEF (FE is MYR90, FW is MXR90)
+TURNS = {"N": lambda x, y: (x, y), "W": lambda x, y: (-y, x), "S": lambda x, y: (-x, -y),
+         "E": lambda x, y: (y, -x), "FN": lambda x, y: (-x, y), "FS": lambda x, y: (x, -y),
+         "FE": lambda x, y: (-y, -x), "FW": lambda x, y: (y, x)}
+
+
+@dataclass(frozen=True)
+class Via:
+    """A via of the VIAS section with its rail-layer rectangles about its origin, (left, bottom, right, top)."""
+    name: str
+    rectangles: tuple
+    line: int
+
+
+@dataclass(frozen=True)
+class Placement:
+    """A via placed in special wiring, `columns` by `rows` copies `step` apart."""
+    net: str
+    via: str
+    orient: str
+    x: int
+    y: int
+    line: int
+    columns: int = 1
+    rows: int = 1
+    step: tuple = (0, 0)
+
+
+def placed(via, placement):
+    """The rail-layer Shapes of every copy of a placed via."""
+    turn = TURNS[placement.orient]
+    shapes = []
+    for left, bottom, right, top in via.rectangles:
+        corners = [turn(left, bottom), turn(right, top)]
+        xs, ys = [x for x, _ in corners], [y for _, y in corners]
+        for column in range(placement.columns):
+            for row in range(placement.rows):
+                x = placement.x + column * placement.step[0]
+                y = placement.y + row * placement.step[1]
+                shapes.append(Shape(placement.net, Decimal(x + min(xs)), Decimal(y + min(ys)), Decimal(x + max(xs)),
+                                    Decimal(y + max(ys)), None, max(ys) - min(ys), placement.line))
+    return shapes
 
 
 @dataclass(frozen=True)
@@ -140,7 +188,7 @@ class Statement:
         return values[0], values[1]
 
 
-def read_wiring(statement, net, shapes):
+def read_wiring(statement, net, shapes, placements):
     """One COVER, FIXED, ROUTED or SHIELD wiring: segments joined by NEW, each a layer, a width, an
     optional shape and style, and a path of points and vias."""
     while True:
@@ -170,7 +218,7 @@ def read_wiring(statement, net, shapes):
                 statement.index += 1
                 statement.number("a mask number")
             elif token not in RESERVED and token is not None:
-                read_via(statement)
+                read_via(statement, net, previous, placements)
                 # The path would go on in the via's other layer, which only the via's definition gives.
                 if statement.peek() == "(":
                     raise statement.fault("a path that goes on after a via cannot be checked against the rails",
@@ -183,19 +231,25 @@ def read_wiring(statement, net, shapes):
         statement.index += 1
 
 
-def read_via(statement):
+def read_via(statement, net, point, placements):
     """`via [orient] [DO n BY n STEP x y]` at the last point of a path."""
-    statement.take("a via")
+    name = statement.take("a via")
+    line = statement.line()
+    orient = "N"
     if statement.peek() in ORIENTS:
-        statement.index += 1
+        orient = statement.take()
+    columns = rows = 1
+    step = (0, 0)
     if statement.peek() == "DO":
         statement.index += 1
-        statement.number("a column count")
+        columns = statement.number("a column count")
         statement.expect("BY")
-        statement.number("a row count")
+        rows = statement.number("a row count")
         statement.expect("STEP")
-        statement.number("a column step")
-        statement.number("a row step")
+        step = statement.number("a column step"), statement.number("a row step")
+        if columns < 1 or rows < 1:
+            raise statement.fault(f"a via array of {columns} by {rows}", found=False)
+    placements.append(Placement(net, name, orient, point[0], point[1], line, columns, rows, step))
 
 
 def read_mask(statement):
@@ -205,7 +259,7 @@ def read_mask(statement):
 
 
 def read_special_net(tokens):
-    """(SpecialNet, [Shape]) from the tokens of one statement, or Unreadable."""
+    """(SpecialNet, [Shape], [Placement]) from the tokens of one statement, or Unreadable."""
     statement = Statement(tokens)
     statement.expect("-")
     name = statement.take("a net name")
@@ -225,15 +279,15 @@ def read_special_net(tokens):
         statement.expect(")")
 
     use = None
-    shapes = []
+    shapes, placements = [], []
     while statement.peek() == "+":
         statement.index += 1
         keyword = statement.take("a keyword")
         if keyword in ROUTING:
-            read_wiring(statement, name, shapes)
+            read_wiring(statement, name, shapes, placements)
         elif keyword == "SHIELD":
             statement.take("a shielded net")
-            read_wiring(statement, name, shapes)
+            read_wiring(statement, name, shapes, placements)
         elif keyword == "RECT":
             layer = statement.take("a layer")
             read_mask(statement)
@@ -254,13 +308,14 @@ def read_special_net(tokens):
             if layer == RAIL_LAYER:
                 raise Unreadable(polygon_line, f"a {RAIL_LAYER} polygon cannot be checked against the rails")
         elif keyword == "VIA":
-            statement.take("a via")
+            via = statement.take("a via")
             read_mask(statement)
-            if statement.peek() in ORIENTS:
-                statement.index += 1
-            statement.point()
-            while statement.peek() == "(":
-                statement.point()
+            orient = statement.take() if statement.peek() in ORIENTS else "N"
+            while True:
+                x, y = statement.point()
+                placements.append(Placement(name, via, orient, x, y, statement.line()))
+                if statement.peek() != "(":
+                    break
         elif keyword == "USE":
             if use is not None:
                 raise statement.fault("a second USE", found=False)
@@ -281,54 +336,157 @@ def read_special_net(tokens):
     statement.expect(";")
     if statement.peek() is not None:
         raise statement.fault("more after the end of the statement")
-    return SpecialNet(name, use, line), shapes
+    return SpecialNet(name, use, line), shapes, placements
+
+
+# reading vias
+def via_rule_rectangles(values, line):
+    """The rail-layer rectangles of a via generated from a rule: the cut array centred on the origin, grown by
+    the layer's enclosure, then moved by ORIGIN and by the layer's OFFSET."""
+    missing = [keyword for keyword in VIA_RULE_NEEDS if keyword not in values]
+    if missing:
+        raise Unreadable(line, f"a VIARULE via needs {', '.join(missing)}")
+    bottom_layer, _, top_layer = values["LAYERS"]
+    if RAIL_LAYER not in (bottom_layer, top_layer):
+        return ()
+    cut_x, cut_y = values["CUTSIZE"]
+    space_x, space_y = values["CUTSPACING"]
+    rows, columns = values.get("ROWCOL", (1, 1))
+    origin_x, origin_y = values.get("ORIGIN", (0, 0))
+    offsets = values.get("OFFSET", (0, 0, 0, 0))
+    enclosures = values["ENCLOSURE"]
+    side = 0 if bottom_layer == RAIL_LAYER else 2
+    enclosure_x, enclosure_y = enclosures[side:side + 2]
+    offset_x, offset_y = offsets[side:side + 2]
+
+    half_x = Decimal(columns * cut_x + (columns - 1) * space_x) / 2 + enclosure_x
+    half_y = Decimal(rows * cut_y + (rows - 1) * space_y) / 2 + enclosure_y
+    centre_x, centre_y = origin_x + offset_x, origin_y + offset_y
+    return ((centre_x - half_x, centre_y - half_y, centre_x + half_x, centre_y + half_y),)
+
+
+def read_via_definition(tokens):
+    """A Via from the tokens of one `- name ... ;` statement of the VIAS section, or Unreadable."""
+    statement = Statement(tokens)
+    statement.expect("-")
+    name = statement.take("a via name")
+    line = tokens[0][1]
+
+    values = {}
+    rectangles = []
+    shapes = False
+    while statement.peek() == "+":
+        statement.index += 1
+        keyword = statement.take("a keyword")
+        if keyword in VIA_RULE_VALUES:
+            if keyword in values:
+                raise statement.fault(f"a second {keyword}", found=False)
+            if keyword in ("VIARULE", "PATTERN"):
+                values[keyword] = statement.take(f"a {keyword.lower()} name")
+            elif keyword == "LAYERS":
+                values[keyword] = tuple(statement.take("a layer") for _ in range(3))
+            else:
+                values[keyword] = tuple(statement.number(f"a {keyword} value")
+                                        for _ in range(VIA_RULE_VALUES[keyword]))
+                if keyword in ("CUTSIZE", "ROWCOL") and min(values[keyword]) < 1:
+                    raise statement.fault(f"{keyword} must be at least 1", found=False)
+                if keyword in ("CUTSPACING", "ENCLOSURE") and min(values[keyword]) < 0:
+                    raise statement.fault(f"{keyword} cannot be negative", found=False)
+        elif keyword == "RECT":
+            shapes = True
+            layer = statement.take("a layer")
+            read_mask(statement)
+            (x1, y1), (x2, y2) = statement.point(), statement.point()
+            if layer == RAIL_LAYER:
+                rectangles.append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+        elif keyword == "POLYGON":
+            shapes = True
+            polygon_line = statement.line()
+            layer = statement.take("a layer")
+            read_mask(statement)
+            corners = [statement.point()]
+            while statement.peek() == "(":
+                corners.append(statement.point(corners[-1]))
+            if len(corners) < 3:
+                raise Unreadable(polygon_line, "a polygon needs three points")
+            if layer == RAIL_LAYER:
+                raise Unreadable(polygon_line, f"a {RAIL_LAYER} polygon cannot be checked against the rails")
+        else:
+            raise statement.fault(f"unknown keyword {keyword}", found=False)
+
+    statement.expect(";")
+    if statement.peek() is not None:
+        raise statement.fault("more after the end of the statement")
+    if values and "VIARULE" not in values:
+        raise Unreadable(line, f"{', '.join(values)} without VIARULE")
+    if values and shapes:
+        raise Unreadable(line, "a via has either a VIARULE or shapes, not both")
+    if not values and not shapes:
+        raise Unreadable(line, "a via needs a VIARULE or shapes")
+    if values:
+        rectangles = via_rule_rectangles(values, line)
+    return Via(name, tuple(rectangles), line)
 
 
 # reading the DEF
 def read_floorplan(text):
-    """The units, rows, special nets and rail-layer shapes of a DEF. Only the UNITS line, the ROW lines
-    and the SPECIALNETS section are read."""
+    """The units, rows, special nets and rail-layer shapes of a DEF, the vias of its special wiring among
+    them. Only the UNITS line, the ROW lines and the VIAS and SPECIALNETS sections are read."""
     faults = []
     units = None
-    rows, nets, shapes = [], [], []
-    sections = 0
-    declared = None
-    inside = ended = False
+    rows, nets, shapes, placements = [], [], [], []
+    vias, unreadable_vias = {}, set()
+    starts = {section: 0 for section in SECTIONS}
+    declared = dict.fromkeys(SECTIONS)
+    listed = {section: 0 for section in SECTIONS}
+    ended = set()
+    inside = None
     tokens = []
 
-    def close(tokens):
+    def close(section, tokens):
+        listed[section] += 1
+        name = tokens[1][0] if len(tokens) > 1 else tokens[0][0]
         try:
-            net, found = read_special_net(tokens)
+            if section == "VIAS":
+                via = read_via_definition(tokens)
+            else:
+                net, found, found_placements = read_special_net(tokens)
         except Unreadable as problem:
-            name = tokens[1][0] if len(tokens) > 1 else tokens[0][0]
-            faults.append(f"line {problem.line}: cannot read special net {name} ({problem})")
+            kind = "via" if section == "VIAS" else "special net"
+            faults.append(f"line {problem.line}: cannot read {kind} {name} ({problem})")
+            if section == "VIAS":
+                unreadable_vias.add(name)
             return
-        nets.append(net)
-        shapes.extend(found)
+        if section == "SPECIALNETS":
+            nets.append(net)
+            shapes.extend(found)
+            placements.extend(found_placements)
+        elif via.name in vias:
+            faults.append(f"line {via.line}: a second via {via.name} (first on line {vias[via.name].line})")
+        else:
+            vias[via.name] = via
 
-    statements = 0
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
         if not line or line.startswith("#"):
             continue
 
-        # special nets, one statement at a time
+        # vias and special nets, one statement at a time
         if inside:
-            if line.split() == ["END", "SPECIALNETS"]:
+            if line.split() == ["END", inside]:
                 if tokens:
-                    close(tokens)
-                    statements += 1
+                    close(inside, tokens)
                     tokens = []
-                inside, ended = False, True
+                ended.add(inside)
+                inside = None
                 continue
             if not tokens and not line.startswith("- "):
-                faults.append(f"line {number}: cannot read special nets: {line}")
+                faults.append(f"line {number}: cannot read {SECTIONS[inside]}: {line}")
                 continue
             for token in line.split():
                 tokens.append((token, number))
                 if token == ";":
-                    close(tokens)
-                    statements += 1
+                    close(inside, tokens)
                     tokens = []
             continue
 
@@ -348,27 +506,40 @@ def read_floorplan(text):
             else:
                 rows.append(Row(match.group(1), match.group(2), int(match.group(3)), int(match.group(4)),
                                 int(match.group(6)), int(match.group(7)), number))
-        elif keyword == "SPECIALNETS":
-            sections += 1
+        elif keyword in SECTIONS:
+            starts[keyword] += 1
             parts = line.split()
             if len(parts) != 3 or not parts[1].isdigit() or parts[2] != ";":
                 faults.append(f"line {number}: cannot read section start: {line}")
-            elif sections > 1:
-                faults.append(f"line {number}: a second SPECIALNETS section")
+            elif starts[keyword] > 1:
+                faults.append(f"line {number}: a second {keyword} section")
             else:
-                declared = int(parts[1])
-            inside = sections == 1
+                declared[keyword] = int(parts[1])
+            if starts[keyword] == 1:
+                inside = keyword
 
     if units is None:
         faults.append("no UNITS DISTANCE MICRONS line")
     if not rows:
         faults.append("no ROW lines")
-    if not sections:
+    if not starts["SPECIALNETS"]:
         faults.append("no SPECIALNETS section")
-    elif not ended:
-        faults.append("SPECIALNETS section has no END SPECIALNETS")
-    elif declared is not None and declared != statements:
-        faults.append(f"SPECIALNETS declares {declared} nets and lists {statements}")
+    for section, noun in SECTIONS.items():
+        if not starts[section]:
+            continue
+        if section not in ended:
+            faults.append(f"{section} section has no END {section}")
+        elif declared[section] is not None and declared[section] != listed[section]:
+            faults.append(f"{section} declares {declared[section]} {noun.split()[-1]} and lists {listed[section]}")
+
+    # A via that the technology LEF defines would also be legal here, but we read no LEF.
+    for placement in placements:
+        if placement.via in vias:
+            shapes.extend(placed(vias[placement.via], placement))
+        elif placement.via not in unreadable_vias:
+            faults.append(f"line {placement.line}: via {placement.via} on {placement.net} is not defined in VIAS, "
+                          f"so its {RAIL_LAYER} cannot be checked against the rails")
+
     if faults:
         raise DefError(faults)
     return Floorplan(units, rows, nets, shapes)
