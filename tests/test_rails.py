@@ -3,11 +3,12 @@ import re
 import shutil
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import pytest
 
-from efslice.datapath.rails import check_def, main
+from efslice.datapath.rails import Shape, check_def, main, read_floorplan
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rails"
@@ -426,6 +427,130 @@ def test_path_going_on_after_a_via_fails(tmp_path):
     assert faults_of(tmp_path, text) == [
         f"line {line_of(text, '( 12000 7000 )')}: cannot read special net VDD "
         f"(a path that goes on after a via cannot be checked against the rails)"]
+
+
+# Vias of the special wiring
+
+VIA = "via2_3_1600_480_1_5_320_320"
+# Three by two cuts of 150 at 170 spacing span 790 by 470, so met1 with its 85 by 165 enclosure is
+# 960 by 800, centred on ORIGIN plus the met1 (bottom) OFFSET, (10 + 30, -20 + 40) = (40, 20).
+RULE_VIA = ("    - via_rule_case + VIARULE M1M2_PR + CUTSIZE 150 150  + LAYERS met1 via met2  + CUTSPACING 170 170 "
+            " + ENCLOSURE 85 165 55 85  + ROWCOL 2 3  + ORIGIN 10 -20  + OFFSET 30 40 -5 -5  ;\n")
+RECT_VIA = "    - via_rect_case + RECT met2 ( -100 0 ) ( 100 300 ) + RECT met1 ( -100 0 ) ( 100 300 ) ;\n"
+
+
+def with_via(text, definition):
+    text = replaced(text, "VIAS 4 ;", "VIAS 5 ;")
+    return replaced(text, "END VIAS\n", definition + "END VIAS\n")
+
+
+# With met1 on top, its enclosure is 55 by 85 and its OFFSET (-5, -5), so it is 900 by 640 about (5, -25).
+@pytest.mark.parametrize("layers, left, bottom, right, top", [("met1 via met2", 19560, 29620, 20520, 30420),
+                                                              ("li1 mcon met1", 19555, 29655, 20455, 30295)])
+def test_rule_via_met1_extent(layers, left, bottom, right, top):
+    definition = replaced(RULE_VIA, "met1 via met2", layers)
+    text = added(with_via(TEXT, definition), "VSS", "      NEW met1 0 ( 20000 30000 ) via_rule_case\n")
+    line = line_of(text, ") via_rule_case")
+    assert [shape for shape in read_floorplan(text).shapes if shape.line == line] == [
+        Shape("VSS", Decimal(left), Decimal(bottom), Decimal(right), Decimal(top), None, top - bottom, line)]
+
+
+@pytest.mark.parametrize("y, touches", [(29259, False), (29260, True)])
+def test_rule_via_at_a_rail_of_another_net(tmp_path, y, touches):
+    # The VDD rail at y 29.92 um starts at 29.68 um, where the via's met1 ends at y + 420.
+    text = added(with_via(TEXT, RULE_VIA), "VSS", f"      NEW met1 0 ( 20000 {y} ) via_rule_case\n")
+    if not touches:
+        assert checked(tmp_path, text) == ([], SUMMARY)
+        return
+    assert faults_of(tmp_path, text) == [
+        f"line {line_of(text, ') via_rule_case')}: met1 shape on VSS from (19.56, 28.88) to (20.52, 29.68) um "
+        f"touches the power rail on VDD at y 29.92 um (line {line_of(text, 'FOLLOWPIN ( 4600 29920 )')})"]
+
+
+@pytest.mark.parametrize("orient, touches", [("N", False), ("FS", True)])
+def test_rect_via_turned_onto_a_rail_of_another_net(tmp_path, orient, touches):
+    # Its met1 runs from 0 to 300 above its origin, or below it when flipped, and the VSS rail ends at 5.68 um.
+    text = added(with_via(TEXT, RECT_VIA), "VDD", f"      NEW met1 0 ( 9000 5681 ) via_rect_case {orient}\n")
+    if not touches:
+        assert checked(tmp_path, text) == ([], SUMMARY)
+        return
+    assert faults_of(tmp_path, text) == [
+        f"line {line_of(text, 'via_rect_case ' + orient)}: met1 shape on VDD from (8.9, 5.381) to (9.1, 5.681) um "
+        f"touches the ground rail on VSS at y 5.44 um (line {line_of(text, 'FOLLOWPIN ( 4600 5440 )')})"]
+
+
+def test_via_on_its_own_rail_passes(tmp_path):
+    text = added(TEXT, "VSS", f"      NEW met1 0 + SHAPE STRIPE ( 9000 5440 ) {VIA}\n")
+    assert checked(tmp_path, text) == ([], SUMMARY)
+
+
+def test_via_statement_on_its_own_rail_passes(tmp_path):
+    text = replaced(TEXT, "( * VGND ) + USE GROUND",
+                    f"( * VGND ) + USE GROUND + VIA {VIA} ( 9000 5440 ) ( 20000 5440 )")
+    assert checked(tmp_path, text) == ([], SUMMARY)
+
+
+def test_via_statement_of_wrong_net_on_a_rail_fails(tmp_path):
+    text = replaced(TEXT, "( * VPWR ) + USE POWER", f"( * VPWR ) + USE POWER + VIA {VIA} ( 20000 5440 )")
+    assert faults_of(tmp_path, text) == [
+        f"line 176: met1 shape on VDD from (19.2, 5.2) to (20.8, 5.68) um touches the ground rail on VSS at "
+        f"y 5.44 um (line {line_of(text, 'FOLLOWPIN ( 4600 5440 )')})"]
+
+
+def test_via_array_copy_on_a_rail_of_another_net_fails(tmp_path):
+    # Only the second copy, 2.72 um up, lands on the VDD rail.
+    text = added(TEXT, "VSS", f"      NEW met1 0 ( 9000 5440 ) {VIA} DO 1 BY 2 STEP 0 2720\n")
+    assert faults_of(tmp_path, text) == [
+        f"line {line_of(text, 'DO 1 BY 2')}: met1 shape on VSS from (8.2, 7.92) to (9.8, 8.4) um touches the power "
+        f"rail on VDD at y 8.16 um (line {line_of(text, 'FOLLOWPIN ( 4600 8160 )')})"]
+
+
+def test_via_not_in_vias_fails(tmp_path):
+    text = added(TEXT, "VSS", "      NEW met1 0 ( 9000 5440 ) M1M2_PR\n")
+    assert faults_of(tmp_path, text) == [
+        f"line {line_of(text, ') M1M2_PR')}: via M1M2_PR on VSS is not defined in VIAS, so its met1 cannot be "
+        f"checked against the rails"]
+
+
+def test_garbled_via_definition_fails(tmp_path):
+    text = replaced(TEXT, "+ CUTSIZE 150 150  + LAYERS met1", "+ CUTSIZE 150  + LAYERS met1")
+    assert faults_of(tmp_path, text) == [
+        f"line {line_of(text, '+ CUTSIZE 150  +')}: cannot read via {VIA} (expected a CUTSIZE value, found +)"]
+
+
+def test_rule_via_without_enclosure_fails(tmp_path):
+    text = replaced(TEXT, "+ ENCLOSURE 85 165 55 85  ", "")
+    assert faults_of(tmp_path, text) == [
+        f"line {line_of(text, VIA + ' +')}: cannot read via {VIA} (a VIARULE via needs ENCLOSURE)"]
+
+
+def test_stray_line_in_vias_fails(tmp_path):
+    text = replaced(TEXT, "END VIAS\n", "+ ROWCOL 1 5 ;\nEND VIAS\n")
+    assert faults_of(tmp_path, text) == [f"line {line_of(text, '+ ROWCOL 1 5 ;')}: cannot read vias: + ROWCOL 1 5 ;"]
+
+
+def test_via_count_differs_fails(tmp_path):
+    assert faults_of(tmp_path, replaced(TEXT, "VIAS 4 ;", "VIAS 5 ;")) == ["VIAS declares 5 vias and lists 4"]
+
+
+def test_vias_without_end_fails(tmp_path):
+    text = replaced(TEXT, "END VIAS\n", "")
+    faults = faults_of(tmp_path, text)
+    assert "VIAS section has no END VIAS" in faults
+
+
+def test_via_defined_twice_fails(tmp_path):
+    definition = TEXT.splitlines(keepends=True)[line_of(TEXT, "- " + VIA) - 1]
+    text = with_via(TEXT, definition)
+    assert faults_of(tmp_path, text) == [
+        f"line {line_of(text, 'END VIAS') - 1}: a second via {VIA} (first on line {line_of(TEXT, '- ' + VIA)})"]
+
+
+def test_met1_polygon_in_a_via_fails(tmp_path):
+    text = with_via(TEXT, "    - via_polygon_case + POLYGON met1 ( 0 0 ) ( 100 0 ) ( 100 100 ) ;\n")
+    assert faults_of(tmp_path, text) == [
+        f"line {line_of(text, 'via_polygon_case')}: cannot read via via_polygon_case "
+        f"(a met1 polygon cannot be checked against the rails)"]
 
 
 # Command line
