@@ -820,11 +820,16 @@ work are listed at the end.
        because the check reads vias in the special wiring by name and position
        but not their met1 enclosures in the DEF's VIAS section.
      - low
-     - None yet. pdngen puts no such via on dp8's grid, and LVS in the routed
-       check would see the short. Reading the generated vias' enclosures, and
-       failing on a via that VIAS does not define, would close it.
-     - ``tests/test_rails.py::test_via_of_wrong_net_on_a_rail_fails``, listed
-       in ``tests/known_misses.toml``.
+     - The rail check reads the VIAS section and judges the met1 of every
+       placed via (a VIARULE cut array with its enclosure, ORIGIN and OFFSET,
+       or met1 RECTs, turned by the via's orientation) against the rails of
+       the other nets. A via name that VIAS does not define fails.
+     - ``tests/test_rails.py``: ``test_via_of_wrong_net_on_a_rail_fails``,
+       ``test_rule_via_met1_extent`` against a calculation in the test,
+       ``test_rule_via_at_a_rail_of_another_net`` one dbu clear and touching,
+       ``test_via_not_in_vias_fails`` and
+       ``test_garbled_via_definition_fails``. Only the N and FS orientations
+       of a via have a case.
    * - K2
      - KLayout's DEF reader puts a macro's LEF outline in place of any cell
        that none of its GDS files holds, so a missing cell GDS would give a

@@ -127,7 +127,7 @@ GDS. Four checks of ours stop the flow:
 
 | Check | Runs on | Fails when |
 |---|---|---|
-| `python -m efslice.datapath.rails` | the floorplan with its power grid | a met1 rail at core bottom + 5.44 k um is not the ground net, or one between them not the power net |
+| `python -m efslice.datapath.rails` | the floorplan with its power grid | a met1 rail at core bottom + 5.44 k um is not the ground net, one between them is not the power net, or met1 of another net (a via's too) touches a rail |
 | `python -m efslice.datapath.pitch` | the placed slices, and again after detailed placement | a slice cell is off its double row or the site grid, a column's cells differ in x, or a kit cell's orientation does not suit its kit row |
 | `python -m efslice.datapath.taps` | the detailed placement, and again with the fill | any part of any cell lies more than 14 um from a tap in its own kit row |
 | `python -m efslice.datapath.stream` | the routed DEF | a placed master is in no GDS |

@@ -158,7 +158,8 @@ short. So the script saves and deletes the double rows, runs pdngen with the pla
 creates the rows again. The rail check (`python -m efslice.datapath.rails`) then reads the DEF and
 fails unless every met1 rail at core bottom + 5.44 k um is on the ground net and every one in
 between on the power net, taking both nets from the DEF's USE GROUND and USE POWER (VSS and VDD, as
-the platform's global_connect names them).
+the platform's global_connect names them). Each rail must span the core, and no met1 of another net,
+including the met1 of a via from the DEF's VIAS section, may touch it.
 
 The generated placement script creates the slices' taps and places every slice instance FIRM by its
 lower-left corner (place_inst -origin puts an MX instance one kit row too high).
