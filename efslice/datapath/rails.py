@@ -252,6 +252,20 @@ def read_via(statement, net, point, placements):
     placements.append(Placement(net, name, orient, point[0], point[1], line, columns, rows, step))
 
 
+def read_polygon(statement):
+    """Read a POLYGON's layer and points, failing on one of the rail layer, which is not judged."""
+    line = statement.line()
+    layer = statement.take("a layer")
+    read_mask(statement)
+    corners = [statement.point()]
+    while statement.peek() == "(":
+        corners.append(statement.point(corners[-1]))
+    if len(corners) < 3:
+        raise Unreadable(line, "a polygon needs three points")
+    if layer == RAIL_LAYER:
+        raise Unreadable(line, f"a {RAIL_LAYER} polygon cannot be checked against the rails")
+
+
 def read_mask(statement):
     if statement.peek() == "+" and statement.peek(1) == "MASK":
         statement.index += 2
@@ -297,16 +311,7 @@ def read_special_net(tokens):
                 shapes.append(Shape(name, Decimal(min(x1, x2)), Decimal(min(y1, y2)), Decimal(max(x1, x2)),
                                     Decimal(max(y1, y2)), centre, abs(y2 - y1), statement.line()))
         elif keyword == "POLYGON":
-            polygon_line = statement.line()
-            layer = statement.take("a layer")
-            read_mask(statement)
-            corners = [statement.point()]
-            while statement.peek() == "(":
-                corners.append(statement.point(corners[-1]))
-            if len(corners) < 3:
-                raise Unreadable(polygon_line, "a polygon needs three points")
-            if layer == RAIL_LAYER:
-                raise Unreadable(polygon_line, f"a {RAIL_LAYER} polygon cannot be checked against the rails")
+            read_polygon(statement)
         elif keyword == "VIA":
             via = statement.take("a via")
             read_mask(statement)
@@ -401,16 +406,7 @@ def read_via_definition(tokens):
                 rectangles.append((min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
         elif keyword == "POLYGON":
             shapes = True
-            polygon_line = statement.line()
-            layer = statement.take("a layer")
-            read_mask(statement)
-            corners = [statement.point()]
-            while statement.peek() == "(":
-                corners.append(statement.point(corners[-1]))
-            if len(corners) < 3:
-                raise Unreadable(polygon_line, "a polygon needs three points")
-            if layer == RAIL_LAYER:
-                raise Unreadable(polygon_line, f"a {RAIL_LAYER} polygon cannot be checked against the rails")
+            read_polygon(statement)
         else:
             raise statement.fault(f"unknown keyword {keyword}", found=False)
 
