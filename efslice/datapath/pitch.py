@@ -99,6 +99,18 @@ def read_component(tokens):
     return Component(tokens[1], tokens[2], True, int(arguments[1]), int(arguments[2]), arguments[4])
 
 
+def read_units(line, number, units, faults):
+    """The database units of a UNITS line, or `units` as it was with a fault added."""
+    match = UNITS_LINE.match(line)
+    if not match or int(match.group(1)) == 0:
+        faults.append(f"line {number}: cannot read units: {line}")
+        return units
+    if units is not None:
+        faults.append(f"line {number}: a second UNITS line")
+        return units
+    return int(match.group(1))
+
+
 def read_def(text):
     """The units, rows and components of a DEF. Anything else in it is not read."""
     faults = []
@@ -140,13 +152,7 @@ def read_def(text):
         keyword = line.split()[0]
         seen.add(keyword)
         if keyword == "UNITS":
-            match = UNITS_LINE.match(line)
-            if not match or int(match.group(1)) == 0:
-                faults.append(f"line {number}: cannot read units: {line}")
-            elif units is not None:
-                faults.append(f"line {number}: a second UNITS line")
-            else:
-                units = int(match.group(1))
+            units = read_units(line, number, units, faults)
         elif keyword == "ROW":
             match = ROW_LINE.match(line)
             if not match or match.group(5) not in ORIENTS:

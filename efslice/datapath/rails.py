@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
-from .pitch import (DOUBLE_ROW_UM, KIT_ROW_UM, ORIENTS, ROW_LINE, UNITS_LINE, DefError, lengths, microns,
+from .pitch import (DOUBLE_ROW_UM, KIT_ROW_UM, ORIENTS, ROW_LINE, DefError, lengths, microns, read_units,
                     whole_units)
 
 RAIL_LAYER = "met1"
@@ -488,13 +488,7 @@ def read_floorplan(text):
 
         keyword = line.split()[0]
         if keyword == "UNITS":
-            match = UNITS_LINE.match(line)
-            if not match or int(match.group(1)) == 0:
-                faults.append(f"line {number}: cannot read units: {line}")
-            elif units is not None:
-                faults.append(f"line {number}: a second UNITS line")
-            else:
-                units = int(match.group(1))
+            units = read_units(line, number, units, faults)
         elif keyword == "ROW":
             match = ROW_LINE.match(line)
             if not match or match.group(5) not in ORIENTS:
