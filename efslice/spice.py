@@ -123,3 +123,77 @@ def delay_slope(point_a, point_b):
         raise SpiceError(f"delay does not grow with load: {delay_a:.4g} s at {load_a:.4g} F, "
                          f"{delay_b:.4g} s at {load_b:.4g} F")
     return slope
+
+
+# sessions
+class Session:
+    """One ngspice in pipe mode: the deck's models load once, and commands are sent in batches.
+
+    Each batch ends with an echo of a marker, and its output is everything printed before the marker.
+    Every command and every line printed goes into the session's log."""
+
+    def __init__(self, deck, ngspice="ngspice", log=None):
+        import subprocess
+
+        self.deck = Path(deck)
+        self.log_path = Path(log) if log else self.deck.with_suffix(".log")
+        self.count = 0
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen([ngspice, "-p", self.deck.name], cwd=self.deck.parent, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            raise SpiceError(f"ngspice not found ({ngspice!r} is not on PATH)") from None
+        self.log = open(self.log_path, "w", encoding="utf-8")
+        self.run([])
+
+    def run(self, commands):
+        """Output of the commands; a session that has ended fails, naming its log."""
+        self.count += 1
+        marker = f"@@batch_{self.count}"
+        text = "".join(f"{line}\n" for line in commands) + f"echo {marker}\n"
+        self.log.write(text)
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            self._ended()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                self._ended()
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        output = "".join(lines)
+        self.log.write(output)
+        return output
+
+    def _ended(self):
+        self.log.flush()
+        code = self.process.wait()
+        raise SpiceError(f"ngspice ended with {code} in the middle of a batch (see {self.log_path})")
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+
+def error_lines(text):
+    """Lines of ngspice output that report an error."""
+    return [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
