@@ -102,8 +102,13 @@ def settled_at(stop):
     return stop - 0.001
 
 
+def seconds(ns):
+    """A time for ngspice in plain seconds: a scale suffix after an exponent is silently dropped."""
+    return f"{ns * 1e-9:.9g}"
+
+
 def source_line(pin, start, end, delay, rise):
-    return f"alter @v{pin.lower()}[pulse] = [ {start:g} {end:g} {delay:g}n {rise:g}n {rise:g}n 1 2 ]"
+    return f"alter @v{pin.lower()}[pulse] = [ {start:g} {end:g} {seconds(delay)} {seconds(rise)} {seconds(rise)} 1 2 ]"
 
 
 def transient_commands(spec, point, vdd, stop, max_step=None):
@@ -120,22 +125,22 @@ def transient_commands(spec, point, vdd, stop, max_step=None):
     output_sense = "FALL" if point.edge == "fall" else "RISE"
     input_sense = "RISE" if point.edge == "fall" else "FALL"
     first, second = (SLEW_LOW, SLEW_HIGH) if point.edge == "rise" else (SLEW_HIGH, SLEW_LOW)
-    end = settled_at(stop)
+    final = settled_at(stop)
     commands += [
-        f"alter cload = {point.load:g}p",
-        f"tran 1p {stop:g}n 0 {max_step or stop / STEPS_PER_WINDOW:g}n",
-        f"meas tran supply FIND v(vpwr) AT={RAMP_START:g}n",
+        f"alter cload = {point.load * 1e-12:.9g}",
+        f"tran 1e-12 {seconds(stop)} 0 {seconds(max_step or stop / STEPS_PER_WINDOW)}",
+        f"meas tran supply FIND v(vpwr) AT={seconds(RAMP_START)}",
         f"meas tran delay TRIG v({pin.lower()}) VAL={DELAY_LEVEL * vdd:g} {input_sense}=1 "
         f"TARG v({out}) VAL={DELAY_LEVEL * vdd:g} {output_sense}=1",
         f"meas tran slew TRIG v({out}) VAL={first * vdd:g} {output_sense}=1 "
         f"TARG v({out}) VAL={second * vdd:g} {output_sense}=1",
-        f"meas tran q_vpwr INTEG i(vpwr) FROM={RAMP_START:g}n TO={end:g}n",
-        f"meas tran q_vpb INTEG i(vpb) FROM={RAMP_START:g}n TO={end:g}n",
-        f"meas tran i_vpwr FIND i(vpwr) AT={end:g}n",
-        f"meas tran i_vpb FIND i(vpb) AT={end:g}n",
-        f"meas tran q_pin INTEG i(v{pin.lower()}) FROM=0 TO={end:g}n",
-        f"meas tran out_start FIND v({out}) AT={RAMP_START:g}n",
-        f"meas tran out_end FIND v({out}) AT={end:g}n",
+        f"meas tran q_vpwr INTEG i(vpwr) FROM={seconds(RAMP_START)} TO={seconds(final)}",
+        f"meas tran q_vpb INTEG i(vpb) FROM={seconds(RAMP_START)} TO={seconds(final)}",
+        f"meas tran i_vpwr FIND i(vpwr) AT={seconds(final)}",
+        f"meas tran i_vpb FIND i(vpb) AT={seconds(final)}",
+        f"meas tran q_pin INTEG i(v{pin.lower()}) FROM=0 TO={seconds(final)}",
+        f"meas tran out_start FIND v({out}) AT={seconds(RAMP_START)}",
+        f"meas tran out_end FIND v({out}) AT={seconds(final)}",
     ]
     commands += [f'echo "figure_{name} = $&{name}"' for name in RUN_FIGURES]
     commands.append("destroy all")
@@ -151,17 +156,22 @@ class Run:
     charge: float                   # into the moving pin, pC; positive when it rises
 
 
-def run_figures(text, point, vdd, stop, cell):
-    """A Run from one transient's output; a missing figure, an unsettled output or a short run fails."""
-    where = f"{cell}: {point.label}"
+def read_figures(text, names, where):
+    """{name: value} of the echoed figure_NAME lines; an ngspice error, a missing or a garbled figure fails."""
     errors = error_lines(text)
     if errors:
         raise CharacteriseError(f"{where}: ngspice says {errors[0]}")
     try:
-        raw = parse_figures(text, [f"figure_{name}" for name in RUN_FIGURES])
+        raw = parse_figures(text, [f"figure_{name}" for name in names])
     except SpiceError as error:
         raise CharacteriseError(f"{where}: {error}") from None
-    figure = {name: raw[f"figure_{name}"] for name in RUN_FIGURES}
+    return {name: raw[f"figure_{name}"] for name in names}
+
+
+def run_figures(text, point, vdd, stop, cell):
+    """A Run from one transient's output; a missing figure, an unsettled output or a short run fails."""
+    where = f"{cell}: {point.label}"
+    figure = read_figures(text, RUN_FIGURES, where)
 
     if not math.isclose(figure["supply"], vdd, rel_tol=1e-3):
         raise CharacteriseError(f"{where}: the supply is {figure['supply']:g} V, not {vdd:g} V")
@@ -305,17 +315,11 @@ def leakage_commands(spec, state, vdd):
 def leakage_figure(text, spec, state, vdd):
     """Leakage in nW of one input state; the output must sit at its rail."""
     where = f"{spec.name}: leakage at " + " ".join(f"{pin}={int(level)}" for pin, level in state.items())
-    errors = error_lines(text)
-    if errors:
-        raise CharacteriseError(f"{where}: ngspice says {errors[0]}")
-    try:
-        figure = parse_figures(text, ["figure_leakage", "figure_out_level"])
-    except SpiceError as error:
-        raise CharacteriseError(f"{where}: {error}") from None
+    figure = read_figures(text, ("leakage", "out_level"), where)
     level = vdd if spec.value(state) else 0.0
-    if abs(figure["figure_out_level"] - level) > SETTLED * vdd:
-        raise CharacteriseError(f"{where}: the output is at {figure['figure_out_level']:.4g} V, not {level:g} V")
-    current = figure["figure_leakage"]
+    if abs(figure["out_level"] - level) > SETTLED * vdd:
+        raise CharacteriseError(f"{where}: the output is at {figure['out_level']:.4g} V, not {level:g} V")
+    current = figure["leakage"]
     if not current > 0:
         raise CharacteriseError(f"{where}: the supplies deliver {current:g} A")
     return current * vdd * 1e9
