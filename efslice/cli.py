@@ -9,6 +9,7 @@ from efslice.spec import SpecError, load_cell
 from efslice.template import TemplateError
 
 CELLS = ROOT / "cells"
+TT_LIBERTY = ROOT / "lib" / "efslice__tt_025C_1v80.lib"
 
 
 def cell_spec(short):
@@ -29,11 +30,12 @@ def run_netlist(arguments):
 
 
 def run_verilog(arguments):
-    from efslice.verilog import write_verilog
+    from efslice.verilog import specify_delays, write_verilog
 
     spec = cell_spec(arguments.cell)
+    delays = specify_delays(arguments.liberty or TT_LIBERTY, spec)
     out = arguments.out or CELLS / spec.short / f"{spec.name}.v"
-    write_atomic(out, write_verilog(spec))
+    write_atomic(out, write_verilog(spec, delays))
     print(f"wrote {out}")
 
 
@@ -50,23 +52,25 @@ def load_layout(short):
     return module
 
 
-def build_cell(short, gds_folder, views_folder):
-    """Every view of one cell, each written apart: CDL and Verilog from the spec, GDS from the script, LEF from the GDS."""
+def build_cell(short, gds_folder, views_folder, liberty=None):
+    """Every view of one cell, each written apart: CDL from the spec, Verilog from the spec and the tt
+    Liberty, GDS from the script, LEF from the GDS."""
     from efslice.lef import write_lef
     from efslice.netlist import write_cdl
     from efslice.pin_access import check_lef as check_access
     from efslice.pin_grid import check_lef
     from efslice.sizing import sized_cell
-    from efslice.verilog import write_verilog
+    from efslice.verilog import specify_delays, write_verilog
 
     sized = sized_cell(short)
     spec = sized.spec
+    delays = specify_delays(liberty or TT_LIBERTY, spec)
     views = {}
 
     views["cdl"] = views_folder / f"{spec.name}.cdl"
     write_atomic(views["cdl"], write_cdl(sized))
     views["v"] = views_folder / f"{spec.name}.v"
-    write_atomic(views["v"], write_verilog(spec))
+    write_atomic(views["v"], write_verilog(spec, delays))
 
     gds = gds_folder / f"{spec.name}.gds"
     load_layout(short).build(sized).write_gds(gds)
@@ -101,7 +105,7 @@ def run_lef(arguments):
 
 def run_build(arguments):
     for short in arguments.cells:
-        spec, views = build_cell(short, arguments.gds, arguments.views)
+        spec, views = build_cell(short, arguments.gds, arguments.views, arguments.liberty)
         for kind, path in views.items():
             if arguments.update:
                 target = CELLS / short / path.name
@@ -120,9 +124,10 @@ def build_parser():
     netlist.add_argument("--out", type=Path, help="default: cells/CELL/NAME.cdl")
     netlist.set_defaults(run=run_netlist)
 
-    verilog = commands.add_parser("verilog", help="write a cell's functional Verilog model")
+    verilog = commands.add_parser("verilog", help="write a cell's Verilog model with its path delays")
     verilog.add_argument("cell", help="cell folder under cells/, e.g. nand3_2")
     verilog.add_argument("--out", type=Path, help="default: cells/CELL/NAME.v")
+    verilog.add_argument("--liberty", type=Path, help="Liberty for the path delays (default: lib/efslice__tt_025C_1v80.lib)")
     verilog.set_defaults(run=run_verilog)
 
     layout = commands.add_parser("layout", help="draw cells' GDS with their layout scripts")
@@ -141,6 +146,7 @@ def build_parser():
     build.add_argument("--gds", type=Path, default=Path("build/gds"))
     build.add_argument("--views", type=Path, default=Path("build/views"))
     build.add_argument("--update", action="store_true", help="also copy the views into cells/CELL/")
+    build.add_argument("--liberty", type=Path, help="Liberty for the path delays (default: lib/efslice__tt_025C_1v80.lib)")
     build.set_defaults(run=run_build)
 
     return parser
