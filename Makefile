@@ -6,18 +6,25 @@ CELLS := inv_4 nand3_2 nor2_2 a22oi_2 o21ai_2 a21oai_2
 SIGNOFF := signoff/efslice.toml
 EXTRACTED := $(CELLS:%=build/extracted/efslice__%.spice)
 CELL_GDS := $(CELLS:%=build/gds/efslice__%.gds)
+CORNERS := tt_025C_1v80 ss_100C_1v60
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 include flow/dp8/config.mk
 DP8 := $(RESULTS_DIR)
 
-.PHONY: all views build gds check test pn_check poly7 effort effort_run signoff signoff_run cell clean \
+.PHONY: all views build gds extract characterise characterise_check check test pn_check poly7 effort effort_run \
+	signoff signoff_run cell clean \
 	datapath dp8_netlist proof dp8_floorplan dp8_place pitch dp8_global_place dp8_route dp8_gds
 
-# views, the placed datapath, and the effort page from the cells' extracted netlists
+# views, the placed datapath, the Liberty of each corner with the Verilog delays taken from it, and
+# the effort page from the cells' extracted netlists
 all: views
 	$(MAKE) --no-print-directory datapath
 	cp $(DP8)/netlist.v $(DP8)/place.tcl flow/dp8/
+	$(MAKE) --no-print-directory extract characterise
+	mkdir -p lib
+	for corner in $(CORNERS); do cp build/lib/$$corner/efslice__$$corner.lib lib/; done
+	$(BIN)/efslice build $(CELLS) --update
 	$(MAKE) --no-print-directory effort_run
 	cp build/effort/effort.md doc/effort.md
 
@@ -32,9 +39,21 @@ $(VENV)/installed: pyproject.toml
 views: $(VENV)/installed
 	$(BIN)/efslice build $(CELLS) --update
 
-# views into build/ only, for sign-off against the committed copies
+# views, extracted netlists and Liberty into build/ only, for sign-off against the committed copies
 build: $(VENV)/installed
 	$(BIN)/efslice build $(CELLS)
+	$(MAKE) --no-print-directory extract characterise
+
+extract:
+	signoff extract $(SIGNOFF)
+
+# every cell at every corner into build/lib/CORNER/, sessions side by side on every core
+characterise:
+	$(BIN)/efslice characterise $(CORNERS:%=--corner %)
+
+# the characteriser against second decks, a 1 ps run and hand figures, on the extracted netlists
+characterise_check:
+	$(BIN)/python -m pytest -q -m extracted tests/extracted
 
 # GDS alone, for the fault builds. python -m takes the package from this folder, which the
 # installed command would not.
@@ -60,7 +79,6 @@ effort: build
 	$(MAKE) --no-print-directory effort_run
 
 effort_run:
-	signoff extract $(SIGNOFF)
 	$(BIN)/python -m efslice.effort_bench --netlist $(EXTRACTED) --table build/effort/effort.md
 
 # dp8: netlist and placement script from the slice description, proved equal to the RTL, then the
@@ -113,7 +131,7 @@ signoff_run:
 
 # each stage prints its wall time, for the CI budget
 check: $(VENV)/installed
-	@for stage in test pn_check build poly7 datapath effort_run signoff_run; do \
+	@for stage in test pn_check build poly7 characterise_check datapath effort_run signoff_run; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$stage || exit 1; \
 		echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

@@ -149,10 +149,21 @@ def build_parser():
     build.add_argument("--liberty", type=Path, help="Liberty for the path delays (default: lib/efslice__tt_025C_1v80.lib)")
     build.set_defaults(run=run_build)
 
+    characterise = commands.add_parser("characterise", add_help=False,
+                                       help="Liberty at each corner from ngspice (see efslice characterise --help)")
+    characterise.add_argument("options", nargs=argparse.REMAINDER)
+    characterise.set_defaults(run=None)
+
     return parser
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    # the characteriser keeps its own options
+    if argv[:1] == ["characterise"]:
+        from efslice.characterise import main as characterise
+
+        return characterise(argv[1:])
     arguments = build_parser().parse_args(argv)
     try:
         arguments.run(arguments)

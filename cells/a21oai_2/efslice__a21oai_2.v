@@ -29,5 +29,12 @@ module efslice__a21oai_2 (
 
     assign Y = ~((A1 | B1 & B2) & C1);
 
+    specify
+        (A1 => Y) = (0.117, 0.092);
+        (B1 => Y) = (0.129, 0.104);
+        (B2 => Y) = (0.143, 0.113);
+        (C1 => Y) = (0.109, 0.117);
+    endspecify
+
 endmodule
 `endcelldefine

@@ -29,5 +29,12 @@ module efslice__a22oi_2 (
 
     assign Y = ~(A1 & A2 | B1 & B2);
 
+    specify
+        (A1 => Y) = (0.112, 0.092);
+        (A2 => Y) = (0.120, 0.096);
+        (B1 => Y) = (0.140, 0.135);
+        (B2 => Y) = (0.148, 0.138);
+    endspecify
+
 endmodule
 `endcelldefine

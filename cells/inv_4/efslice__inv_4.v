@@ -23,5 +23,9 @@ module efslice__inv_4 (
 
     assign Y = ~A;
 
+    specify
+        (A => Y) = (0.086, 0.083);
+    endspecify
+
 endmodule
 `endcelldefine

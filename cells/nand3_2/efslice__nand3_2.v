@@ -27,5 +27,11 @@ module efslice__nand3_2 (
 
     assign Y = ~(A & B & C);
 
+    specify
+        (A => Y) = (0.102, 0.076);
+        (B => Y) = (0.116, 0.085);
+        (C => Y) = (0.126, 0.088);
+    endspecify
+
 endmodule
 `endcelldefine

@@ -25,5 +25,10 @@ module efslice__nor2_2 (
 
     assign Y = ~(A | B);
 
+    specify
+        (A => Y) = (0.093, 0.095);
+        (B => Y) = (0.108, 0.117);
+    endspecify
+
 endmodule
 `endcelldefine

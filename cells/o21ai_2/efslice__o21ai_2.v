@@ -27,5 +27,11 @@ module efslice__o21ai_2 (
 
     assign Y = ~((A1 | A2) & B1);
 
+    specify
+        (A1 => Y) = (0.103, 0.090);
+        (A2 => Y) = (0.119, 0.108);
+        (B1 => Y) = (0.095, 0.114);
+    endspecify
+
 endmodule
 `endcelldefine
