@@ -320,3 +320,26 @@ def test_build_writes_model_with_delays(tmp_path, monkeypatch):
     monkeypatch.setattr(cli, "TT_LIBERTY", LIBERTY)
     spec, views = cli.build_cell("inv_4", tmp_path / "gds", tmp_path / "views")
     assert views["v"].read_text() == model(load_cell(SPECS["inv_4"]))
+
+
+COMMITTED = ("inv_4", "nand3_2", "nor2_2", "a22oi_2", "o21ai_2", "a21oai_2")
+
+
+@pytest.mark.parametrize("short", COMMITTED)
+def test_committed_models_take_their_delays_from_the_committed_liberty(short):
+    spec = load_cell(ROOT / "cells" / short / "spec.toml")
+    library = read_library(cli.TT_LIBERTY, [spec.name])
+    block = specify_block((ROOT / "cells" / short / f"{spec.name}.v").read_text(encoding="utf-8"))
+    assert [line[:2] for line in block] == [(pin, spec.output) for pin in spec.inputs]
+    for pin, _, rise, fall in block:
+        right = (table_point(library, spec, pin, "cell_rise", 3), table_point(library, spec, pin, "cell_fall", 3))
+        wrong = {
+            "load index 2": (table_point(library, spec, pin, "cell_rise", 2),
+                             table_point(library, spec, pin, "cell_fall", 2)),
+            "load index 4": (table_point(library, spec, pin, "cell_rise", 4),
+                             table_point(library, spec, pin, "cell_fall", 4)),
+            "rise and fall swapped": right[::-1],
+        }
+        assert within_rounding((rise, fall), right), f"{pin}: {(rise, fall)} against {right}"
+        for name, alternative in wrong.items():
+            assert not within_rounding((rise, fall), alternative), f"{pin}: {(rise, fall)} also fits {name}"
