@@ -500,8 +500,11 @@ class Scheduler:
         return result
 
     def run(self):
+        # the typical corner first, and within a corner the cells with the most arcs first, so that
+        # the long sessions do not end up last on a few cores
+        by_work = sorted(self.specs, key=lambda spec: -len(side_states(spec)))
         order = [(spec, corner) for corner in sorted(self.corners, key=lambda corner: corner != TYPICAL)
-                 for spec in self.specs]
+                 for spec in by_work]
         if any(corner != TYPICAL for _, corner in order) and TYPICAL not in self.corners:
             raise CharacteriseError(f"every corner takes its load index from {TYPICAL}, which is not asked for")
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:

@@ -18,11 +18,12 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, copies the views into `cells/NAME/`, writes dp8's netlist and placement script into `flow/dp8/`, runs dp8's flow to a routed GDS in `build/dp8/`, and writes the effort page `doc/effort.md` from the extracted cells |
-| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views rebuilt into `build/`, our poly.7 check on every cell's GDS, dp8 proved, placed, routed and streamed with its own checks, the effort bench on the cells' extraction, then `signoff run signoff/efslice.toml` |
+| `make` | creates `.venv`, then builds every cell's GDS (in `build/gds/`), CDL, LEF and Verilog, copies the views into `cells/NAME/`, writes dp8's netlist and placement script into `flow/dp8/`, runs dp8's flow to a routed GDS in `build/dp8/`, characterises every cell at tt and ss into `lib/`, writes the Verilog delays from the new tt Liberty, and writes the effort page `doc/effort.md` from the extracted cells |
+| `make check` | the tests, a fresh beta measurement against `sizing/beta.toml`, the views, extracted netlists and Liberty rebuilt into `build/`, our poly.7 check on every cell's GDS, the characteriser's own checks on the extracted netlists, dp8 proved, placed, routed and streamed with its own checks, the effort bench on the cells' extraction, then `signoff run signoff/efslice.toml` |
 
 `make cell CELL=nand3_2` rebuilds one cell while working on it, and `make gds`
-redraws every cell's GDS alone. `make datapath` writes dp8's netlist and
+redraws every cell's GDS alone. `make characterise` runs the characteriser on
+the netlists that `make extract` (`signoff extract`) left in `build/extracted/`. `make datapath` writes dp8's netlist and
 placement script into `build/dp8/`, proves the netlist equal to `rtl/dp8.v`,
 and runs the pitch-matched flow with OpenROAD into `build/dp8/5_route.odb` and
 KLayout into `build/dp8/5_route.gds` (see `doc/datapath.md`). `make effort` runs the effort bench into
@@ -112,6 +113,26 @@ The effort bench (`benches/effort/`) fits g and p of every input of every cell
 from ngspice on the extracted netlists, and `doc/effort.md` sets them beside the
 lecture's. The lecture's values are worked on our own networks at its p/n ratio
 of 2 and at our measured beta. They are reported and never used as pass marks.
+
+## Liberty
+
+`efslice characterise` writes `build/lib/CORNER/efslice__CORNER.lib` for
+tt_025C_1v80 and ss_100C_1v60 from ngspice on the netlists that `signoff
+extract` writes, with the kit's combined models. Each cell and corner is one
+ngspice session in pipe mode, so the models load once, and the sessions run side
+by side on every core. Tables are 7 x 7, on the kit's hd slew index and a
+geometric load index from 0.5 fF per unit of drive up to `max_capacitance`, the
+load at which the cell's slowest arc gives a 1.5 ns output slew at tt with a
+10 ps input. Every input is run in every side state that lets it move the
+output, and the timing tables hold the slowest. Energy is given for every side
+state, each in its own `internal_power` group with a `when`. `make build`
+writes these files, and only `make` copies them to `lib/`, where sign-off's
+rebuilt check compares them with the next build. `doc/characterisation.md`
+describes the method and its checks.
+
+The Verilog models get their `specify` delays from the committed tt Liberty, at
+0.05 ns input slew on the fourth load of each table, so `make` rewrites them
+after it copies the Liberty.
 
 ## Datapath
 

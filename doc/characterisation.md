@@ -1,0 +1,79 @@
+# Characterisation
+
+Every cell is characterised on the netlist that `signoff extract` writes from
+its GDS, with the kit's combined models, which is the netlist that sign-off
+simulates again. `efslice characterise` (`efslice/characterise.py`) runs one
+ngspice session per cell and corner in pipe mode: the deck
+(`benches/characterise/cell.sp`) holds the cell, one pulse source per input,
+the two supplies VPWR and VPB and the load, and the session then alters the
+sources and the load before each transient and reads the figures back. The
+models load once per session (under a second with the header that the drive
+bench also uses), and the sessions run side by side, one thread each, on every
+core. Each prints a line when it starts and when it ends.
+
+| Corner | Process | VDD | Temperature |
+|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 V | 25 C |
+| ss_100C_1v60 | ss | 1.60 V | 100 C |
+
+## Arcs and tables
+
+Every input pin is run in every side state that lets it move the output, for
+both output edges. The six cells have 33 such combinations (inv_4 1, nand3_2 3,
+nor2_2 2, o21ai_2 5, a22oi_2 12, a21oai_2 10), so a corner takes 3,234
+transients for its tables. Each table is 7 x 7: the input slew index is the
+kit's hd grid (0.01 to 1.5 ns), and the load index is geometric from 0.5 fF per
+unit of drive up to `max_capacitance`. The delay and transition tables hold, at
+every point, the side state with the largest delay, and its transition. Energy
+differs more between side states than delay does (a21oai_2's C1 draws 46 to
+85 fJ per rise and fall at the first point at tt), so every side state gets its
+own `internal_power` group, with a `when` that names the other inputs.
+
+`max_capacitance` is found at tt before the tables are run. Every arc and edge
+is run at a 10 ps input into two loads (0.1 and 0.2 pF per unit of drive), a
+straight line through the two output slews gives the load at 1.5 ns, the arc
+with the least such load is taken, and two secant steps on that arc refine it.
+The result is rounded to four digits and becomes the last load of the index at
+both corners, so the ss session of a cell waits for the tt session's search.
+
+## One transient
+
+The input is a straight ramp that lasts the slew divided by 0.6 from rail to
+rail, since the slew thresholds are 20 and 80 % with `slew_derate_from_library`
+1.0. Delay is measured from 50 % of the input to 50 % of the output. The
+transient settings are sign-off's own: gear integration, reltol 1e-3, chgtol
+1e-16, trtol 0.15 and a maximum step of the simulated window divided by 20.
+
+The window runs to ten expected output slews past the ramp. A run whose stop
+time is less than five measured output slews past the ramp fails, naming the
+cell, arc and point, because a short run gives right timing and wrong energy.
+A run also fails when the output is not within 1 % of its rail at the start of
+the ramp or at the end, or when any figure is missing or garbled in ngspice's
+output. Times and capacitances go to ngspice in plain seconds and farads,
+because ngspice drops a scale suffix that follows an exponent (`1e-09p` is read
+as 1 nF).
+
+| Figure | Measured as |
+|---|---|
+| Delay | 50 % input to 50 % output |
+| Transition | 20 to 80 % of the output |
+| Energy | charge drawn from VPWR and VPB from the start of the ramp to the end, times VDD, less the final state's standing current over the same span, less the load's C VDD^2 on output-rising edges only |
+| Pin capacitance | charge into the pin over the whole run, divided by VDD, at the first slew and load; the largest over side states for each input edge, and `capacitance` the mean of rise and fall |
+| Leakage | `op` in every input state, at ngspice's default gmin, with the output checked at its rail; `cell_leakage_power` is the mean |
+
+## The Liberty files
+
+`make build` writes `build/lib/CORNER/efslice__CORNER.lib`, and only `make`
+copies them to `lib/`, so that sign-off's rebuilt check compares the committed
+files with a fresh build and never a file with itself. Two runs of the same
+build gave byte-identical files. The header carries the corner's
+`nom_voltage`, `nom_temperature` and default `operating_conditions`, a
+`voltage_map` with VPWR and VPB at VDD and VGND and VNB at 0, the thresholds,
+and units of 1 ns, 1 pF and 1 nW (energy in pJ). Cell area comes from the
+committed LEF's SIZE.
+
+The Verilog models take their `specify` delays from the committed tt Liberty,
+interpolated at 0.05 ns input slew on the fourth load of each table, which lies
+inside both corners' tables. `tests/test_verilog.py` holds every committed
+delay to that value and fails on the neighbouring loads and on rise and fall
+swapped.
