@@ -210,8 +210,10 @@ def test_nand3_2_leakage_against_a_second_deck(runs, capsys):
     # At 10 %, a factor of 2, a sign, and A read in the opposite sense (the two states differ only in
     # A and lie more than 20 % apart, as the first assertion holds) all fail.
     assert high > 1.2 * low > 0
-    assert ours[(True, True, True)] == pytest.approx(high, rel=SECOND_METHOD)
-    assert ours[(False, True, True)] == pytest.approx(low, rel=SECOND_METHOD)
+    assert ours[(True, True, True)] == pytest.approx(high, rel=SECOND_METHOD), \
+        f"leakage at A=B=C=1: ours {ours[(True, True, True)]:.5g} nW, second deck {high:.5g} nW"
+    assert ours[(False, True, True)] == pytest.approx(low, rel=SECOND_METHOD), \
+        f"leakage at A=0, B=C=1: ours {ours[(False, True, True)]:.5g} nW, second deck {low:.5g} nW"
 
 
 @extracted
@@ -225,8 +227,10 @@ def test_nand3_2_pin_capacitance_against_a_second_deck(runs, capsys):
     # At 10 %, a factor of 2 and a charge of the wrong sign fail (the characteriser itself refuses a
     # wrong sign). Rise and fall come out within 1 % of each other, so a swap between them is not seen.
     assert theirs_rise > 0 and theirs_fall > 0
-    assert rise == pytest.approx(theirs_rise, rel=SECOND_METHOD)
-    assert fall == pytest.approx(theirs_fall, rel=SECOND_METHOD)
+    assert rise == pytest.approx(theirs_rise, rel=SECOND_METHOD), \
+        f"A rise_capacitance: ours {rise:.5g} pF, second deck {theirs_rise:.5g} pF"
+    assert fall == pytest.approx(theirs_fall, rel=SECOND_METHOD), \
+        f"A fall_capacitance: ours {fall:.5g} pF, second deck {theirs_fall:.5g} pF"
 
 
 @extracted
