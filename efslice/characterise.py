@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .drive import SPICEINIT, SUPPLY_NETS, Arc, cell_arcs, corner_settings, find_spec, library_cells, run_folder
+from .drive import SPICEINIT, Arc, cell_arcs, corner_settings, find_spec, library_cells, run_folder
 from .files import ROOT, write_atomic
 from .spice import Session, SpiceError, error_lines, fill_deck, parse_figures
 
@@ -30,6 +30,8 @@ TARGET_SLEW = 1.5                   # ns, output slew at max_capacitance at tt
 SEARCH_SLEW = 0.01                  # ns
 SEARCH_LOADS_PER_DRIVE = (0.1, 0.2)  # pF
 SEARCH_REFINEMENTS = 2
+SEARCH_CLOSE = 1e-4                 # share of the target at which the refinement stops
+SEARCH_OVER = 0.01                  # share by which an arc may pass the target at max_capacitance
 
 DELAY_LEVEL = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -40,7 +42,12 @@ STEPS_PER_WINDOW = 20
 TRAN_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 EDGES = ("rise", "fall")            # of the output
-RUN_FIGURES = ("supply", "delay", "slew", "q_vpwr", "q_vpb", "i_vpwr", "i_vpb", "q_pin", "out_start", "out_end")
+RUN_FIGURES = ("supply", "delay", "slew", "meter_vpwr_start", "meter_vpwr_end", "meter_vpb_start", "meter_vpb_end",
+               "i_vpwr", "i_vpb", "q_pin", "out_start", "out_end")
+METER = 1e-12                       # C per volt of the deck's charge meters
+
+# ports other than the inputs and the output, as the deck ties them
+SUPPLY_NETS = {"VGND": "0", "VNB": "0", "VPB": "vpb", "VPWR": "vpwr"}
 
 
 class CharacteriseError(SpiceError):
@@ -134,8 +141,10 @@ def transient_commands(spec, point, vdd, stop, max_step=None):
         f"TARG v({out}) VAL={DELAY_LEVEL * vdd:g} {output_sense}=1",
         f"meas tran slew TRIG v({out}) VAL={first * vdd:g} {output_sense}=1 "
         f"TARG v({out}) VAL={second * vdd:g} {output_sense}=1",
-        f"meas tran q_vpwr INTEG i(vpwr) FROM={seconds(RAMP_START)} TO={seconds(final)}",
-        f"meas tran q_vpb INTEG i(vpb) FROM={seconds(RAMP_START)} TO={seconds(final)}",
+        f"meas tran meter_vpwr_start FIND v(meter_vpwr) AT={seconds(RAMP_START)}",
+        f"meas tran meter_vpwr_end FIND v(meter_vpwr) AT={seconds(final)}",
+        f"meas tran meter_vpb_start FIND v(meter_vpb) AT={seconds(RAMP_START)}",
+        f"meas tran meter_vpb_end FIND v(meter_vpb) AT={seconds(final)}",
         f"meas tran i_vpwr FIND i(vpwr) AT={seconds(final)}",
         f"meas tran i_vpb FIND i(vpb) AT={seconds(final)}",
         f"meas tran q_pin INTEG i(v{pin.lower()}) FROM=0 TO={seconds(final)}",
@@ -193,7 +202,8 @@ def run_figures(text, point, vdd, stop, cell):
     # energy drawn from VPWR and VPB, less the final state's standing current, and less the
     # load's CV^2 where the supply charges it
     span = (settled_at(stop) - RAMP_START) * 1e-9
-    drawn = -vdd * (figure["q_vpwr"] + figure["q_vpb"])
+    charge = METER * sum(figure[f"meter_{supply}_end"] - figure[f"meter_{supply}_start"] for supply in ("vpwr", "vpb"))
+    drawn = -vdd * charge
     standing = -vdd * (figure["i_vpwr"] + figure["i_vpb"]) * span
     energy = drawn - standing
     if point.edge == "rise":
@@ -229,6 +239,31 @@ def slowest_to_target(searches):
     return min(found, key=lambda item: item[0])
 
 
+def refine(load, history, measure, count=SEARCH_REFINEMENTS):
+    """Secant steps toward the target slew from the (load, slew) points in `history`, which grows by
+    each run; a run that lands on the target ends the search, since a further step has no slope."""
+    for _ in range(count):
+        slew = measure(load)
+        history.append((load, slew))
+        if abs(slew - TARGET_SLEW) <= SEARCH_CLOSE * TARGET_SLEW:
+            break
+        load = crossing_load(history[-2], history[-1])
+    return load
+
+
+def check_search(cell, load, slews):
+    """Fail when any arc's output slew at max_capacitance lies more than SEARCH_OVER above the target.
+
+    `slews` maps (arc, edge) to the output slew in ns at `load`, with the search's input slew."""
+    if not slews:
+        raise CharacteriseError(f"{cell}: no arc was run at max_capacitance {load:g} pF")
+    (arc, edge), slew = max(slews.items(), key=lambda item: item[1])
+    if slew > TARGET_SLEW * (1 + SEARCH_OVER):
+        raise CharacteriseError(f"{cell}: at max_capacitance {load:g} pF, {arc.label} output {edge} has a "
+                                f"{slew:.4g} ns slew, over {TARGET_SLEW:g} ns by more than {100 * SEARCH_OVER:g} %")
+    return slew
+
+
 def round_capacitance(load):
     return float(f"{load:.4g}")
 
@@ -236,12 +271,13 @@ def round_capacitance(load):
 # tables
 @dataclass
 class ArcTables:
-    """One pin's tables, each [slew][load]: delay and slew of the slowest side state by output edge, and
-    the energy of every side state by output edge."""
+    """One pin's tables, each [slew][load], by output edge: the largest delay and the largest transition
+    over its side states, with the side state each came from, and the energy of every side state."""
     pin: str
     delay: dict = field(default_factory=dict)
     slew: dict = field(default_factory=dict)
     state: dict = field(default_factory=dict)
+    slew_state: dict = field(default_factory=dict)
     energy: dict = field(default_factory=dict)
 
 
@@ -259,7 +295,7 @@ def grid(runs, arc, edge, loads, figure):
 
 
 def slowest(runs, arcs, loads):
-    """{pin: ArcTables}, each delay and slew point taking the side state with the largest delay.
+    """{pin: ArcTables}; at each point the delay and the transition are each the largest over the side states.
 
     `runs` maps a Point to its Run, and must hold every point of every arc."""
     tables = {}
@@ -267,13 +303,13 @@ def slowest(runs, arcs, loads):
         mine = [arc for arc in arcs if arc.pin == pin]
         entry = ArcTables(pin)
         for edge in EDGES:
-            delays = {arc: grid(runs, arc, edge, loads, "delay") for arc in mine}
-            slews = {arc: grid(runs, arc, edge, loads, "slew") for arc in mine}
-            worst = [[max(mine, key=lambda arc: delays[arc][i][j]) for j in range(len(loads))]
-                     for i in range(len(SLEWS))]
-            entry.state[edge] = worst
-            entry.delay[edge] = [[delays[arc][i][j] for j, arc in enumerate(row)] for i, row in enumerate(worst)]
-            entry.slew[edge] = [[slews[arc][i][j] for j, arc in enumerate(row)] for i, row in enumerate(worst)]
+            for figure, states in (("delay", entry.state), ("slew", entry.slew_state)):
+                values = {arc: grid(runs, arc, edge, loads, figure) for arc in mine}
+                worst = [[max(mine, key=lambda arc: values[arc][i][j]) for j in range(len(loads))]
+                         for i in range(len(SLEWS))]
+                states[edge] = worst
+                getattr(entry, figure)[edge] = [[values[arc][i][j] for j, arc in enumerate(row)]
+                                                for i, row in enumerate(worst)]
         entry.energy = {arc: {edge: grid(runs, arc, edge, loads, "energy") for edge in EDGES} for arc in mine}
         tables[pin] = entry
     return tables
@@ -361,7 +397,11 @@ class CellSession:
 
     def __enter__(self):
         self.session = Session(self.deck, self.ngspice)
-        self.session.run(["set num_threads=1"])
+        errors = error_lines(self.session.opening + self.session.run(["set num_threads=1"]))
+        if errors:
+            self.session.close()
+            raise CharacteriseError(f"{self.deck}: ngspice cannot load the deck ({errors[0]}; see "
+                                    f"{self.session.log_path})")
         return self
 
     def __exit__(self, *exception):
@@ -383,11 +423,14 @@ class CellSession:
                 searches[(arc, edge)] = [(point.load, self.simulate(point, 2 * TARGET_SLEW).slew) for point in points]
         load, key = slowest_to_target(searches)
         history = list(searches[key])
-        for _ in range(SEARCH_REFINEMENTS):
-            point = Point(key[0], key[1], SEARCH_SLEW, load)
-            history.append((load, self.simulate(point, 2 * TARGET_SLEW).slew))
-            load = crossing_load(history[-2], history[-1])
-        return round_capacitance(load), {"arc": key, "points": history}
+        load = round_capacitance(refine(
+            load, history, lambda load: self.simulate(Point(key[0], key[1], SEARCH_SLEW, load), 2 * TARGET_SLEW).slew))
+
+        # every arc again at the load found, since the straight lines only chose which arc to refine
+        final = {(arc, edge): self.simulate(Point(arc, edge, SEARCH_SLEW, load), 2 * TARGET_SLEW).slew
+                 for arc in arcs for edge in EDGES}
+        check_search(self.spec.name, load, final)
+        return load, {"arc": key, "points": history, "final": final}
 
     def tables(self, arcs, loads):
         runs = {}
@@ -477,23 +520,25 @@ class Scheduler:
 
     def _one(self, spec, corner):
         name = f"{spec.name} {corner}"
-        loads = None
-        if corner != TYPICAL:
-            self.ready[spec.name].wait()
-            loads = self.loads[spec.name]
-            if loads is None:
-                raise CharacteriseError(f"{name}: no load index, because its {TYPICAL} run failed")
+        if corner == TYPICAL:
+            try:
+                return self._session(spec, corner, name, None)
+            finally:
+                self.ready[spec.name].set()
+        self.ready[spec.name].wait()
+        loads = self.loads[spec.name]
+        if loads is None:
+            raise CharacteriseError(f"{name}: no load index, because its {TYPICAL} run failed")
+        return self._session(spec, corner, name, loads)
+
+    def _session(self, spec, corner, name, loads):
         with self.lock:
             self.report(f"characterise: {name} started")
         start = time.monotonic()
-        try:
-            result = characterise_cell(spec, self.netlists[spec.name], corner, self.folder / corner / spec.short,
-                                       loads, self.ngspice, self.root,
-                                       on_loads=(lambda found: self._loads_found(spec, found))
-                                       if corner == TYPICAL else None)
-        finally:
-            if corner == TYPICAL:
-                self.ready[spec.name].set()
+        result = characterise_cell(spec, self.netlists[spec.name], corner, self.folder / corner / spec.short,
+                                   loads, self.ngspice, self.root,
+                                   on_loads=(lambda found: self._loads_found(spec, found))
+                                   if corner == TYPICAL else None)
         with self.lock:
             self.report(f"characterise: {name} done, {result.transients} transients in "
                         f"{time.monotonic() - start:.1f} s")
@@ -550,7 +595,12 @@ def main(argv=None):
     corners = arguments.corner or list(CORNERS)
     start = time.monotonic()
     try:
-        specs = [find_spec(name) for name in (arguments.cells or library_cells(CONFIG))]
+        names = arguments.cells or library_cells(CONFIG)
+        for kind, given in (("cell", names), ("corner", corners)):
+            twice = sorted({name for name in given if given.count(name) > 1})
+            if twice:
+                raise CharacteriseError(f"{kind} given twice: {', '.join(twice)}")
+        specs = [find_spec(name) for name in names]
         netlists = {}
         for spec in specs:
             path = Path(arguments.netlists) / f"{spec.name}.spice"

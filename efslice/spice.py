@@ -146,7 +146,7 @@ class Session:
         except FileNotFoundError:
             raise SpiceError(f"ngspice not found ({ngspice!r} is not on PATH)") from None
         self.log = open(self.log_path, "w", encoding="utf-8")
-        self.run([])
+        self.opening = self.run([])
 
     def run(self, commands):
         """Output of the commands; a session that has ended fails, naming its log."""

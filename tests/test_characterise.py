@@ -1,5 +1,4 @@
 import math
-import threading
 from pathlib import Path
 
 import pytest
@@ -80,6 +79,32 @@ def test_search_takes_the_arc_that_reaches_the_target_first(order):
     assert key == "slow" and load == pytest.approx(0.2)
 
 
+def test_refinement_follows_a_bent_line():
+    # slew = 5 load + 5 load^2 reaches 1.5 ns where load^2 + load - 0.3 = 0
+    history = [(0.1, 0.55), (0.2, 1.2)]
+    runs = []
+
+    def measure(load):
+        runs.append(load)
+        return 5 * load + 5 * load ** 2
+
+    load = characterise.refine(crossing_load(*history), history, measure)
+    assert len(runs) == 2 and load == pytest.approx((math.sqrt(2.2) - 1) / 2, rel=1e-3)
+
+
+def test_refinement_stops_on_the_target():
+    # the straight line is exact, so the first refinement lands on 1.5 ns and a second would have no slope
+    history = [(0.1, 0.5), (0.2, 1.0)]
+    runs = []
+
+    def measure(load):
+        runs.append(load)
+        return 5 * load
+
+    assert characterise.refine(crossing_load(*history), history, measure) == pytest.approx(0.3)
+    assert runs == [pytest.approx(0.3)]
+
+
 # the slowest side state
 def arcs_of_a_pin():
     return [Arc("test", "A", (("B", False),)), Arc("test", "A", (("B", True),))]
@@ -94,16 +119,24 @@ def runs_for(arcs, loads, delays):
     return runs
 
 
-@pytest.mark.parametrize("delays, slowest_index", [((1.0, 2.0), 1), ((2.0, 1.0), 0)])
-def test_table_holds_the_slowest_side_state(delays, slowest_index):
-    arcs = arcs_of_a_pin()
+def delay_and_slew_apart(arcs, loads):
+    """The first arc is the slower in delay and the second in transition."""
+    runs = {}
+    for point in table_points(arcs, loads):
+        first = point.arc == arcs[0]
+        runs[point] = Run(delay=2.0 if first else 1.0, slew=10.0 if first else 11.0,
+                          energy=20.0 if first else 21.0, charge=0.0)
+    return runs
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_tables_hold_the_largest_delay_and_the_largest_transition(reverse):
+    arcs = arcs_of_a_pin()[::-1] if reverse else arcs_of_a_pin()
     loads = load_index(1, 0.1)
-    tables = slowest(runs_for(arcs, loads, delays), arcs, loads)["A"]
+    tables = slowest(delay_and_slew_apart(arcs, loads), arcs, loads)["A"]
     for edge in EDGES:
-        assert tables.delay[edge] == [[2.0] * 7] * 7
-        # the slew comes from the same side state as the delay
-        assert tables.slew[edge] == [[10.0 + slowest_index] * 7] * 7
-        assert tables.state[edge][3][3] == arcs[slowest_index]
+        assert tables.delay[edge] == [[2.0] * 7] * 7 and tables.slew[edge] == [[11.0] * 7] * 7
+        assert tables.state[edge][3][3] == arcs[0] and tables.slew_state[edge][3][3] == arcs[1]
     # energy is kept for every side state
     assert tables.energy[arcs[0]]["rise"][0][0] == 20.0 and tables.energy[arcs[1]]["fall"][6][6] == 21.0
 
@@ -111,11 +144,12 @@ def test_table_holds_the_slowest_side_state(delays, slowest_index):
 def test_slowest_side_state_point_by_point():
     arcs = arcs_of_a_pin()
     loads = load_index(1, 0.1)
-    runs = runs_for(arcs, loads, (1.0, 2.0))
-    late = Point(arcs[0], "rise", SLEWS[6], loads[6])
+    runs = delay_and_slew_apart(arcs, loads)
+    late = Point(arcs[1], "rise", SLEWS[6], loads[6])
     runs[late] = Run(delay=3.0, slew=7.0, energy=0.0, charge=0.0)
     tables = slowest(runs, arcs, loads)["A"]
-    assert tables.delay["rise"][6][6] == 3.0 and tables.slew["rise"][6][6] == 7.0
+    assert tables.delay["rise"][6][6] == 3.0 and tables.state["rise"][6][6] == arcs[1]
+    assert tables.slew["rise"][6][6] == 10.0 and tables.slew_state["rise"][6][6] == arcs[0]
     assert tables.delay["rise"][6][5] == 2.0 and tables.slew["rise"][6][5] == 11.0
 
 
@@ -138,7 +172,10 @@ def test_pin_capacitance_takes_the_largest_side_state(charges):
         for point in table_points([arc], loads):
             # the pin rises when the output falls
             sign = 1 if point.edge == "fall" else -1
-            runs[point] = Run(delay=1.0, slew=1.0, energy=0.0, charge=sign * charge * (0.9 if sign < 0 else 1))
+            # only the first slew and load count, so every other point carries more charge
+            first = point.slew == SLEWS[0] and point.load == loads[0]
+            runs[point] = Run(delay=1.0, slew=1.0, energy=0.0,
+                              charge=sign * charge * (0.9 if sign < 0 else 1) * (1 if first else 3))
     rise, fall = pin_capacitance(runs, arcs, VDD)["A"]
     assert rise == pytest.approx(0.018 / VDD) and fall == pytest.approx(0.9 * 0.018 / VDD)
 
@@ -153,8 +190,10 @@ def test_pin_charge_of_the_wrong_sign_fails():
 
 # figures from ngspice output
 def output_text(**changes):
-    values = {"supply": 1.8, "delay": 5e-11, "slew": 6e-11, "q_vpwr": -2e-14, "q_vpb": 0.0, "i_vpwr": -1e-11,
-              "i_vpb": 0.0, "q_pin": -1.7e-14, "out_start": 1.8, "out_end": 0.0}
+    # the meters read 1 V per pC
+    values = {"supply": 1.8, "delay": 5e-11, "slew": 6e-11, "meter_vpwr_start": 0.5, "meter_vpwr_end": 0.48,
+              "meter_vpb_start": 0.0, "meter_vpb_end": 0.0, "i_vpwr": -1e-6, "i_vpb": -1e-6, "q_pin": -1.7e-14,
+              "out_start": 1.8, "out_end": 0.0}
     values.update(changes)
     return "".join(f"figure_{name} = {values[name]}\n" for name in RUN_FIGURES if values[name] is not None)
 
@@ -167,14 +206,15 @@ def test_figures_of_one_run():
     run = run_figures(output_text(), point, VDD, 1.0, "efslice__inv_4")
     assert run.delay == pytest.approx(0.05) and run.slew == pytest.approx(0.06)
     assert run.charge == pytest.approx(0.017)
-    # 1.8 V x (20 fC drawn less 10 pA over the 0.949 ns from the ramp to the last reading)
-    assert run.energy == pytest.approx(1.8 * (2e-14 - 1e-11 * 0.949e-9) * 1e12)
+    # 1.8 V x (20 fC drawn less 2 uA over the 0.949 ns from the ramp to the last reading)
+    assert run.energy == pytest.approx(1.8 * (2e-14 - 2e-6 * 0.949e-9) * 1e12)
 
 
 def test_rising_output_loses_the_load_energy():
     point = Point(INVERTER, "rise", 0.01, 0.002)
-    run = run_figures(output_text(out_start=0.0, out_end=1.8, q_vpwr=-3e-14), point, VDD, 1.0, "efslice__inv_4")
-    assert run.energy == pytest.approx((1.8 * (3e-14 - 1e-11 * 0.949e-9) - 0.002e-12 * 1.8 ** 2) * 1e12)
+    run = run_figures(output_text(out_start=0.0, out_end=1.8, meter_vpwr_end=0.47, meter_vpb_end=-0.001),
+                      point, VDD, 1.0, "efslice__inv_4")
+    assert run.energy == pytest.approx((1.8 * (3.1e-14 - 2e-6 * 0.949e-9) - 0.002e-12 * 1.8 ** 2) * 1e12)
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -260,18 +300,16 @@ def test_leakage_in_nanowatts():
 
 # the scheduler
 def test_other_corners_wait_for_the_typical_load_index(monkeypatch, tmp_path):
-    order = []
-    typical_done = threading.Event()
+    events = []
 
     def fake(cell, netlist, corner, folder, loads=None, ngspice="ngspice", root=None, on_loads=None):
         if corner == characterise.TYPICAL:
             assert loads is None
+            events.append("typical loads")
             on_loads((1.0, 2.0))
-            typical_done.wait(5)
         else:
+            events.append(f"{corner} starts")
             assert loads == (1.0, 2.0)
-            typical_done.set()
-        order.append(corner)
         return characterise.CellResult(cell, corner, 1.8, 25, loads or (1.0, 2.0), 2.0, {}, {}, [], 1, 0.0)
 
     monkeypatch.setattr(characterise, "characterise_cell", fake)
@@ -279,7 +317,20 @@ def test_other_corners_wait_for_the_typical_load_index(monkeypatch, tmp_path):
     results = characterise.Scheduler([inverter], {inverter.name: "x"}, ["ss_100C_1v60", "tt_025C_1v80"], tmp_path,
                                      jobs=2, report=lambda line: None).run()
     assert set(results) == {(inverter.name, "ss_100C_1v60"), (inverter.name, "tt_025C_1v80")}
-    assert order == ["ss_100C_1v60", "tt_025C_1v80"]
+    assert events == ["typical loads", "ss_100C_1v60 starts"]
+
+
+def test_a_failed_progress_line_releases_the_other_corners(monkeypatch, tmp_path):
+    def report(line):
+        if "tt_025C_1v80 started" in line:
+            raise CharacteriseError("the progress line could not be written")
+
+    monkeypatch.setattr(characterise, "characterise_cell", lambda *arguments, **options: None)
+    inverter = spec("inv_4")
+    scheduler = characterise.Scheduler([inverter], {inverter.name: "x"}, ["tt_025C_1v80", "ss_100C_1v60"], tmp_path,
+                                       jobs=1, report=report)
+    with pytest.raises(CharacteriseError, match="no load index, because its tt_025C_1v80 run failed"):
+        scheduler.run()
 
 
 def test_a_failed_typical_run_fails_the_other_corners(monkeypatch, tmp_path):
@@ -363,6 +414,14 @@ def test_energy_has_a_group_for_every_side_state():
     assert 'when : "!A1&B2&C1";' in power_whens and 'when : "A1&B1&B2";' in power_whens
 
 
+def test_energy_group_holds_its_pin_and_edges():
+    text, _ = library_for("a21oai_2")
+    group = "\n".join(block(text, 'when : "!A1&B2&C1";', "internal_power ()"))
+    assert 'related_pin : "B1";' in group
+    assert table_values(block(group, "rise_power")) == [[1000 + 10 * i + j + 0.5 for j in range(7)] for i in range(7)]
+    assert table_values(block(group, "fall_power")) == [[1000 + 10 * i + j for j in range(7)] for i in range(7)]
+
+
 def test_pins_and_leakage():
     text, _ = library_for("inv_4")
     pin = "\n".join(block(text, "pin (A)"))
@@ -392,3 +451,110 @@ def test_committed_liberty_reads_back(corner):
                 assert table.index_2[0] == pytest.approx(0.0005 * cell.drive)
                 assert table.index_2[-1] == output.max_capacitance
         assert len(library.cells[cell.name].leakage) == 2 ** len(cell.inputs)
+
+
+# the commands of one run
+def command(commands, start):
+    found = [line for line in commands if line.startswith(start)]
+    assert len(found) == 1, f"{start}: {found}"
+    return found[0]
+
+
+def test_commands_of_a_falling_output_at_the_slow_corner():
+    nand = spec("nand3_2")
+    arc = Arc("nand3_2", "B", (("A", True), ("C", True)))
+    point = Point(arc, "fall", 0.122474, 0.05)
+    commands = transient_commands(nand, point, 1.6, 2.5)
+    # the ramp lasts the 20 to 80 % slew over 0.6 and starts at 50 ps; the other inputs sit at 1.6 V
+    assert command(commands, "alter @vb[") == "alter @vb[pulse] = [ 0 1.6 5e-11 2.04123333e-10 2.04123333e-10 1 2 ]"
+    assert command(commands, "alter @va[") == "alter @va[pulse] = [ 1.6 1.6 0 1e-12 1e-12 1 2 ]"
+    assert command(commands, "alter cload") == "alter cload = 5e-14"
+    assert command(commands, "tran ") == "tran 1e-12 2.5e-09 0 1.25e-10"
+    assert command(commands, "meas tran delay") == "meas tran delay TRIG v(b) VAL=0.8 RISE=1 TARG v(y) VAL=0.8 FALL=1"
+    assert command(commands, "meas tran slew") == "meas tran slew TRIG v(y) VAL=1.28 FALL=1 TARG v(y) VAL=0.32 FALL=1"
+    assert command(commands, "meas tran meter_vpwr_start") == "meas tran meter_vpwr_start FIND v(meter_vpwr) AT=5e-11"
+    assert command(commands, "meas tran meter_vpb_end") == "meas tran meter_vpb_end FIND v(meter_vpb) AT=2.499e-09"
+    assert command(commands, "meas tran q_pin") == "meas tran q_pin INTEG i(vb) FROM=0 TO=2.499e-09"
+
+
+def test_commands_of_a_rising_output():
+    commands = transient_commands(spec("inv_4"), Point(INVERTER, "rise", 0.01, 0.002), 1.8, 1.0, max_step=0.001)
+    assert command(commands, "alter @va[") == "alter @va[pulse] = [ 1.8 0 5e-11 1.66666667e-11 1.66666667e-11 1 2 ]"
+    assert command(commands, "tran ") == "tran 1e-12 1e-09 0 1e-12"
+    assert command(commands, "meas tran delay") == "meas tran delay TRIG v(a) VAL=0.9 FALL=1 TARG v(y) VAL=0.9 RISE=1"
+    assert command(commands, "meas tran slew") == "meas tran slew TRIG v(y) VAL=0.36 RISE=1 TARG v(y) VAL=1.44 RISE=1"
+
+
+def test_the_deck_carries_the_transient_settings(tmp_path):
+    deck = characterise.write_deck(spec("a21oai_2"), CASES / "header.spice", CASES / "rc_inverter.spice",
+                                   tmp_path, "tt_025C_1v80").read_text()
+    assert ".option noinit method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15" in deck.splitlines()
+    assert "Xcell a1 b1 b2 c1 0 0 vpb vpwr y efslice__a21oai_2" in deck.splitlines()
+    assert "Fvpb 0 meter_vpb Vpb 1" in deck.splitlines() and "Cvpb meter_vpb 0 1p" in deck.splitlines()
+
+
+def test_leakage_of_a_state_with_a_low_output():
+    nand = spec("nand3_2")
+    state = {"A": True, "B": True, "C": True}
+    assert "alter @vc[pulse] = [ 1.8 1.8 0 1e-12 1e-12 1 2 ]" in characterise.leakage_commands(nand, state, 1.8)
+    text = "figure_leakage = 2e-11\nfigure_out_level = 0.001\n"
+    assert characterise.leakage_figure(text, nand, state, 1.8) == pytest.approx(0.036)
+    with pytest.raises(CharacteriseError, match="output is at 1.8 V, not 0 V"):
+        characterise.leakage_figure("figure_leakage = 2e-11\nfigure_out_level = 1.8\n", nand, state, 1.8)
+
+
+# the search, on made-up slews
+class FakeSearch(characterise.CellSession):
+    """A session whose runs give each arc and edge's output slew as a function of the load."""
+
+    def __init__(self, cell, lines):
+        self.spec = cell
+        self.lines = lines
+        self.asked = []
+
+    def simulate(self, point, expected_slew):
+        self.asked.append(point)
+        return Run(delay=1.0, slew=self.lines[(point.arc, point.edge)](point.load), energy=0.0, charge=0.0)
+
+
+def straight(slope):
+    return lambda load: slope * load
+
+
+def nand_arcs():
+    return characterise.side_states(spec("nand3_2"))
+
+
+@pytest.mark.parametrize("slow", [0, 2])
+def test_search_refines_the_slowest_arc(slow):
+    arcs = nand_arcs()
+    lines = {(arc, edge): straight(3.0) for arc in arcs for edge in EDGES}
+    lines[(arcs[slow], "rise")] = straight(3.7)
+    session = FakeSearch(spec("nand3_2"), lines)
+    load, found = session.search(arcs)
+    # 1.5 ns / 3.7 ns per pF, to four digits
+    assert load == 0.4054 and found["arc"] == (arcs[slow], "rise")
+    assert {point.slew for point in session.asked} == {0.01}
+    assert {point.load for point in session.asked[:12]} == {0.2, 0.4}
+
+
+def test_search_fails_when_another_arc_passes_the_target():
+    arcs = nand_arcs()
+    lines = {(arc, edge): straight(3.0) for arc in arcs for edge in EDGES}
+    lines[(arcs[0], "rise")] = straight(3.7)
+    # on the straight line of 3 ns per pF up to the second search load, so it seems to reach 1.5 ns
+    # only at 0.5 pF, and then steeply up to 1.76 ns at the 0.4054 pF found on the first arc
+    lines[(arcs[1], "fall")] = lambda load: 3.0 * load + 100 * max(0.0, load - 0.4)
+    with pytest.raises(CharacteriseError, match="over 1.5 ns by more than 1 %"):
+        FakeSearch(spec("nand3_2"), lines).search(arcs)
+
+
+@pytest.mark.parametrize("slews, passes", [((1.5149, 1.49), True), ((1.49, 1.5151), False)])
+def test_search_check_allows_one_percent(slews, passes):
+    arcs = nand_arcs()
+    found = {(arcs[0], "rise"): slews[0], (arcs[1], "fall"): slews[1]}
+    if passes:
+        assert characterise.check_search("efslice__nand3_2", 0.4, found) == max(slews)
+    else:
+        with pytest.raises(CharacteriseError, match="nand3_2 B with A high, C high output fall has a 1.515 ns slew"):
+            characterise.check_search("efslice__nand3_2", 0.4, found)

@@ -17,6 +17,10 @@ HALF, LOW, HIGH = 0.5, 0.2, 0.8
 REFERENCE_OPTIONS = "method=gear reltol=1e-5 chgtol=1e-16 trtol=0.15"
 REFERENCE_STEP = 0.001              # ns
 TABLE_RELATIVE, TABLE_ABSOLUTE = 0.05, 0.002     # share, ns
+# Energy at large loads is a small difference of the charge drawn and the load's CV^2, so it is held
+# tighter: integrating the sampled supply current after the run left inv_4's rise energy at its
+# largest load 4.3 % (1.3 fJ) below the reference, which these bounds fail.
+ENERGY_RELATIVE, ENERGY_ABSOLUTE = 0.02, 0.0002  # share, pJ
 SECOND_METHOD = 0.10
 TARGET_SLEW = 1.5                   # ns
 NAND_START, NAND_STOP = 0.5, 12.0   # ns
@@ -111,14 +115,15 @@ def discharge_time(load, currents, swing):
 
 
 def table_entries(result, pin, figure):
-    """{(figure, Point): value} of one pin's table, from its slowest side state at each entry."""
+    """{(figure, Point): value} of one pin's table, from the side state that gave each entry."""
     tables = result.tables[pin]
+    states = tables.slew_state if figure == "slew" else tables.state
     entries = {}
     for edge in EDGES:
         values = getattr(tables, figure)[edge]
         for i, slew in enumerate(SLEWS):
             for j, load in enumerate(result.loads):
-                entries[(figure, Point(tables.state[edge][i][j], edge, slew, load))] = values[i][j]
+                entries[(figure, Point(states[edge][i][j], edge, slew, load))] = values[i][j]
     return entries
 
 
@@ -131,13 +136,15 @@ def test_inv_4_tables_against_a_1_ps_reference(runs, capsys):
 
     # The reference runs six of our output slews past the ramp instead of ten expected ones, which
     # saves two thirds of the 1 ps steps; the characteriser still refuses a run under five of its own.
-    reference = {}
+    reference, reference_energy = {}, {}
     with CellSession(result.spec, netlist("inv_4"), TYPICAL, runs.folder / "reference",
                      options=REFERENCE_OPTIONS, max_step=REFERENCE_STEP) as session:
         for point, slew in slews.items():
             run = session.simulate(point, 0.6 * slew)
             reference[("delay", point)] = run.delay
             reference[("slew", point)] = run.slew
+            reference_energy[point] = run.energy
+    runs.found[("reference energy", "inv_4")] = reference_energy
 
     share, (figure, point) = worst_error(ours, reference)
     key = (figure, point)
@@ -148,14 +155,31 @@ def test_inv_4_tables_against_a_1_ps_reference(runs, capsys):
     assert share <= 1, line
 
 
+@extracted
+def test_inv_4_energy_against_a_1_ps_reference(runs, capsys):
+    result = runs.production("inv_4")
+    if ("reference energy", "inv_4") not in runs.found:
+        pytest.fail("the 1 ps reference of inv_4 did not run", pytrace=False)
+    reference = runs.found[("reference energy", "inv_4")]
+    arc = only_arc(result, "A")
+    energy = result.tables["A"].energy[arc]
+    ours = {point: energy[point.edge][SLEWS.index(point.slew)][result.loads.index(point.load)] for point in reference}
+    share, point = worst_error(ours, reference, ENERGY_RELATIVE, ENERGY_ABSOLUTE)
+    line = (f"inv_4 at tt, worst of {len(ours)} energies against the 1 ps reference: {point.label}, "
+            f"ours {1000 * ours[point]:.4g} fJ, reference {1000 * reference[point]:.4g} fJ, "
+            f"{100 * share:.3g} % of the allowance")
+    show(capsys, line)
+    assert share <= 1, line
+
+
 # nand3_2 A against a second deck
 def nand3_2_deck(runs):
     """The second deck at nand3_2's largest load, the fourth input slew, and the first slew and load."""
     result = runs.production("nand3_2")
     _, _, vdd, _ = corner_settings(TYPICAL)
     ramp = 1 / (HIGH - LOW)
-    values = {"NETLIST": netlist("nand3_2").resolve(), "LOAD": f"{result.loads[-1]}p",
-              "FIRST_LOAD": f"{result.loads[0]}p", "RAMP": f"{SLEWS[3] * ramp}n", "FIRST_RAMP": f"{SLEWS[0] * ramp}n",
+    values = {"NETLIST": netlist("nand3_2").resolve(), "LOAD": f"{result.loads[-1] * 1e-12:.9g}",
+              "FIRST_LOAD": f"{result.loads[0] * 1e-12:.9g}", "RAMP": f"{SLEWS[3] * ramp}n", "FIRST_RAMP": f"{SLEWS[0] * ramp}n",
               "LAST_RAMP": f"{SLEWS[-1] * ramp}n", "START": f"{NAND_START}n", "STOP": f"{NAND_STOP}n",
               "HALF": HALF * vdd, "LOW": LOW * vdd, "HIGH": HIGH * vdd}
     figures = runs.deck("nand3_2_a", values, NAND_FIGURES)
