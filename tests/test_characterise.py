@@ -558,3 +558,17 @@ def test_search_check_allows_one_percent(slews, passes):
     else:
         with pytest.raises(CharacteriseError, match="nand3_2 B with A high, C high output fall has a 1.515 ns slew"):
             characterise.check_search("efslice__nand3_2", 0.4, found)
+
+
+def test_a_deck_that_does_not_load_fails_naming_it(tmp_path, monkeypatch):
+    inverter = spec("inv_4")
+
+    def folder(path, process, vdd, temp, root=None):
+        path.mkdir(parents=True, exist_ok=True)
+        return path, CASES / "header.spice"
+
+    monkeypatch.setattr(characterise, "run_folder", folder)
+    session = characterise.CellSession(inverter, CASES / "no_cell.spice", "tt", tmp_path)
+    with pytest.raises(CharacteriseError, match=r"cell.sp: ngspice cannot load the deck \(.*efslice__inv_4"):
+        with session:
+            pass

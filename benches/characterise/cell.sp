@@ -8,7 +8,7 @@ Vpb vpb 0 {vdd}
 
 * Charge meters, 1 V per pC drawn through each supply. The simulator integrates the supply
 * current itself, which leaves the energy at large loads far closer to a 1 ps run than
-* integrating the sampled current afterwards (0.4 % against 4 % for inv_4 at its largest load).
+* integrating the sampled current afterwards (for inv_4 at its largest load, 0.3 % against 4.3 %).
 Fvpwr 0 meter_vpwr Vpwr 1
 Cvpwr meter_vpwr 0 1p
 Rvpwr meter_vpwr 0 1e9

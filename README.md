@@ -124,7 +124,7 @@ by side on every core. Tables are 7 x 7, on the kit's hd slew index and a
 geometric load index from 0.5 fF per unit of drive up to `max_capacitance`, the
 load at which the cell's slowest arc gives a 1.5 ns output slew at tt with a
 10 ps input. Every input is run in every side state that lets it move the
-output, and the timing tables hold the slowest. Energy is given for every side
+output, and the delay and transition tables hold the slowest at each point. Energy is given for every side
 state, each in its own `internal_power` group with a `when`. `make build`
 writes these files, and only `make` copies them to `lib/`, where sign-off's
 rebuilt check compares them with the next build. `doc/characterisation.md`

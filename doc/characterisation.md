@@ -23,8 +23,11 @@ both output edges. The six cells have 33 such combinations (inv_4 1, nand3_2 3,
 nor2_2 2, o21ai_2 5, a22oi_2 12, a21oai_2 10), so a corner takes 3,234
 transients for its tables. Each table is 7 x 7: the input slew index is the
 kit's hd grid (0.01 to 1.5 ns), and the load index is geometric from 0.5 fF per
-unit of drive up to `max_capacitance`. The delay and transition tables hold, at
-every point, the side state with the largest delay, and its transition. Energy
+unit of drive up to `max_capacitance`. At every point the delay table holds the
+largest delay over the side states and the transition table the largest
+transition, which can come from another side state (a21oai_2's C1 rising at a
+10 ps input into 1 fF is slowest with A1, B1 and B2 high, but its edge is
+slowest with A1 low). Energy
 differs more between side states than delay does (a21oai_2's C1 draws 46 to
 85 fJ per rise and fall at the first point at tt), so every side state gets its
 own `internal_power` group, with a `when` that names the other inputs.
@@ -32,9 +35,11 @@ own `internal_power` group, with a `when` that names the other inputs.
 `max_capacitance` is found at tt before the tables are run. Every arc and edge
 is run at a 10 ps input into two loads (0.1 and 0.2 pF per unit of drive), a
 straight line through the two output slews gives the load at 1.5 ns, the arc
-with the least such load is taken, and two secant steps on that arc refine it.
-The result is rounded to four digits and becomes the last load of the index at
-both corners, so the ss session of a cell waits for the tt session's search.
+with the least such load is taken, and up to two secant steps on that arc
+refine it. The result is rounded to four digits, and every arc is run again at
+that load: the search fails when any of them passes 1.5 ns by more than 1 %.
+The load found is the last of the index at both corners, so the ss session of a
+cell waits for the tt session's search.
 
 ## One transient
 
@@ -57,7 +62,7 @@ as 1 nF).
 |---|---|
 | Delay | 50 % input to 50 % output |
 | Transition | 20 to 80 % of the output |
-| Energy | charge drawn from VPWR and VPB from the start of the ramp to the end, times VDD, less the final state's standing current over the same span, less the load's C VDD^2 on output-rising edges only |
+| Energy | charge drawn from VPWR and VPB from the start of the ramp to the end, times VDD, less the final state's standing current over the same span, less the load's C VDD^2 on output-rising edges only; the charge comes from a meter in the deck (a current-controlled source into 1 pF), which the simulator integrates with the circuit |
 | Pin capacitance | charge into the pin over the whole run, divided by VDD, at the first slew and load; the largest over side states for each input edge, and `capacitance` the mean of rise and fall |
 | Leakage | `op` in every input state, at ngspice's default gmin, with the output checked at its rail; `cell_leakage_power` is the mean |
 
