@@ -16,8 +16,10 @@ the drawer, the drive bench and the test harness that followed, and the seventh
 those found while building the effort bench, and the eighth those found on the
 datapath. The ninth holds the fourth-round findings on front-end DRC, slice
 placement and the pin-access reader, with what the repair itself found, and the
-tenth the cases found on the routed block. Changes of method made during the
-work are listed at the end.
+tenth the cases found on the routed block. The eleventh holds the corrections
+that a probe of the characteriser made to the plan, and the twelfth the cases
+found while building it. Changes of method made during the work are listed at
+the end.
 
 .. list-table:: Findings of the first review
    :header-rows: 1
@@ -131,9 +133,13 @@ work are listed at the end.
      - Characterisation was budgeted at 10 minutes on 2 cores but needs about
        13 (44 pin and side-state combinations, 49 points, two corners).
      - medium
-     - 15 minutes, with a fixed 5 ps maximum step.
-     - Not built yet (characteriser stage): CI time per stage. Pending row
-       ``library:liberty:characteriser``.
+     - 15 minutes, first with a fixed 5 ps maximum step and then, after C1,
+       with sign-off's own settings, in one ngspice session per cell and
+       corner that loads the models once.
+     - The ``build`` stage of ``.ci/run`` on commit 5d2090b took 108 s on 8
+       cores with 6,672 transients (3,234 per corner, and 204 more for the tt
+       search), and the longest session, a22oi_2 at tt, took 103 s. The
+       sessions together took 481 s, so two cores need about 4 minutes.
 
 .. list-table:: Cases of the second reading
    :header-rows: 1
@@ -840,6 +846,144 @@ work are listed at the end.
        components come from their GDS.
      - ``tests/test_stream.py::test_a_master_that_no_gds_holds_fails_naming_it``
        and ``::test_every_cell_comes_from_its_gds``.
+
+.. list-table:: Corrections from a probe of the characteriser
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - A fixed 5 ps maximum step was 0.5 ps off in delay and 0.8 ps in slew
+       against a 1 ps run at all 49 points of a table, and 2.7 times slower
+       than sign-off's own settings.
+     - medium
+     - Gear integration, reltol 1e-3, chgtol 1e-16, trtol 0.15 and a maximum
+       step of the window divided by 20, as sign-off runs.
+     - ``tests/extracted/test_characterise_extracted.py::test_inv_4_tables_against_a_1_ps_reference``
+       (every delay and slew of inv_4 at tt within 5 % or 2 ps of a 1 ps run
+       at reltol 1e-5) in the ``characterise_check`` stage, and
+       ``tests/test_characterise.py::test_the_deck_carries_the_transient_settings``.
+   * - C2
+     - A transient stopped soon after the output settles gives right timing
+       and wrong energy (one entry 40 times off in the probe).
+     - medium
+     - Every run lasts ten expected output slews past the ramp, and one that
+       stops less than five measured slews past it fails, naming the cell,
+       arc and point. Energy is drawn from VPWR and VPB, less the final
+       state's standing current and the load's CV^2 on output-rising edges.
+     - ``tests/test_characterise.py::test_a_run_shorter_than_five_output_slews_fails``
+       (5.1 and 4.9 slews on an RC inverter), and the energy of nand3_2 A
+       against a second deck, ``::test_nand3_2_energy_against_a_second_deck``
+       in the ``characterise_check`` stage.
+   * - C3
+     - Verilog models without ``specify`` fail sign-off's liberty check, and so
+       does a delay outside either corner's tables.
+     - medium
+     - Delays from the committed tt tables at 0.05 ns and the fourth load,
+       inside both corners' ranges.
+     - Sign-off's liberty check in CI, and
+       ``tests/test_verilog.py::test_committed_models_take_their_delays_from_the_committed_liberty``,
+       which fails on the neighbouring loads and on rise and fall swapped.
+
+.. list-table:: Cases found on the characteriser
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - ngspice drops a scale suffix that follows an exponent, so
+       ``alter cload = 1e-09p`` gave a 1 nF load and an output that never
+       moved. A load under 0.1 fF, written in pF in Python's short format,
+       prints that way.
+     - medium
+     - Every time and capacitance goes to ngspice in plain seconds and farads.
+     - ``tests/test_characterise.py``: the window cases run at a load of
+       1e-9 pF, and ``::test_commands_of_a_falling_output_at_the_slow_corner``
+       holds the command text.
+   * - L2
+     - With one energy table per pin, each edge taken from the side state with
+       the largest delay, a21oai_2's C1 at tt summed a rise and a fall of two
+       different states to 74.4 fJ, where sign-off's single-state run gave
+       56.66 fJ (1.31, close to the 1.35 bound).
+     - medium
+     - Every side state has its own ``internal_power`` group with a ``when``.
+       Sign-off's energy items now lie within 2.3 % of the Liberty.
+     - Sign-off's arcs check, and
+       ``tests/test_characterise.py::test_energy_group_holds_its_pin_and_edges``.
+   * - L3
+     - The transition of the side state with the largest delay can be much
+       faster than another state's. a21oai_2's C1 rising at a 10 ps input into
+       1 fF wrote 44.5 ps, where A1 low with B1 and B2 high gives 67.1 ps.
+     - medium
+     - The transition table takes the largest transition over the side
+       states at each point, apart from the delay.
+     - ``tests/test_characterise.py::test_tables_hold_the_largest_delay_and_the_largest_transition``,
+       in both orders.
+   * - L4
+     - Energy from the sampled supply current integrated after the run was
+       4.3 % (1.3 fJ) below a 1 ps run for inv_4's rising output at its
+       largest load, because it is a small difference of the charge drawn and
+       the load's CV^2.
+     - low
+     - A charge meter in the deck (a current-controlled source into 1 pF),
+       which the simulator integrates with the circuit. The same point is
+       now 0.3 % from the 1 ps run.
+     - ``tests/extracted/test_characterise_extracted.py::test_inv_4_energy_against_a_1_ps_reference``
+       (every energy of inv_4 at tt within 2 % or 0.2 fJ).
+   * - L5
+     - When the first secant step of the max_capacitance search landed on
+       1.5 ns exactly (nand3_2), the second had two equal points and failed
+       with "no slope".
+     - low
+     - The refinement stops once a run lies within 0.01 % of the target.
+     - ``tests/test_characterise.py::test_refinement_stops_on_the_target`` and
+       ``::test_refinement_follows_a_bent_line``.
+   * - L6
+     - The search chooses its arc from straight lines through two loads and
+       never ran the load it found, so an arc that bends up past the search
+       loads could pass 1.5 ns there unseen.
+     - low
+     - Every arc and edge runs again at the load found, and the search fails
+       when any passes 1.5 ns by more than 1 %.
+     - ``tests/test_characterise.py::test_search_fails_when_another_arc_passes_the_target``
+       and ``::test_search_check_allows_one_percent`` (1.5149 and 1.5151 ns,
+       in both orders).
+   * - L7
+     - The deck tied the cell's VPB to the VPWR net, so the VPB part of the
+       energy was never measured on its own, and leaving it out could not
+       show.
+     - low
+     - VPB has its own source and meter.
+     - ``tests/test_characterise.py::test_the_deck_carries_the_transient_settings``
+       and ``::test_rising_output_loses_the_load_energy``.
+   * - L8
+     - An ss session waited for ever when its tt session failed before the
+       search, for example on its progress line.
+     - low
+     - The tt session releases its other corners whatever happens to it.
+     - ``tests/test_characterise.py::test_a_failed_progress_line_releases_the_other_corners``
+       and ``::test_a_failed_typical_run_fails_the_other_corners``.
+   * - L9
+     - A deck that ngspice cannot load was reported as an error at the first
+       point.
+     - low
+     - The session fails at once, naming the deck and ngspice's first error.
+     - ``tests/test_characterise.py::test_a_deck_that_does_not_load_fails_naming_it``.
+   * - L10
+     - A session whose ngspice stops answering waits for ever, since a batch
+       has no bound of its own.
+     - low
+     - None. Work is bounded by counts and never by seconds, and CI's own
+       limit stops such a run.
+     - None.
 
 Design changes
 --------------

@@ -82,3 +82,46 @@ interpolated at 0.05 ns input slew on the fourth load of each table, which lies
 inside both corners' tables. `tests/test_verilog.py` holds every committed
 delay to that value and fails on the neighbouring loads and on rise and fall
 swapped.
+
+## Run time
+
+One run of `.ci/run` on commit 5d2090b (8 cores) gave these sessions. At tt
+the count includes the search for `max_capacitance`.
+
+| Cell | tt transients | tt wall time | ss transients | ss wall time |
+|---|---|---|---|---|
+| inv_4 | 105 | 3.7 s | 98 | 3.2 s |
+| nand3_2 | 313 | 18.2 s | 294 | 17.3 s |
+| nor2_2 | 209 | 7.7 s | 196 | 8.2 s |
+| a22oi_2 | 1,249 | 103.2 s | 1,176 | 93.0 s |
+| o21ai_2 | 521 | 31.3 s | 490 | 28.8 s |
+| a21oai_2 | 1,041 | 87.5 s | 980 | 78.8 s |
+
+## Checks
+
+Sign-off's arcs check simulates one grid point of every arc and edge again, the
+pin capacitances, three leakage states and the energy at the first point. In
+the same run every delay and slew it judged lay within its ngspice range of
+side states, or within 0.3 % of it, except a21oai_2's C1 rising at tt, where
+the table holds 275.4 ps and sign-off's side states gave 233 to 267.6 ps. The
+table's figure is the state with A1, B1 and B2 high, which sign-off's run did
+not include; a 1 ps run of that state gives 275.5 ps. The energies lay within
+2.3 % of sign-off's.
+
+Our own checks run on the extracted netlists in the `characterise_check`
+stage (`tests/extracted/`), with these results in the same run.
+
+| Check | Ours | Second method |
+|---|---|---|
+| inv_4 at tt, all 196 delays and slews against a 1 ps run at reltol 1e-5 (limit 5 % or 2 ps) | worst: rise slew at 0.65 ns and 0.110 pF, 280.4 ps | 278.3 ps |
+| inv_4 at tt, all 98 energies against the same run (limit 2 % or 0.2 fJ) | worst: fall at 1.5 ns and 0.819 pF, -5.399 fJ | -5.461 fJ |
+| nand3_2 A, rise energy at 0.122 ns and 0.397 pF, second deck (limit 10 %) | 26.27 fJ | 26.32 fJ |
+| nand3_2 A, fall energy at the same point | 6.040 fJ | 6.038 fJ |
+| nand3_2 leakage with A, B and C high | 0.034482 nW | 0.034482 nW |
+| nand3_2 A rise capacitance | 7.944 fF | 7.947 fF |
+| inv_4 output slew at `max_capacitance` (0.819 pF), 10 ps input (limit 5 %) | 1.5 ns | target 1.5 ns |
+| inv_4 fall delay at 0.819 pF against the discharge integral of its DC currents (limit 10 %) | 1.068 ns | 1.050 ns |
+
+The second deck (`tests/cases/characterise/nand3_2_a.sp`) is a plain batch
+deck with its own sources, PWL ramps and `integ()` over the whole run, so a
+factor of 2, a swapped edge or a wrong sign in the characteriser cannot pass it.
