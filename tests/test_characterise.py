@@ -572,3 +572,20 @@ def test_a_deck_that_does_not_load_fails_naming_it(tmp_path, monkeypatch):
     with pytest.raises(CharacteriseError, match=r"cell.sp: ngspice cannot load the deck \(.*efslice__inv_4"):
         with session:
             pass
+
+
+def test_search_refines_a_bent_arc_past_its_straight_line():
+    arcs = nand_arcs()
+    lines = {(arc, edge): straight(3.0) for arc in arcs for edge in EDGES}
+    # 5 load + 5 load^2 reaches 1.5 ns where load^2 + load - 0.3 = 0, at 0.2416 pF, while the
+    # straight line through the search loads (0.2 and 0.4 pF) says 0.2375 pF
+    lines[(arcs[1], "fall")] = lambda load: 5 * load + 5 * load ** 2
+    load, found = FakeSearch(spec("nand3_2"), lines).search(arcs)
+    assert found["arc"] == (arcs[1], "fall") and load == pytest.approx((math.sqrt(2.2) - 1) / 2, abs=2e-4)
+
+
+def test_window_leaves_ten_expected_slews_after_the_ramp():
+    point = Point(INVERTER, "rise", 0.122474, 0.01)
+    stop = characterise.window(point, 0.2)
+    assert stop >= characterise.RAMP_START + characterise.ramp(0.122474) + 10 * 0.2
+    assert stop == round(stop, 3) and stop < characterise.RAMP_START + characterise.ramp(0.122474) + 2.2
