@@ -150,11 +150,10 @@ def within_rounding(written, exact):
     return all(abs(value - target) <= 0.0005 + 1e-9 for value, target in zip(written, exact))
 
 
-@pytest.mark.parametrize("short", SPECS)
-def test_specify_delays_match_the_tables(short):
-    spec = load_cell(SPECS[short])
-    library = read_library(LIBERTY, [spec.name])
-    block = specify_block(model(spec))
+def check_specify_against(library, spec, text):
+    """Every specify delay is the table's at 0.05 ns and the fourth load, and neither neighbouring load's
+    nor its other edge's."""
+    block = specify_block(text)
     assert [line[:2] for line in block] == [(pin, spec.output) for pin in spec.inputs]
     for pin, _, rise, fall in block:
         right = (table_point(library, spec, pin, "cell_rise", 3), table_point(library, spec, pin, "cell_fall", 3))
@@ -168,6 +167,12 @@ def test_specify_delays_match_the_tables(short):
         assert within_rounding((rise, fall), right), f"{pin}: {(rise, fall)} against {right}"
         for name, alternative in wrong.items():
             assert not within_rounding((rise, fall), alternative), f"{pin}: {(rise, fall)} also fits {name}"
+
+
+@pytest.mark.parametrize("short", SPECS)
+def test_specify_delays_match_the_tables(short):
+    spec = load_cell(SPECS[short])
+    check_specify_against(read_library(LIBERTY, [spec.name]), spec, model(spec))
 
 
 def test_specify_numbers_are_rounded_to_picoseconds():
@@ -328,18 +333,5 @@ COMMITTED = ("inv_4", "nand3_2", "nor2_2", "a22oi_2", "o21ai_2", "a21oai_2")
 @pytest.mark.parametrize("short", COMMITTED)
 def test_committed_models_take_their_delays_from_the_committed_liberty(short):
     spec = load_cell(ROOT / "cells" / short / "spec.toml")
-    library = read_library(cli.TT_LIBERTY, [spec.name])
-    block = specify_block((ROOT / "cells" / short / f"{spec.name}.v").read_text(encoding="utf-8"))
-    assert [line[:2] for line in block] == [(pin, spec.output) for pin in spec.inputs]
-    for pin, _, rise, fall in block:
-        right = (table_point(library, spec, pin, "cell_rise", 3), table_point(library, spec, pin, "cell_fall", 3))
-        wrong = {
-            "load index 2": (table_point(library, spec, pin, "cell_rise", 2),
-                             table_point(library, spec, pin, "cell_fall", 2)),
-            "load index 4": (table_point(library, spec, pin, "cell_rise", 4),
-                             table_point(library, spec, pin, "cell_fall", 4)),
-            "rise and fall swapped": right[::-1],
-        }
-        assert within_rounding((rise, fall), right), f"{pin}: {(rise, fall)} against {right}"
-        for name, alternative in wrong.items():
-            assert not within_rounding((rise, fall), alternative), f"{pin}: {(rise, fall)} also fits {name}"
+    check_specify_against(read_library(cli.TT_LIBERTY, [spec.name]), spec,
+                          (ROOT / "cells" / short / f"{spec.name}.v").read_text(encoding="utf-8"))
