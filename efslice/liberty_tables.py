@@ -63,6 +63,7 @@ class TimingArc:
 class PowerArc:
     related_pin: str
     tables: dict
+    when: str = None
 
 
 @dataclass
@@ -403,7 +404,7 @@ class Reader:
                 tables = {table.kind: self.table(table, templates, f"{where} {table.kind}")
                           for table in child.groups if table.kind in POWER_TABLES}
                 self.once(child, tables, where)
-                pin.internal_power.append(PowerArc(related, tables))
+                pin.internal_power.append(PowerArc(related, tables, self.attribute(child, "when")))
         return pin
 
     def once(self, group, tables, where):
@@ -479,10 +480,15 @@ def timing_table(library, cell, pin, related_pin, kind):
     return pick_table(library, arcs, f"cell {cell} pin {pin}", "timing", related_pin, kind)
 
 
-def power_table(library, cell, pin, related_pin, kind):
-    """rise_power or fall_power of the internal_power group of pin related to related_pin."""
+def power_table(library, cell, pin, related_pin, kind, when=None):
+    """rise_power or fall_power of the internal_power group of pin related to related_pin, and with
+    that when where a pin has one group for each side state."""
     arcs = [arc for arc in find_pin(library, cell, pin).internal_power if arc.related_pin == related_pin]
-    return pick_table(library, arcs, f"cell {cell} pin {pin}", "internal_power", related_pin, kind)
+    group = "internal_power"
+    if when is not None:
+        arcs = [arc for arc in arcs if arc.when == when]
+        group = f"internal_power (when {when})"
+    return pick_table(library, arcs, f"cell {cell} pin {pin}", group, related_pin, kind)
 
 
 def pick_table(library, arcs, where, group, related_pin, kind):

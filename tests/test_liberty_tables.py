@@ -246,3 +246,27 @@ def test_kit_inverter():
     assert (table.index_1[0], table.index_2[0]) == (0.01, 0.0005)
     assert interpolate(table, table.index_1[0], table.index_2[0]) == 0.0119441
     assert library.attributes["nom_voltage"] == 1.8
+
+
+# energy of each side state, as the characteriser writes it
+COMMITTED_TT = Path(__file__).resolve().parent.parent / "lib" / "efslice__tt_025C_1v80.lib"
+
+
+def test_power_table_of_one_side_state():
+    library = read_library(COMMITTED_TT, ["efslice__a21oai_2"])
+    groups = library.cells["efslice__a21oai_2"].pins["Y"].internal_power
+    assert sorted(arc.when for arc in groups if arc.related_pin == "C1") == \
+        ["!A1&B1&B2", "A1&!B1&!B2", "A1&!B1&B2", "A1&B1&!B2", "A1&B1&B2"]
+    one = power_table(library, "efslice__a21oai_2", "Y", "C1", "rise_power", when="A1&B1&B2")
+    other = power_table(library, "efslice__a21oai_2", "Y", "C1", "rise_power", when="!A1&B1&B2")
+    assert len(one.values) == 7 and one.values != other.values
+
+
+@pytest.mark.parametrize("when, says", [
+    (None, "has 5 internal_power groups related to C1"),
+    ("A1&B1&!B2&C1", "has no internal_power (when A1&B1&!B2&C1) group related to C1"),
+])
+def test_power_table_needs_one_side_state(when, says):
+    library = read_library(COMMITTED_TT, ["efslice__a21oai_2"])
+    with pytest.raises(LibertyError, match=re.escape(says)):
+        power_table(library, "efslice__a21oai_2", "Y", "C1", "fall_power", when=when)
