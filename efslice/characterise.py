@@ -566,11 +566,13 @@ class Scheduler:
 
 
 def write_libraries(results, specs, corners, folder, command):
+    # the writer takes its thresholds and indices from this module, so it comes in here
+    from .liberty import library_text
+
     written = []
     for corner in corners:
         cell_results = [results[(spec.name, corner)] for spec in specs]
         first = cell_results[0]
-        from .liberty import library_text
         text = library_text(library_name(corner), first.corner, first.vdd, first.temp, cell_results,
                             {spec.name: cell_area(spec) for spec in specs}, command)
         path = library_path(folder, corner)
