@@ -64,7 +64,7 @@ as 1 nF).
 | Transition | 20 to 80 % of the output |
 | Energy | charge drawn from VPWR and VPB from the start of the ramp to the end, times VDD, less the final state's standing current over the same span, less the load's C VDD^2 on output-rising edges only; the charge comes from a meter in the deck (a current-controlled source into 1 pF), which the simulator integrates with the circuit |
 | Pin capacitance | charge into the pin over the whole run, divided by VDD, at the first slew and load; the largest over side states for each input edge, and `capacitance` the mean of rise and fall |
-| Leakage | `op` in every input state, at ngspice's default gmin, with the output checked at its rail; `cell_leakage_power` is the mean |
+| Leakage | `op` in every input state, at ngspice's default gmin (1e-12 S), which sits across every junction and carries more current than the devices leak, so these figures overstate the cells' own leakage and are not comparable with the kit's Liberty, with the output checked at its rail; `cell_leakage_power` is the mean |
 
 ## The Liberty files
 
